@@ -1,0 +1,32 @@
+* bench rig: supplies, reference current, clock, reset, sequencer and comparator
+
+.include ../../spice/erdoc.sp
+.include ../cosim/seq.sp
+
+.param tick=312.5n release=1u vcm=0.3
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+iref vdd ibias 2u
+rref vdd ibias 100meg
+
+* clock through 50 ohm, 1 ns edges
+vclock clock_source 0 pulse(0 {vdd} {tick/4} 1n 1n {tick/2-1n} {tick})
+rclock clock_source clock_pad 50
+xclock_receiver clock clock_pad dvdd 0 sg13g2_buf_1
+
+* reset and debounce pins
+vreset reset_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+rreset reset_source reset_pad 1k
+xreset_receiver reset_n reset_pad dvdd 0 sg13g2_buf_1
+xcount2 count2 dvdd 0 sg13g2_tielo
+xcount1 count1 dvdd 0 sg13g2_tielo
+xcount0 count0 dvdd 0 sg13g2_tiehi
+
+* input pads
+xwire_inp inp 0 cparasitic c=50f
+xwire_inn inn 0 cparasitic c=50f
+
+xsequencer clock reset_n count2 count1 count0 dec chop demod intrst strobe trip decision dvdd 0 erdoc_seq_cosim
+xdut inp inn ibias chop demod intrst strobe dec vdd 0 dvdd erdoc

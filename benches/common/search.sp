@@ -1,0 +1,93 @@
+* trip-point search shared by the offset and supply benches
+* window 1 settles, window 2 runs at 0 and window 3 at +100 uV, then a bisection of the input
+* in a bracket of 2*span around the trip point that windows 2 and 3 predict
+
+vinp inp_source 0 dc {vcm}
+rinp inp_source inp 1k
+vinn inn_source 0 dc {vcm}
+rinn inn_source inn 1k
+
+.control
+let tick = 312.5e-9
+let period = 16*tick
+let common = 0.3
+let probe = 100e-6
+let span = 256e-6
+let steps = 9
+let windows = 3 + steps
+let first = 6.4e-6
+
+foreach supply $supplies
+  if $alter_supply
+    alterparam vdd = $supply
+    reset
+  end
+  delete all
+  let input = 0
+  alter vinp dc = common
+  alter vinn dc = common
+  let finish = first + windows*period + tick
+  stop when time = $&first
+  tran 10n $&finish
+  meas tran start when v(strobe)=0.5 rise=1
+  echo "rec supply $supply start $&start"
+
+  let k = 1
+  while k le windows
+    let opened = start + (k - 1)*period
+
+    * phase swaps
+    let moment = opened + 5.5*tick - 3e-9
+    stop when time = $&moment
+    resume
+    let last = length(time) - 1
+    let swap_b = v(xdut.capp)[last] - v(xdut.capn)[last]
+    let moment = opened + 12.5*tick - 3e-9
+    stop when time = $&moment
+    resume
+    let last = length(time) - 1
+    let swap_a = v(xdut.capp)[last] - v(xdut.capn)[last]
+
+    * window end, just before the strobe
+    let moment = opened + period - 3e-9
+    stop when time = $&moment
+    resume
+    let last = length(time) - 1
+    let closed = v(xdut.capp)[last] - v(xdut.capn)[last]
+    let preamp = v(xdut.xcore.prep)[last] - v(xdut.xcore.pren)[last]
+
+    * registered decision
+    let moment = opened + period + 1.25*tick
+    stop when time = $&moment
+    resume
+    let last = length(time) - 1
+    let decided = v(decision)[last] gt 0.5*v(vdd)[last]
+    echo "rec window $&k input $&input closed $&closed swap_b $&swap_b swap_a $&swap_a preamp $&preamp decision $&decided"
+
+    * next input
+    if k eq 2
+      let zero = closed
+      let input = probe
+    end
+    if k eq 3
+      let gain = (closed - zero)/probe
+      let low = -zero/gain - span
+      let high = -zero/gain + span
+      let input = (low + high)/2
+    end
+    if k gt 3
+      if decided
+        let high = input
+      else
+        let low = input
+      end
+      let input = (low + high)/2
+    end
+    let level = common + input/2
+    alter vinp dc = level
+    let level = common - input/2
+    alter vinn dc = level
+    let k = k + 1
+  end
+end
+.endc

@@ -1,0 +1,20 @@
+* erdoc_seq through d_cosim (icarus)
+
+.subckt erdoc_seq_cosim CLK RST_N COUNT2 COUNT1 COUNT0 DEC CHOP DEMOD INTRST STROBE TRIP DECISION DVDD VSS
+
+* inputs to events
+aindig [CLK RST_N COUNT2 COUNT1 COUNT0 DEC] [dclk drst_n dcount2 dcount1 dcount0 ddec] seq_in
+
+* sequencer, first node of each list is the msb of din and dout. the vvp
+* is built from rtl/erdoc_seq.sv and erdoc_seq_cosim.v into build/rtl
+aseq [dclk drst_n dcount2 dcount1 dcount0 ddec] [dchop ddemod dintrst dstrobe dtrip ddecision] seq_rtl
+
+* events to outputs. the high level follows the vdd parameter, not DVDD,
+* which with VSS is a port only
+aoutdig [dchop ddemod dintrst dstrobe dtrip ddecision] [CHOP DEMOD INTRST STROBE TRIP DECISION] seq_out
+
+.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/erdoc_seq.vvp"]
+.model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+
+.ends erdoc_seq_cosim

@@ -1,0 +1,41 @@
+erdoc decide: +-1 mV and +-200 uV, three windows each, debounce count 1
+
+.include common/rig.sp
+
+* planned grid: the first strobe after reset lands at start
+.param start=6.016u first={start+1.25*tick} period={16*tick}
+.param step1={first+3*period} step2={first+6*period} step3={first+9*period}
+
+vinp inp_source 0 pwl(0 {vcm} {first} {vcm} {first+1n} {vcm+0.5m}
++ {step1} {vcm+0.5m} {step1+1n} {vcm-0.5m} {step2} {vcm-0.5m} {step2+1n} {vcm+0.1m}
++ {step3} {vcm+0.1m} {step3+1n} {vcm-0.1m})
+rinp inp_source inp 1k
+vinn inn_source 0 pwl(0 {vcm} {first} {vcm} {first+1n} {vcm-0.5m}
++ {step1} {vcm-0.5m} {step1+1n} {vcm+0.5m} {step2} {vcm+0.5m} {step2+1n} {vcm-0.1m}
++ {step3} {vcm-0.1m} {step3+1n} {vcm+0.1m})
+rinn inn_source inn 1k
+
+.control
+let tick = 312.5e-9
+let period = 16*tick
+let windows = 12
+tran 10n 67u
+meas tran start when v(strobe)=0.5 rise=1
+echo "rec start measured $&start"
+let k = 1
+while k le windows
+  let moment = start + k*period + 1.5*tick
+  let middle = start + (k - 0.5)*period
+  meas tran input_p find v(inp) at=$&middle
+  meas tran input_n find v(inn) at=$&middle
+  let input = input_p - input_n
+  meas tran decision_level find v(decision) at=$&moment
+  meas tran trip_level find v(trip) at=$&moment
+  meas tran supply find v(vdd) at=$&moment
+  let decided = decision_level gt 0.5*supply
+  let tripped = trip_level gt 0.5*supply
+  echo "rec window $&k time $&moment input $&input decision $&decided trip $&tripped"
+  let k = k + 1
+end
+.endc
+.end

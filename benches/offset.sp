@@ -1,0 +1,11 @@
+erdoc offset: gain, pre-latch offset, ripple and trip point of one mismatch sample
+
+.include common/rig.sp
+
+.control
+set supplies = ( corner )
+set alter_supply = 0
+.endc
+
+.include common/search.sp
+.end

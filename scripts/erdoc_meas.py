@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Figures of the ERDOC benches, computed from the records that each deck writes to its log."""
+
+import argparse
+import cmath
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+PROBE = 100e-6
+CAPACITANCE = 3e-12
+WINDOW = 14 * 312.5e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def records(text, kind):
+    """Every 'rec KIND [NUMBER] key value ...' line as a dict, with floats where they parse, in order."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "rec" or words[1] != kind:
+            continue
+        rest, entry = words[2:], {}
+        if len(rest) % 2:
+            rest = [kind, *rest]
+        for key, value in zip(rest[::2], rest[1::2]):
+            try:
+                entry[key] = float(value)
+            except ValueError:
+                entry[key] = value
+        found.append(entry)
+    return found
+
+
+def need(entry, *keys):
+    missing = [key for key in keys if not isinstance(entry.get(key), float) or not math.isfinite(entry[key])]
+    if missing:
+        raise MeasureError(f"record {entry} lacks {', '.join(missing)}")
+    return [entry[key] for key in keys]
+
+
+# offset and supply
+
+def search(windows):
+    """Gain, offsets and trip point from the windows of one trip-point search."""
+    by_number = {int(need(window, "window")[0]): window for window in windows}
+    if not {1, 2, 3} <= set(by_number) or len(by_number) < 5:
+        raise MeasureError(f"the search has windows {sorted(by_number)}, and needs 1 to 3 and at least two bisection steps")
+    zero, swap_b, swap_a, preamp_zero = need(by_number[2], "closed", "swap_b", "swap_a", "preamp")
+    probed, preamp_probed, probe = need(by_number[3], "closed", "preamp", "input")
+    if abs(probe - PROBE) > 1e-9 or need(by_number[2], "input")[0] != 0:
+        raise MeasureError("windows 2 and 3 must run at 0 and at +100 uV")
+    gain = (probed - zero) / probe
+    if gain <= 0:
+        raise MeasureError(f"the gain is {gain:.4g}: the integrator moved the wrong way for +100 uV")
+    preamp_gain = (preamp_probed - preamp_zero) / probe
+
+    above = [need(window, "input")[0] for number, window in by_number.items() if number > 3 and need(window, "decision")[0] > 0.5]
+    below = [need(window, "input")[0] for number, window in by_number.items() if number > 3 and need(window, "decision")[0] <= 0.5]
+    if not above or not below:
+        raise MeasureError("every bisection step decided the same way, so the trip point lies outside the bracket")
+    if min(above) <= max(below):
+        raise MeasureError(f"decisions are not monotonic in the input: 1 at {min(above):.4g} V, 0 at {max(below):.4g} V")
+    trip = (min(above) + max(below)) / 2
+    prelatch = -zero / gain
+    return {
+        "gain": gain,
+        "a1": preamp_gain,
+        "gm2_us": gain * CAPACITANCE / (preamp_gain * WINDOW) * 1e6 if preamp_gain > 0 else math.nan,
+        "v0_mv": zero * 1e3,
+        "prelatch_uv": prelatch * 1e6,
+        "latch_term_uv": (trip - prelatch) * 1e6,
+        "vc_mv": 4 * swap_b / gain * 1e3,
+        "ripple_mv": max(abs(swap_b), abs(swap_a)) * 1e3,
+        "offset_uv": trip * 1e6,
+        "offset_abs_uv": abs(trip) * 1e6,
+        "resolution_uv": (min(above) - max(below)) * 1e6,
+    }
+
+
+def split_supplies(text):
+    """{supply: windows}, in the order that the log ran them."""
+    groups, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["rec", "supply"] and len(words) >= 3:
+            current = words[2]
+            if current in groups:
+                raise MeasureError(f"supply {current} was searched twice")
+            groups[current] = []
+        elif words[:2] == ["rec", "window"]:
+            if current is None:
+                raise MeasureError("a window record comes before any supply record")
+            groups[current] += records(line, "window")
+    if not groups:
+        raise MeasureError("the log holds no search")
+    return groups
+
+
+def offset(text):
+    groups = split_supplies(text)
+    if len(groups) != 1:
+        raise MeasureError(f"the offset bench searches once, and the log holds {len(groups)} searches")
+    return search(next(iter(groups.values())))
+
+
+def supply(text):
+    groups = split_supplies(text)
+    if set(groups) != {"1.14", "1.26"}:
+        raise MeasureError(f"the supply bench searches at 1.14 V and 1.26 V, and the log holds {sorted(groups)}")
+    low, high = search(groups["1.14"]), search(groups["1.26"])
+    return {"trip_low_uv": low["offset_uv"], "trip_high_uv": high["offset_uv"],
+            "trip_shift_uv": abs(high["offset_uv"] - low["offset_uv"]),
+            "gain_low": low["gain"], "gain_high": high["gain"]}
+
+
+# decide and step
+
+def decide(text):
+    windows = records(text, "window")
+    if not windows:
+        raise MeasureError("the log holds no decision")
+    errors = 0
+    for window in windows:
+        level, decision, trip = need(window, "input", "decision", "trip")
+        if level == 0:
+            raise MeasureError(f"window {window} has no input to decide")
+        expected = 1.0 if level > 0 else 0.0
+        errors += decision != expected or trip != expected
+    return {"errors": errors, "windows": len(windows)}
+
+
+def step(text):
+    steps, windows = records(text, "step"), records(text, "window")
+    if not steps or not windows:
+        raise MeasureError("the log holds no step or no window")
+    times = [need(window, "time")[0] for window in windows]
+    if times != sorted(times):
+        raise MeasureError("window records are out of order")
+    latencies = []
+    for number, entry in enumerate(steps):
+        arrived, level, edge = need(entry, "time", "level", "edge")
+        if level == 0:
+            raise MeasureError("a step with no level")
+        if edge <= arrived:
+            raise MeasureError(f"step {number + 1}: TRIP moved at {edge:.4g} s, before the step at {arrived:.4g} s")
+        expected = 1.0 if level > 0 else 0.0
+        following = steps[number + 1]["time"] if number + 1 < len(steps) else math.inf
+        for window in windows:
+            moment, trip = need(window, "time", "trip")
+            if arrived < moment < edge and trip == expected:
+                raise MeasureError(f"step {number + 1}: TRIP read {trip:g} at {moment:.4g} s, before its edge")
+            if edge < moment < following and trip != expected:
+                raise MeasureError(f"step {number + 1}: TRIP read {trip:g} at {moment:.4g} s after the step to {level:g} V")
+        latencies.append(edge - arrived)
+    return {"latency_us": max(latencies) * 1e6, "fastest_us": min(latencies) * 1e6, "steps": len(latencies)}
+
+
+# cmfb
+
+def phase_margin(rows):
+    """Phase margin in degrees of a loop gain given as (frequency, complex T) rows, T positive at low frequency."""
+    rows = sorted(rows)
+    if len(rows) < 3:
+        raise MeasureError("too few frequency points")
+    if rows[0][1].real <= 0 or abs(rows[0][1]) <= 1:
+        raise MeasureError(f"the loop gain at {rows[0][0]:.3g} Hz is {rows[0][1]:.3g}: no negative feedback with gain above 1")
+    phase, last, unwrapped = 0.0, cmath.phase(rows[0][1]), []
+    for frequency, gain in rows:
+        turn = cmath.phase(gain) - last
+        turn -= 2 * math.pi * round(turn / (2 * math.pi))
+        phase, last = phase + turn, cmath.phase(gain)
+        unwrapped.append((frequency, abs(gain), phase + cmath.phase(rows[0][1])))
+    for (f1, g1, p1), (f2, g2, p2) in zip(unwrapped, unwrapped[1:]):
+        if g1 >= 1 > g2:
+            share = math.log(g1) / (math.log(g1) - math.log(g2))
+            crossing = math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+            return {"phase_margin_deg": 180 + math.degrees(p1 + share * (p2 - p1)), "unity_hz": crossing, "dc_gain_db": 20 * math.log10(abs(rows[0][1]))}
+    raise MeasureError("the loop gain never falls through 1 in the sweep")
+
+
+def cmfb(folder):
+    path = Path(folder) / "cmfb_ac.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not re.match(r"[-+\d.]", words[0]):
+            continue
+        if len(words) != 6:
+            raise MeasureError(f"unreadable line in {path.name}: {line.strip()}")
+        frequency, cmo_re, cmo_im, _, sg_re, sg_im = map(float, words)
+        sense = complex(sg_re, sg_im)
+        if sense == 0:
+            raise MeasureError(f"no injected signal at {frequency:g} Hz")
+        rows.append((frequency, -complex(cmo_re, cmo_im) / sense))
+    return phase_margin(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["offset", "supply", "decide", "step", "cmfb"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("give the run folder, or set SIGNOFF_DIR")
+    try:
+        if args.bench == "cmfb":
+            figures = cmfb(args.folder)
+        else:
+            log = Path(args.folder) / "run.log"
+            if not log.is_file():
+                raise MeasureError(f"{log} is missing")
+            figures = {"offset": offset, "supply": supply, "decide": decide, "step": step}[args.bench](log.read_text(errors="replace"))
+    except (MeasureError, ValueError) as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,205 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import erdoc_meas as meas  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def search_log(trip, gain=300.0, prelatch=20e-6, supply="corner", swap=1.5e-3, flip=False):
+    """The records of one search, as the deck writes them, for a comparator with these figures."""
+    zero = -gain * prelatch
+    lines = [f"rec supply {supply} start 6.25e-06",
+             f"rec window 1 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 decision 1",
+             f"rec window 2 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 decision 1",
+             f"rec window 3 input 1e-4 closed {zero + gain * 1e-4} swap_b {swap} swap_a {-swap} preamp 7.5e-4 decision 1"]
+    low, high = prelatch - 256e-6, prelatch + 256e-6
+    for window in range(4, 13):
+        level = (low + high) / 2
+        decided = (level > trip) != flip
+        lines.append(f"rec window {window} input {level} closed 0 swap_b 0 swap_a 0 preamp 0 decision {int(decided)}")
+        if decided:
+            high = level
+        else:
+            low = level
+    return "\n".join(lines) + "\n"
+
+
+# offset
+
+def test_offset_known_trip_and_gain():
+    figures = meas.offset(search_log(trip=37e-6))
+    assert figures["offset_uv"] == pytest.approx(37, abs=1.0)
+    assert figures["offset_abs_uv"] == pytest.approx(37, abs=1.0)
+    assert figures["gain"] == pytest.approx(300, rel=1e-6)
+    assert figures["prelatch_uv"] == pytest.approx(20, rel=1e-6)
+    assert figures["latch_term_uv"] == pytest.approx(17, abs=1.0)
+    assert figures["a1"] == pytest.approx(7.5, rel=1e-6)
+    assert figures["vc_mv"] == pytest.approx(4 * 1.5 / 300 * 1e3 / 1e3, rel=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_offset_negative_trip_keeps_its_sign():
+    figures = meas.offset(search_log(trip=-45e-6, prelatch=-30e-6))
+    assert figures["offset_uv"] == pytest.approx(-45, abs=1.0)
+    assert figures["offset_abs_uv"] == pytest.approx(45, abs=1.0)
+
+
+def test_offset_swapped_decisions_fail():
+    with pytest.raises(meas.MeasureError):
+        meas.offset(search_log(trip=37e-6, flip=True))
+
+
+def test_offset_trip_outside_bracket_fails():
+    with pytest.raises(meas.MeasureError, match="outside the bracket"):
+        meas.offset(search_log(trip=900e-6))
+
+
+def test_offset_missing_window_fails():
+    text = "\n".join(line for line in search_log(trip=0).splitlines() if not line.startswith("rec window 3 "))
+    with pytest.raises(meas.MeasureError):
+        meas.offset(text)
+
+
+def test_offset_garbled_record_fails():
+    text = search_log(trip=0).replace("closed", "closed ", 1).replace("decision 1\n", "decision\n", 1)
+    with pytest.raises(meas.MeasureError):
+        meas.offset(text)
+
+
+def test_offset_negative_gain_fails():
+    text = search_log(trip=0, gain=-300.0)
+    with pytest.raises(meas.MeasureError, match="wrong way"):
+        meas.offset(text)
+
+
+def test_offset_case_file():
+    figures = meas.offset((CASES / "offset_run.log").read_text())
+    assert figures["offset_uv"] == pytest.approx(-12.5, abs=1.0)
+    assert figures["gain"] == pytest.approx(250, rel=1e-6)
+
+
+# supply
+
+@pytest.mark.parametrize("low, high", [(10e-6, 25e-6), (25e-6, 10e-6)])
+def test_supply_shift_is_a_magnitude_in_both_orders(low, high):
+    text = search_log(trip=low, supply="1.14") + search_log(trip=high, supply="1.26")
+    figures = meas.supply(text)
+    assert figures["trip_shift_uv"] == pytest.approx(15, abs=1.5)
+    assert figures["trip_low_uv"] == pytest.approx(low * 1e6, abs=1.0)
+
+
+def test_supply_needs_both_ends():
+    with pytest.raises(meas.MeasureError):
+        meas.supply(search_log(trip=0, supply="1.14"))
+
+
+# decide
+
+def decide_log(rows):
+    return "".join(f"rec window {n} time {n}e-6 input {level} decision {d} trip {t}\n" for n, (level, d, t) in enumerate(rows, 1))
+
+
+def test_decide_counts_wrong_windows():
+    assert meas.decide(decide_log([(1e-3, 1, 1), (-1e-3, 0, 0), (2e-4, 1, 1)]))["errors"] == 0
+    assert meas.decide(decide_log([(1e-3, 0, 0), (-1e-3, 1, 1), (2e-4, 1, 1)]))["errors"] == 2
+    assert meas.decide(decide_log([(1e-3, 1, 0), (-2e-4, 0, 0)]))["errors"] == 1
+
+
+def test_decide_without_records_fails():
+    with pytest.raises(meas.MeasureError):
+        meas.decide("nothing here\n")
+    with pytest.raises(meas.MeasureError):
+        meas.decide(decide_log([(0, 1, 1)]))
+
+
+# step
+
+def step_log(steps, reads):
+    text = "".join(f"rec window {n} time {time} trip {trip}\n" for n, (time, trip) in enumerate(reads, 1))
+    return text + "".join(f"rec step time {time} level {level} edge {edge}\n" for time, level, edge in steps)
+
+
+@pytest.mark.parametrize("first, second", [(4e-6, 7e-6), (7e-6, 4e-6)])
+def test_step_takes_the_worst_latency_in_both_orders(first, second):
+    steps = [(10e-6, 2e-4, 10e-6 + first), (30e-6, -2e-4, 30e-6 + second)]
+    reads = [(5e-6, 0), (10.5e-6, 0), (20e-6, 1), (25e-6, 1), (40e-6, 0)]
+    figures = meas.step(step_log(steps, reads))
+    assert figures["latency_us"] == pytest.approx(7, rel=1e-6)
+    assert figures["fastest_us"] == pytest.approx(4, rel=1e-6)
+
+
+def test_step_wrong_trip_after_edge_fails():
+    steps = [(10e-6, 2e-4, 14e-6)]
+    with pytest.raises(meas.MeasureError):
+        meas.step(step_log(steps, [(5e-6, 0), (20e-6, 0)]))
+
+
+def test_step_edge_before_arrival_fails():
+    with pytest.raises(meas.MeasureError):
+        meas.step(step_log([(10e-6, 2e-4, 9e-6)], [(5e-6, 0), (20e-6, 1)]))
+
+
+# cmfb
+
+def loop(frequencies, dc, poles):
+    rows = []
+    for frequency in frequencies:
+        gain = dc
+        for pole in poles:
+            gain /= 1 + 1j * frequency / pole
+        rows.append((frequency, gain))
+    return rows
+
+
+def sweep():
+    return [10 ** (1 + n / 20) for n in range(161)]
+
+
+def test_phase_margin_single_pole_is_90():
+    assert meas.phase_margin(loop(sweep(), 1000, [1e3]))["phase_margin_deg"] == pytest.approx(90, abs=0.5)
+
+
+def test_phase_margin_two_poles_known_answer():
+    rows = loop(sweep(), 1000, [1e3, 1e6])
+    unity = next(f for f in (10 ** (5 + n / 10000) for n in range(30000)) if abs(loop([f], 1000, [1e3, 1e6])[0][1]) < 1)
+    expected = 180 + math.degrees(cmath.phase(loop([unity], 1000, [1e3, 1e6])[0][1]))
+    figures = meas.phase_margin(rows)
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=1.0)
+    assert 45 < expected < 60
+
+
+def test_phase_margin_order_of_rows_does_not_matter():
+    rows = loop(sweep(), 1000, [1e3, 1e6])
+    assert meas.phase_margin(list(reversed(rows)))["phase_margin_deg"] == pytest.approx(meas.phase_margin(rows)["phase_margin_deg"])
+
+
+def test_phase_margin_positive_feedback_fails():
+    with pytest.raises(meas.MeasureError):
+        meas.phase_margin(loop(sweep(), -1000, [1e3]))
+
+
+def test_cmfb_file(tmp_path):
+    lines = []
+    for frequency, gain in loop(sweep(), 1000, [1e3]):
+        cmo = -gain
+        lines.append(f"{frequency} {cmo.real} {cmo.imag} {frequency} 1 0")
+    (tmp_path / "cmfb_ac.txt").write_text("\n".join(lines) + "\n")
+    assert meas.cmfb(tmp_path)["phase_margin_deg"] == pytest.approx(90, abs=0.5)
+
+
+def test_cmfb_garbled_or_missing_file_fails(tmp_path):
+    with pytest.raises(meas.MeasureError):
+        meas.cmfb(tmp_path)
+    (tmp_path / "cmfb_ac.txt").write_text("1e3 0.5 0.1\n")
+    with pytest.raises(meas.MeasureError):
+        meas.cmfb(tmp_path)
+
+
+def test_main_fails_without_log(tmp_path):
+    assert meas.main(["offset", str(tmp_path)]) == 1
