@@ -293,6 +293,7 @@ module tb_erdoc_seq;
     check(late_updates == 0, "decision and trip move only at tick 1");
     check(unknown_outputs == 0, "no unknown output after reset");
 
+    $display("unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $fatal(1);
