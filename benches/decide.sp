@@ -22,6 +22,13 @@ let windows = 12
 tran 10n 67u
 meas tran start when v(strobe)=0.5 rise=1
 echo "rec start measured $&start"
+
+* chopper break-before-make gaps at 0.55 V, second period
+meas tran gap_into_b trig v(xdut.cha) val=0.55 fall=2 targ v(xdut.chb) val=0.55 rise=2
+meas tran gap_into_a trig v(xdut.chb) val=0.55 fall=2 targ v(xdut.cha) val=0.55 rise=2
+let gap_into_b_ns = gap_into_b*1e9
+let gap_into_a_ns = gap_into_a*1e9
+print gap_into_b_ns gap_into_a_ns
 let k = 1
 while k le windows
   let moment = start + k*period + 1.5*tick

@@ -26,8 +26,8 @@ xdec_load decision dec dvdd 0 sg13g2_buf_1
 
 .control
 noise v(xdut.capp,xdut.capn) vinp lin 1 200k 200k
-let en_nv = inoise_spectrum[0]*1e9
-let gain_at_200k = onoise_spectrum[0]/inoise_spectrum[0]
+let en_nv = inoise_spectrum*1e9
+let gain_at_200k = onoise_spectrum/inoise_spectrum
 print en_nv gain_at_200k
 .endc
 .end

@@ -4,7 +4,7 @@ erdoc offset: gain, pre-latch offset, ripple and trip point of one mismatch samp
 
 .control
 set supplies = ( corner )
-set alter_supply = 0
+set searches = 1
 .endc
 
 .include common/search.sp

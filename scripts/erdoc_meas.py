@@ -113,6 +113,10 @@ def supply(text):
     groups = split_supplies(text)
     if set(groups) != {"1.14", "1.26"}:
         raise MeasureError(f"the supply bench searches at 1.14 V and 1.26 V, and the log holds {sorted(groups)}")
+    for label, windows in groups.items():
+        for window in windows:
+            if abs(need(window, "supply")[0] - float(label)) > 5e-3:
+                raise MeasureError(f"window {window.get('window')} of the {label} V search ran at {window['supply']:g} V")
     low, high = search(groups["1.14"]), search(groups["1.26"])
     return {"trip_low_uv": low["offset_uv"], "trip_high_uv": high["offset_uv"],
             "trip_shift_uv": abs(high["offset_uv"] - low["offset_uv"]),

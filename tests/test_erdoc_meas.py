@@ -11,18 +11,19 @@ import erdoc_meas as meas  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-def search_log(trip, gain=300.0, prelatch=20e-6, supply="corner", swap=1.5e-3, flip=False):
+def search_log(trip, gain=300.0, prelatch=20e-6, supply="corner", swap=1.5e-3, flip=False, volts=None):
     """The records of one search, as the deck writes them, for a comparator with these figures."""
     zero = -gain * prelatch
+    volts = volts or (1.2 if supply == "corner" else float(supply))
     lines = [f"rec supply {supply} start 6.25e-06",
-             f"rec window 1 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 decision 1",
-             f"rec window 2 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 decision 1",
-             f"rec window 3 input 1e-4 closed {zero + gain * 1e-4} swap_b {swap} swap_a {-swap} preamp 7.5e-4 decision 1"]
+             f"rec window 1 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 supply {volts} decision 1",
+             f"rec window 2 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 supply {volts} decision 1",
+             f"rec window 3 input 1e-4 closed {zero + gain * 1e-4} swap_b {swap} swap_a {-swap} preamp 7.5e-4 supply {volts} decision 1"]
     low, high = prelatch - 256e-6, prelatch + 256e-6
     for window in range(4, 13):
         level = (low + high) / 2
         decided = (level > trip) != flip
-        lines.append(f"rec window {window} input {level} closed 0 swap_b 0 swap_a 0 preamp 0 decision {int(decided)}")
+        lines.append(f"rec window {window} input {level} closed 0 swap_b 0 swap_a 0 preamp 0 supply {volts} decision {int(decided)}")
         if decided:
             high = level
         else:
@@ -92,6 +93,12 @@ def test_supply_shift_is_a_magnitude_in_both_orders(low, high):
     figures = meas.supply(text)
     assert figures["trip_shift_uv"] == pytest.approx(15, abs=1.5)
     assert figures["trip_low_uv"] == pytest.approx(low * 1e6, abs=1.0)
+
+
+def test_supply_window_at_the_wrong_supply_fails():
+    text = search_log(trip=0, supply="1.14") + search_log(trip=0, supply="1.26", volts=1.14)
+    with pytest.raises(meas.MeasureError, match="ran at"):
+        meas.supply(text)
 
 
 def test_supply_needs_both_ends():

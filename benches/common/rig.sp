@@ -5,9 +5,10 @@
 
 .param tick=312.5n release=1u vcm=0.3
 
-* supplies and reference
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {vdd}
+* supplies and reference, with a step that only the supply bench moves into the run
+.param supply_start={vdd} supply_end={vdd} supply_switch=1
+vdd vdd 0 pwl(0 {supply_start} {supply_switch} {supply_start} {supply_switch+1u} {supply_end})
+vdvdd dvdd 0 pwl(0 {supply_start} {supply_switch} {supply_start} {supply_switch+1u} {supply_end})
 iref vdd ibias 2u
 rref vdd ibias 100meg
 

@@ -1,6 +1,7 @@
 * trip-point search shared by the offset and supply benches
-* window 1 settles, window 2 runs at 0 and window 3 at +100 uV, then a bisection of the input
-* in a bracket of 2*span around the trip point that windows 2 and 3 predict
+* in each search, window 1 settles, window 2 runs at 0 and window 3 at +100 uV, then the input is
+* bisected in a bracket of 2*span around the trip point that windows 2 and 3 predict.
+* searches follow each other in one transient, with one more settling window between them.
 
 vinp inp_source 0 dc {vcm}
 rinp inp_source inp 1k
@@ -16,25 +17,22 @@ let span = 256e-6
 let steps = 9
 let windows = 3 + steps
 let first = 6.4e-6
+let finish = first + ($searches*(windows + 1) - 1)*period + tick
 
-foreach supply $supplies
-  if $alter_supply
-    alterparam vdd = $supply
-    reset
-  end
-  delete all
+stop when time = $&first
+tran 10n $&finish
+meas tran start when v(strobe)=0.5 rise=1
+let base = 0
+
+foreach label $supplies
+  echo "rec supply $label start $&start"
   let input = 0
   alter vinp dc = common
   alter vinn dc = common
-  let finish = first + windows*period + tick
-  stop when time = $&first
-  tran 10n $&finish
-  meas tran start when v(strobe)=0.5 rise=1
-  echo "rec supply $supply start $&start"
 
   let k = 1
   while k le windows
-    let opened = start + (k - 1)*period
+    let opened = start + (base + k - 1)*period
 
     * phase swaps
     let moment = opened + 5.5*tick - 3e-9
@@ -55,6 +53,7 @@ foreach supply $supplies
     let last = length(time) - 1
     let closed = v(xdut.capp)[last] - v(xdut.capn)[last]
     let preamp = v(xdut.xcore.prep)[last] - v(xdut.xcore.pren)[last]
+    let supply = v(vdd)[last]
 
     * registered decision
     let moment = opened + period + 1.25*tick
@@ -62,7 +61,7 @@ foreach supply $supplies
     resume
     let last = length(time) - 1
     let decided = v(decision)[last] gt 0.5*v(vdd)[last]
-    echo "rec window $&k input $&input closed $&closed swap_b $&swap_b swap_a $&swap_a preamp $&preamp decision $&decided"
+    echo "rec window $&k input $&input closed $&closed swap_b $&swap_b swap_a $&swap_a preamp $&preamp supply $&supply decision $&decided"
 
     * next input
     if k eq 2
@@ -89,5 +88,6 @@ foreach supply $supplies
     alter vinn dc = level
     let k = k + 1
   end
+  let base = base + windows + 1
 end
 .endc

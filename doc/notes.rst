@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level cut was built, with its cause and the fix.
+Figures name the bench and corner that showed them.
+
+Bias
+----
+
+VCM came out at 0.206 V (bias bench, tt).
+  The rppd length had been halved in the hand calculation, so the resistor was 100 kOhm.
+  The resistor is now 384 um long, and VCM is 0.408 V at tt.
+
+Transconductor
+--------------
+
+Output resistance at 0.25 V was 7.9 MOhm (gm bench, tt).
+  The sink drain sat at 0.19 V, so the cascode dropped out of saturation at the bottom of the range.
+  The triode device that sets VCN was widened from 1 um to 2 um, which puts the sink drain at 0.13 V and the output resistance at 12.2 MOhm.
+
+The input pair lost saturation at ff_hot (gm bench).
+  With its body tied to its source, the pair's source sat at only 0.52 V, so the output resistance at 0.4 V fell to about 1 MOhm and the drain current reversed at 0.55 V.
+  The pair now sits in a well tied to VDD. The body effect lifts its source by about 80 mV, and with l = 2.5 um the output resistance is 12 MOhm at 0.4 V.
+
+gm2 was 30.8 uS with a 60 um pair (gm bench, tt), which put G near 348.
+  The pair width was halved to 30 um, which gives 27.0 uS and cuts the output node from 43 fF to 27 fF.
+
+Preamplifier
+------------
+
+Noise at 200 kHz was 18.6 nV/rtHz at ff_hot with a 200 um by 0.3 um pair (block noise bench).
+  The pair's 1/f noise still counted at the chopping frequency.
+  The pair is now 240 um by 0.5 um, which gives 17.0 nV/rtHz at ff_hot.
+
+Latch
+-----
+
+Decisions of 0.1 mV were inverted at 0.25 V input common mode (latch bench, every corner).
+  The first version hung a NOR SR latch directly on the StrongARM outputs, whose gate capacitance depended on the stored state. That load difference outweighed 0.1 mV.
+  Inverters now buffer both outputs into a NAND SR latch, so each regenerating node sees the same load whatever the latch holds.
+
+The latch offset sigma is 3.65 mV over 10 samples at tt, against the 2.5 mV of the plan. This is not fixed.
+  Growing the pair to 10 um2 and the cross-coupled devices to 4 and 6 um2 did not lower it.
+  A run with mismatch switched off on the pair and the cross-coupled devices still gave 1.4 mV, so the near-minimum reset devices and output inverters contribute as much as the pair.
+
+One mismatch sample of the latch stopped with "timestep too small" at the strobe edge.
+  A smaller maximum step let every sample run.
+
+Demodulator
+-----------
+
+The switch resistance at 0.55 V and ss_cold was 268 kOhm with 0.3 um PMOS switches.
+  The PMOS switches were widened to 1.5 um, which brings it to 99 kOhm and adds 3.8 fF to each gm output node. The time constant with the node capacitance is still only a few ns, so the current-mode path is unaffected.
+
+Sequencer and drivers
+---------------------
+
+Yosys merged the chop and demod registers into one flop.
+  Both registers have the same logic. They now stand in separate always_ff blocks, each marked keep, so the two outputs keep their own flops.
+
+Icarus 13 reports any concatenation as unknown inside $isunknown.
+  The testbench gathers the outputs into one vector before it tests them.
+
+A cross-coupled break-before-make gate of standard cells left the operating point unsolved at ss_cold.
+  The chopper phases now come from an open-loop delay chain of three dlygate4sd3 cells and two NOR gates. The gap is 1.0 ns to 1.4 ns over the corners.
+
+Benches
+-------
+
+A comparison written with ">" inside a .control block was read as an output redirection.
+  ngspice writes the vector to a file named by the right-hand side, so every decision read as the supply voltage. The benches use gt, le and eq.
