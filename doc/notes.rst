@@ -39,12 +39,12 @@ Decisions of 0.1 mV were inverted at 0.25 V input common mode (latch bench, ever
   The first version hung a NOR SR latch directly on the StrongARM outputs, whose gate capacitance depended on the stored state. That load difference outweighed 0.1 mV.
   Inverters now buffer both outputs into a NAND SR latch, so each regenerating node sees the same load whatever the latch holds.
 
-The latch offset sigma is 3.65 mV over 10 samples at tt, against the 2.5 mV of the plan. This is not fixed.
-  Growing the pair to 10 um2 and the cross-coupled devices to 4 and 6 um2 did not lower it.
-  A run with mismatch switched off on the pair and the cross-coupled devices still gave 1.4 mV, so the near-minimum reset devices and output inverters contribute as much as the pair.
+The latch offset sigma was 3.96 mV at tt and 7.17 mV at ff_hot over 20 samples (latch offset bench), against 2.5 mV. In the whole comparator the latch term reached 74 uV at ff_hot (offset bench, 20 samples).
+  A 6 um tail at minimum length held the tail node within 0.1 V of VDD, so the input pair ran in strong inversion with a gain of only 3 to 5 before regeneration. The reset devices, the cross-coupled pairs and the output inverters were then barely divided down. At ff_hot the higher overdrive lowered that gain further, which doubled the offset.
+  The tail is now a 1 um by 1 um current limiter, so the 40 um2 input pair works near weak inversion with a gain of 6.4 to 10.5. The resets, cross-coupled devices and output inverters were enlarged, and three long-channel inverters turn the tail on about 0.5 ns after the resets release. The sigma is now 0.68 mV at tt and 0.76 mV at ff_hot over 20 samples, and 0.45 mV at ss_cold over 10. Resolution of 0.1 mV takes 16 ns to 24 ns, within the 250 ns before the decision is registered.
 
-One mismatch sample of the latch stopped with "timestep too small" at the strobe edge.
-  A smaller maximum step let every sample run.
+Mismatch samples of the latch stopped with "timestep too small" at the strobe buffer (latch offset bench).
+  The bench drove the strobe buffer with 0.2 ns edges. With 1 ns edges, as the sequencer's bridge gives, every sample runs.
 
 Demodulator
 -----------
@@ -66,6 +66,12 @@ A cross-coupled break-before-make gate of standard cells left the operating poin
 
 Benches
 -------
+
+The first supply bench changed the supply with alterparam and reset between two transients. After the reset the second transient stopped at its first step with "too many iterations without convergence" in every sample, and the control loop then ran until the 30 minute limit (signoff run, supply_shift row).
+  The co-simulated sequencer cannot restart from time zero. Both searches now run in one transient, and the supply ramps from 1.14 V to 1.26 V in 1 us between them. The bench records the supply of every window, and the measurement fails when a window ran at the wrong one.
+
+The noise bench indexed a one-point noise spectrum as a vector, which ngspice refuses for a scalar (signoff run, noise row).
+  The bench reads the spectra as scalars.
 
 A comparison written with ">" inside a .control block was read as an output redirection.
   ngspice writes the vector to a file named by the right-hand side, so every decision read as the supply voltage. The benches use gt, le and eq.
