@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second review of the plan followed. The table keeps each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/erdoc.toml`` on the schematic netlists, with the bench, corner and samples named.
+The plan was reviewed before any circuit existed, and a second review of the plan followed. The table keeps each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from one ``signoff run signoff/erdoc.toml`` of commit 7276b9d on the schematic netlists, with the bench, corner and samples named.
 
 Findings of the first review
 ----------------------------
@@ -19,17 +19,17 @@ Findings of the first review
      - With a plain A, B window the ripple is G·Vc/2. No G fitted both the swing at ss_cold and the latch term at ff_hot.
      - high
      - A, B, A window of 3.5, 7 and 3.5 ticks, so the ripple peaks at G·Vc/4.
-     - Offset bench, 20 samples at each corner, prints Vc and the peak ripple of every sample. Largest ripple 60.2 mV at ss_cold (Vc = -0.59 mV, G = 388), against the 0.3 V swing.
+     - Offset bench, 20 samples at each corner, prints Vc and the peak ripple of every sample. Largest ripple 58.8 mV at ss_cold sample 4 (Vc = -0.59 mV, G = 380), against the 0.3 V swing.
    * - 2
      - Charge shared by the gm output nodes at the demodulator swap leaves -Vc·Cp/C at the input, adding linearly to the leak residual.
      - high
      - A, B, A window, CMFB sensing the capacitor side, Cp at most 50 fF, Rout at least 10 MOhm.
-     - Offset bench, all 60 samples. The offset before the latch follows Vc at -2.2 uV/mV (tt), -2.5 uV/mV (ss_cold) and -2.3 uV/mV (ff_hot). The sample with the largest Vc (ff_hot sample 15, Vc = -0.61 mV) has 1.08 uV before the latch. A 3-sigma Vc of 1.1 mV therefore leaves under 3 uV, inside the 5 uV budget.
+     - Offset bench, all 60 samples. The offset before the latch follows Vc at -2.1 uV/mV (tt), -2.5 uV/mV (ss_cold) and -2.0 uV/mV (ff_hot), a least-squares fit over each corner's samples. The sample with the largest Vc at ss_cold (sample 4, Vc = -0.59 mV) has 1.66 uV before the latch. A 3-sigma Vc of 1.1 mV therefore leaves under 3 uV, inside the 5 uV budget.
    * - 3
      - The gain budget assumed gm/Id of 30 to 32 /V, so G was overstated.
      - medium
      - gm/Id of 25 /V at 27 C and 21 /V at 85 C, A1 about 7.5, gm2 27 uS at 1.1 uA a device.
-     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 253 to 279 at tt, 368 to 411 at ss_cold and 190 to 207 at ff_hot. A1 is 7.7 to 8.1, 10.5 to 11.0 and 6.0 to 6.2. gm2 is 22.4 to 23.5 uS at tt. gm2 from block measurements in the model bench is later work.
+     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 248 to 273 at tt, 362 to 403 at ss_cold and 185 to 202 at ff_hot. A1 is 7.7 to 8.1, 10.5 to 11.0 and 6.0 to 6.2. gm2 is 22.0 to 23.0 uS at tt. gm2 from block measurements in the model bench is later work.
    * - 4
      - The model agreement row ran at nominal, where any model trips near zero.
      - medium
@@ -44,7 +44,7 @@ Findings of the first review
      - The 15 nV/rtHz stretch noise row was missed at ff_hot with a 20 uA preamplifier and 2.5 kOhm switches.
      - low
      - Preamplifier at 30 uA, switches of 1.5 kOhm or less.
-     - Open. The noise_stretch row is printed at every corner and is later work at ff_hot.
+     - Open. The noise_stretch row reads 14.5 nV/rtHz at tt and 17.7 nV/rtHz at ff_hot (noise bench), so it is missed at ff_hot and listed in signoff/pending.
 
 Cases of the second review
 --------------------------
@@ -62,12 +62,12 @@ Cases of the second review
      - An undefined reset state lets the first strobe after reset register a decision from a window that never ran, so TRIP can be wrongly high for one period.
      - medium
      - The reset state is defined for every output (phase A, int_reset high, strobe low, TRIP and DECISION low), and the tick counter resets to tick 1, so the first edge after release opens a complete window before the first strobe.
-     - The sequencer testbench checks every output in reset and after release, and that the first strobe comes 14 ticks after the window opens. It runs in the sequencer bench behind the sequencer_reset row.
+     - The sequencer testbench checks every output in reset and after release, and that the first strobe comes 14 ticks after the window opens. It runs in the sequencer bench behind the sequencer_reset row, whose run fails when any check of the testbench fails.
    * - R2
      - Half-tick gaps of the input chopper hold kT/C noise on the preamplifier gates for 1/28 of the window each, which roughly doubles the input noise. The static .noise estimate does not show it.
      - high
      - The sequencer makes one chop phase, and a break-before-make gate of standard cells makes chop_a and chop_b with a gap of 1.0 to 1.4 ns. The demodulator edges stay at ticks 5.5 and 12.5.
-     - The decide bench prints the gap in the whole circuit. With a 1.4 ns gap the held noise is about 0.3 nV/rtHz at 85 C, which the README states beside the .noise estimate.
+     - The decide bench prints both gaps in the whole circuit (1.03 ns to 1.38 ns over the corners), and the rows chopper_gap_into_a and chopper_gap_into_b hold them between 0.5 ns and 5 ns. With a 1.4 ns gap the held noise is about 0.25 nV/rtHz at 85 C, which the README states beside the .noise estimate.
    * - R3
      - A model whose parameters are measured in the whole circuit agrees with the transistors by algebra, so a missing term such as chopper charge injection would pass.
      - medium
