@@ -80,7 +80,9 @@ def test_offset_negative_gain_fails():
 
 
 def test_offset_case_file():
-    figures = meas.offset((CASES / "offset_run.log").read_text())
+    text = (CASES / "offset_run.log").read_text()
+    assert search_log(trip=-12.5e-6, gain=250.0, prelatch=-8e-6) in text
+    figures = meas.offset(text)
     assert figures["offset_uv"] == pytest.approx(-12.5, abs=1.0)
     assert figures["gain"] == pytest.approx(250, rel=1e-6)
 
