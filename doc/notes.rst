@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while the first transistor-level cut was built, with its cause and the fix.
-Figures name the bench and corner that showed them.
+Figures name the bench and corner that showed them. Block benches (bias, gm, latch, demodulator and noise benches of one block) were run while each block was designed and are not kept in the project. The offset, noise, supply and decide benches are those in benches/, run through signoff.
 
 Bias
 ----
