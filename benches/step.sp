@@ -34,16 +34,17 @@ while k le windows
   let k = k + 1
 end
 
-let arrival = start + 2*period + 4*tick
+* arrival is the source's own edge, so the latency holds whatever the grid
+meas tran arrival when v(inp_source)=0.3 rise=1
 meas tran edge when v(trip)=0.5 rise=1 td=$&arrival
 echo "rec step time $&arrival level 200e-6 edge $&edge"
-let arrival = start + 5*period + 12*tick
+meas tran arrival when v(inp_source)=0.3 fall=1
 meas tran edge when v(trip)=0.5 fall=1 td=$&arrival
 echo "rec step time $&arrival level -200e-6 edge $&edge"
-let arrival = start + 8*period + 12*tick
+meas tran arrival when v(inp_source)=0.3 rise=2
 meas tran edge when v(trip)=0.5 rise=1 td=$&arrival
 echo "rec step time $&arrival level 200e-6 edge $&edge"
-let arrival = start + 11*period + 4*tick
+meas tran arrival when v(inp_source)=0.3 fall=2
 meas tran edge when v(trip)=0.5 fall=1 td=$&arrival
 echo "rec step time $&arrival level -200e-6 edge $&edge"
 .endc
