@@ -2,8 +2,7 @@ erdoc decide: +-1 mV and +-200 uV, three windows each, debounce count 1
 
 .include common/rig.sp
 
-* planned grid: the first strobe after reset lands at start
-.param start=6.016u first={start+1.25*tick} period={16*tick}
+.param first={start+1.25*tick}
 .param step1={first+3*period} step2={first+6*period} step3={first+9*period}
 
 vinp inp_source 0 pwl(0 {vcm} {first} {vcm} {first+1n} {vcm+0.5m}

@@ -2,8 +2,6 @@ erdoc step: +-200 uV steps arriving at tick 4 and tick 12, debounce count 1
 
 .include common/rig.sp
 
-* planned grid: the first strobe after reset lands at start, window k opens at start+(k-1)*period
-.param start=6.016u period={16*tick}
 .param rise1={start+2*period+4*tick} fall1={start+5*period+12*tick}
 .param rise2={start+8*period+12*tick} fall2={start+11*period+4*tick}
 

@@ -4,7 +4,7 @@ erdoc supply: trip point at 1.14 V and then at 1.26 V on one mismatch sample, in
 
 * the supplies ramp in 1 us after the last decision of the first search, so the second
 * search sees 1.26 V from its first window on
-.param supply_start=1.14 supply_end=1.26 supply_switch={6.016u+12*16*tick+1.4*tick}
+.param supply_start=1.14 supply_end=1.26 supply_switch={start+12*period+1.4*tick}
 
 .control
 set supplies = ( 1.14 1.26 )

@@ -5,6 +5,9 @@
 
 .param tick=312.5n release=1u vcm=0.3
 
+* planned grid: the first strobe after reset lands at start, window k closes at start+k*period
+.param start=6.016u period={16*tick}
+
 * supplies and reference, with a step that only the supply bench moves into the run
 .param supply_start={vdd} supply_end={vdd} supply_switch=1
 vdd vdd 0 pwl(0 {supply_start} {supply_switch} {supply_start} {supply_switch+1u} {supply_end})
