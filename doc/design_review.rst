@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second review of the plan followed. The table keeps each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/erdoc.toml`` of commits 7276b9d, a22f5b9 and 8c8e976 (equal figures) on the schematic netlists, with the bench, corner and samples named.
+The plan was reviewed before any circuit existed, and a second review of the plan followed. The table keeps each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/erdoc.toml`` of commits 7276b9d, a22f5b9, 8c8e976 and 125bc45 (equal figures) on the schematic netlists, with the bench, corner and samples named.
 
 Findings of the first review
 ----------------------------

@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on the PDK's devices, one block a file 
 
 ## Results
 
-The figures are from `signoff run signoff/erdoc.toml` of commit 8c8e976 in a clean clone, through `.ci/run`. Every block was simulated from its SPICE schematic with estimated wire loads and no layout. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
+The figures are from `signoff run signoff/erdoc.toml` of commit 125bc45 in a clean clone (commit 8c8e976 gave the same figures), through `.ci/run`. Every block was simulated from its SPICE schematic with estimated wire loads and no layout. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -92,4 +92,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
 
 ## Run time
 
-One period of the whole comparator costs about 17 s of CPU at tt. This is the difference between the decide deck run to 67 us and to 11 us (230 s and 35 s of user time for 11.2 periods), measured with six other simulations sharing the 8 cores. The `.ci/run` of commit 8c8e976 took 30 minutes of wall time on 8 cores (227 CPU minutes), with nothing else running. Earlier runs of the same configuration took 36 and 39 minutes while other simulations shared the cores. The offset row's 60 runs of 13 periods each take most of it.
+One period of the whole comparator costs about 17 s of CPU at tt. This is the difference between the decide deck run to 67 us and to 11 us (230 s and 35 s of user time for 11.2 periods), measured with six other simulations sharing the 8 cores. The `.ci/run` of commits 8c8e976 and 125bc45 took 30 minutes of wall time on 8 cores (227 CPU minutes), with nothing else running. Earlier runs of the same configuration took 36 and 39 minutes while other simulations shared the cores. The offset row's 60 runs of 13 periods each take most of it.
