@@ -1,12 +1,15 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/erdoc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := decide noise offset step supply idd cmfb
 SEQUENCER := build/rtl/erdoc_seq.vvp
+LAYOUT := build/gds/erdoc_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl test unit sequencer signoff $(BENCHES) clean
+.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean
 
-all: $(SEQUENCER)
+all: $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) decide --corner $(CORNER)
 	@grep -h "^rec window" build/signoff/erdoc.sim.decide/spec/decide/*/run.log
 
@@ -20,17 +23,34 @@ build/rtl/tb_erdoc_seq.vvp: rtl/erdoc_seq.sv tests/seq/tb_erdoc_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/erdoc_core.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/erdoc_core.py -rd out=$@
+
+# the committed picture of the core is made from the GDS by this rule
+picture: $(LAYOUT)
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$(LAYOUT) -rd png=doc/erdoc_core_layout.png
+
 unit:
 	python3 -m pytest -q tests
 
 sequencer: build/rtl/tb_erdoc_seq.vvp
 	vvp -n $<
 
-$(BENCHES): $(SEQUENCER)
+$(BENCHES): $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: $(SEQUENCER)
-	$(SIGNOFF) run $(CONFIG)
+core_noise: $(LAYOUT)
+	$(SIGNOFF) sim signoff/core.toml $@ --corner $(CORNER)
+
+signoff: $(SEQUENCER) $(LAYOUT)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# block benches and the decide bench at the crossings, outside CI, recorded in doc/crossings.rst
+crossings: $(SEQUENCER) $(LAYOUT)
+	$(SIGNOFF) run benches/blocks/crossings.toml --only spec -v
 
 test: unit sequencer signoff
 	@echo "open items, from signoff/pending:"

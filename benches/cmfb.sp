@@ -1,4 +1,6 @@
-erdoc cmfb: common-mode loop of the integrator, broken at the sink gates
+erdoc cmfb: common-mode loop of the integrator, opened between the core's CMO and SG ports
+
+.include ../spice/erdoc_core.sp
 
 vdd vdd 0 {vdd}
 iref vdd ibias 2u
@@ -16,15 +18,15 @@ vinn inn_source 0 dc 0.3
 rinn inn_source inn 1k
 
 xbias ibias vbp vcn vcm vdd 0 bias
-xchopper inp inn chopp chopn cha chb vdd 0 chopper_in
-xpreamp chopp chopn prep pren vbp vdd 0 preamp
-xgm prep pren gmp gmn capp capn cmo sg vbp vcn vcm vdd 0 gm
-xdemod gmp gmn capp capn dem vdd 0 demod
+xcore inp inn capp capn cha chb dem vbp vcn vcm cmo sg vdd 0 erdoc_core
 xintegrator capp capn rst vdd 0 integrator
 xlatch capp capn stb dout vdd 0 latch
 xdout_load decision dout vdd 0 sg13g2_buf_1
 
-* injection in series at the sink gates: sg = cmo + probe
+* the joining wire outside the core, as in erdoc.sp
+xwire_cmfb sg 0 cparasitic c=5f
+
+* injection in series between the core's ports: sg = cmo + probe
 vprobe sg cmo dc 0 ac 1
 
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second review of the plan followed. The table keeps each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/erdoc.toml`` of commits 7276b9d, a22f5b9, 8c8e976 and 125bc45 (equal figures) on the schematic netlists, with the bench, corner and samples named.
+The plan was reviewed before any circuit existed, a second review followed the first circuit, and a third came before the core was drawn. The tables keep each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the clean-clone ``.ci/run`` of commit 717da1c, with the drawn core extracted and the other blocks as schematics, and name the bench, corner and samples.
 
 Findings of the first review
 ----------------------------
@@ -19,17 +19,17 @@ Findings of the first review
      - With a plain A, B window the ripple is G·Vc/2. No G fitted both the swing at ss_cold and the latch term at ff_hot.
      - high
      - A, B, A window of 3.5, 7 and 3.5 ticks, so the ripple peaks at G·Vc/4.
-     - Offset bench, 20 samples at each corner, prints Vc and the peak ripple of every sample. Largest ripple 58.8 mV at ss_cold sample 4 (Vc = -0.59 mV, G = 380), against the 0.3 V swing.
+     - Offset bench, 20 samples at each corner, prints Vc and the peak ripple of every sample. Largest ripple 84.5 mV at ss_cold sample 12 (Vc = 0.89 mV, G = 358), against the 0.3 V swing.
    * - 2
      - Charge shared by the gm output nodes at the demodulator swap leaves -Vc·Cp/C at the input, adding linearly to the leak residual.
      - high
      - A, B, A window, CMFB sensing the capacitor side, Cp at most 50 fF, Rout at least 10 MOhm.
-     - Offset bench, all 60 samples. The offset before the latch follows Vc at -2.1 uV/mV (tt), -2.5 uV/mV (ss_cold) and -2.0 uV/mV (ff_hot), a least-squares fit over each corner's samples. The sample with the largest Vc at ss_cold (sample 4, Vc = -0.59 mV) has 1.66 uV before the latch. A 3-sigma Vc of 1.1 mV therefore leaves under 3 uV, inside the 5 uV budget.
+     - Offset bench, all 60 samples. The offset before the latch follows Vc at -1.3 uV/mV (tt), -2.1 uV/mV (ss_cold) and -1.0 uV/mV (ff_hot), a least-squares fit over each corner's samples. The sample with the largest Vc at ss_cold (sample 12, Vc = 0.89 mV) has -2.24 uV before the latch. A 3-sigma Vc of 1.0 mV therefore leaves about 2 uV, inside the 5 uV budget. The core_nodes bench of ``signoff/core.toml`` measures 31.4 fF to 32.0 fF on each gm output node of the extracted core, and its gm_output_capacitance row holds them to 50 fF. The gm output resistance is 6.3 MOhm to 8.6 MOhm, below the 10 MOhm asked for (``doc/crossings.rst``), which the fit above already contains.
    * - 3
      - The gain budget assumed gm/Id of 30 to 32 /V, so G was overstated.
      - medium
      - gm/Id of 25 /V at 27 C and 21 /V at 85 C, A1 about 7.5, gm2 27 uS at 1.1 uA a device.
-     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 248 to 273 at tt, 362 to 403 at ss_cold and 185 to 202 at ff_hot. A1 is 7.7 to 8.1, 10.5 to 11.0 and 6.0 to 6.2. gm2 is 22.0 to 23.0 uS at tt. gm2 from block measurements in the model bench is later work.
+     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 247 to 272 at tt, 358 to 397 at ss_cold and 185 to 201 at ff_hot. A1 is 7.8 to 8.2, 10.6 to 11.1 and 6.0 to 6.3. gm2 is 21.7 to 22.8 uS at tt. The gm block bench of ``make crossings`` measures gm2 directly: 27.1 uS at tt, 23.0 uS to 33.3 uS over the crossings. gm2 from block measurements in the model bench is later work.
    * - 4
      - The model agreement row ran at nominal, where any model trips near zero.
      - medium
@@ -44,7 +44,7 @@ Findings of the first review
      - The 15 nV/rtHz stretch noise row was missed at ff_hot with a 20 uA preamplifier and 2.5 kOhm switches.
      - low
      - Preamplifier at 30 uA, switches of 1.5 kOhm or less.
-     - Open. The noise_stretch row reads 14.5 nV/rtHz at tt and 17.7 nV/rtHz at ff_hot (noise bench), so it is missed at ff_hot and listed in signoff/pending.
+     - Open. The noise_stretch row reads 14.5 nV/rtHz at tt and 17.6 nV/rtHz at ff_hot (noise bench, extracted core), so it is missed at ff_hot and listed in signoff/pending.
 
 Cases of the second review
 --------------------------
@@ -67,9 +67,34 @@ Cases of the second review
      - Half-tick gaps of the input chopper hold kT/C noise on the preamplifier gates for 1/28 of the window each, which roughly doubles the input noise. The static .noise estimate does not show it.
      - high
      - The sequencer makes one chop phase, and a break-before-make gate of standard cells makes chop_a and chop_b with a gap of 1.0 to 1.4 ns. The demodulator edges stay at ticks 5.5 and 12.5.
-     - The decide bench prints both gaps in the whole circuit (1.03 ns to 1.38 ns over the corners), and the rows chopper_gap_into_a and chopper_gap_into_b hold them between 0.5 ns and 5 ns. With a 1.4 ns gap the held noise is about 0.25 nV/rtHz at 85 C, which the README states beside the .noise estimate.
+     - The decide bench prints both gaps in the whole circuit (1.03 ns to 1.38 ns over the corners, 0.84 ns to 1.64 ns over the crossings), and the rows chopper_gap_into_a and chopper_gap_into_b hold them between 0.5 ns and 5 ns. With a 1.4 ns gap the held noise is about 0.25 nV/rtHz at 85 C, which the README states beside the .noise estimate.
    * - R3
      - A model whose parameters are measured in the whole circuit agrees with the transistors by algebra, so a missing term such as chopper charge injection would pass.
      - medium
      - The model must take each block's parameters from block simulations on the same mismatch draw, without the integrator voltage at zero input or the trip search, and is compared with the input at which the transistor comparator's decision changes.
      - Not built yet. The rule stands in the model_agreement row of signoff/pending.
+
+Cases of the third review
+-------------------------
+
+The first circuit and its benches were reviewed once more before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The step bench timed steps arriving at ticks 4 and 12 only. A step just after mid-window (tick 9) leaves that window's integral near zero, so it can be decided the old way and trips a period later, which the bench never showed.
+     - medium
+     - The step bench adds arrivals at ticks 9.25 and 9.75 in both polarities, and step.latency_us is the worst over all eight steps.
+     - Step bench, step row at every corner: 7.27 us from the steps at tick 9.75, which trip a period later, against 12 us. The steps at tick 9.25 carry an equivalent of about -7 uV over the window and were decided at once (2.42 us at tt).
+   * - S2
+     - The cmfb bench built the common-mode loop from the four blocks one by one. Once the core is drawn it would not see the loop's own wiring.
+     - low
+     - The core brings the gm's CMO and sink-gate (SG) nodes out as two ports, which erdoc.sp joins. The cmfb bench opens the loop between these ports of erdoc_core itself.
+     - cmfb bench, the cmfb_stability row at every corner: 88.1, 88.3 and 87.8 degrees at tt, ss_cold and ff_hot on the extracted core, against 87.9 degrees at tt with the loop built from the blocks.

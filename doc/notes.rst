@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut was built, with its cause and the fix.
+Each entry is a failure met while the circuit, its benches and the drawn core were built, with its cause and the fix.
 Figures name the bench and corner that showed them. Block benches (bias, gm, latch, demodulator and noise benches of one block) were run while each block was designed and are not kept in the project. The offset, noise, supply and decide benches are those in benches/, run through signoff.
 
 Bias
@@ -75,3 +75,47 @@ The noise bench indexed a one-point noise spectrum as a vector, which ngspice re
 
 A comparison written with ">" inside a .control block was read as an output redirection.
   ngspice writes the vector to a file named by the right-hand side, so every decision read as the supply voltage. The benches use gt, le and eq.
+
+The first whole run of ``signoff/erdoc.toml`` with the core extracted took 50.6 minutes of wall time on 8 cores (379 CPU minutes, with other simulations on the cores part of the time), against the 45 minutes that CI may take.
+  The extracted core has 152 devices (every finger and dummy on its own) and 267 wiring capacitors, so a period costs more than on the schematic. The trip-point search also spent nine bisection steps on a 512 uV bracket, where the largest latch term over the 60 offset samples was 8.5 uV.
+  The search now brackets 64 uV on each side of the predicted trip point and takes seven steps, which keeps the 1 uV resolution and saves two periods of each offset run and four of each supply run (an offset run at tt went from 221 s to 185 s of CPU with the same trip point). KLU in place of the default solver and a 40 ns time step limit saved 1% and 5% and were left out.
+
+A clean-clone ``.ci/run`` of commit 84a0b05 that shared the 8 cores with a second one gave no step figure: ngspice had not finished the step bench after its 10 minutes (signoff run, step row at every corner).
+  With the arrivals at ticks 9.25 and 9.75 the bench runs 28 periods, about 8 minutes alone, and twice that on shared cores.
+  The step bench may now take 30 minutes, which leaves room on a machine with fewer cores.
+
+Drawn core
+----------
+
+The blocks of the core were first drawn and checked one at a time, each in a scratch signoff configuration of kind analog with its own DRC, LVS and extraction, and then placed and wired in ``layout/erdoc_core.py``.
+
+The preamplifier load segments failed Sal.b, pSD.b, EXTB.b and EXTB.c with a 0.6 um gap between them (block DRC).
+  Each segment's salicide block, implant and extraction block leave a notch narrower than the rules between neighbours for any gap from 0.4 um to 0.82 um.
+  The segments now stand 0.3 um apart, so those layers merge, on a 2.3 um pitch.
+
+The first transconductor layout put 29.7 fF and 30.0 fF on its output nodes (block extraction, tt), against about 30 fF allowed for the block.
+  Long, closely spaced OUTP and OUTN lines ran down 21 um to cascodes placed low in the block, with 3.3 fF of coupling between them.
+  Each output now joins its two pair rows inside the pair, the cascodes sit just under the pair well, and the tail line runs between the two outputs. The nodes are 27.5 fF in the block and 31.4 fF in the whole core (core_nodes bench, tt).
+
+Both switch blocks failed NBL.a at their well ties, drawn 1 um by 0.5 um (block DRC).
+  The tie's nBuLay came out 1.48 um by 0.98 um, and the 1 um minimum applies both ways.
+  The ties are drawn 1 um by 0.6 um.
+
+The chopper's input risers coupled 188 aF from CHA into INN and 139 aF into INP (block extraction).
+  The two risers ran side by side at different distances from the clock trunk, and Magic's sideways coupling reaches 8 um.
+  The risers now swap columns at the block's axis, so each input has half a riser in each column: 169 aF and 164 aF. The clock trunks also run from edge to edge, which removed a 1.6 aF difference left by pad stubs at one end.
+
+The core failed V3.a and V4.a where the preamplifier-to-transconductor route landed (core DRC).
+  Two via stacks 0.15 um apart, one for the route and one for the gm input pad, merged into cuts that were not square.
+  The route now ends with a short Metal4 leg, so its Via4 and the pad's Via3 lie on different layers.
+
+Planted faults
+--------------
+
+The first planted layout fault drew the preamplifier load segments 3.85 um long instead of 38.5 um, and LVS caught it (core.toml, lvs).
+  LVS merges the series segments and compares their total length, so a resistor of the wrong length is no fault that only the extracted core shows.
+  The planted fault now ties a transconductor pair dummy to OUTN. LVS drops it as a shorted dummy, and the gm_output_capacitance row on the extracted core catches the 30 fF that it adds.
+
+The first version of that fault left the dummy above it floating, and the extracted core had no operating point ("timestep too small", core_nodes bench).
+  A dummy with every terminal on a net that nothing else drives leaves that net without a DC path.
+  The upper dummy keeps its strap to the well tie row in the patch.

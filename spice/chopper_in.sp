@@ -19,9 +19,4 @@ xmpb_p OUTP chb_b INN VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 ; as xmpa_p
 xmnb_n OUTN CHB INP VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ; as xmna_p
 xmpb_n OUTN chb_b INP VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 ; as xmpa_p
 
-* wire loads
-xwire_cha_b cha_b VSS cparasitic c=2f
-xwire_chb_b chb_b VSS cparasitic c=2f
-xwire_outp OUTP VSS cparasitic c=3f
-xwire_outn OUTN VSS cparasitic c=3f
 .ends chopper_in

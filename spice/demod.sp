@@ -19,7 +19,4 @@ xmpb_p OUTN dem_b INP VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as xmpa_p
 xmnb_n OUTP dem_d INN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xmna_p
 xmpb_n OUTP dem_b INN VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ; as xmpa_p
 
-* wire loads
-xwire_dem_b dem_b VSS cparasitic c=1f
-xwire_dem_d dem_d VSS cparasitic c=1f
 .ends demod

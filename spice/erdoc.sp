@@ -12,7 +12,8 @@ xstrobe_buffer stb STROBE DVDD VSS sg13g2_buf_4
 
 * analog blocks
 xbias IBIAS vbp vcn vcm VDD VSS bias
-xcore INP INN capp capn cha chb dem vbp vcn vcm VDD VSS erdoc_core
+* the common-mode loop closes here, outside the drawn core, so the cmfb bench can open it
+xcore INP INN capp capn cha chb dem vbp vcn vcm cmfb cmfb VDD VSS erdoc_core
 xintegrator capp capn rst VDD VSS integrator
 xlatch capp capn stb dout VDD VSS latch
 
@@ -30,4 +31,5 @@ xwire_stb stb VSS cparasitic c=10f
 xwire_vbp vbp VSS cparasitic c=20f
 xwire_vcn vcn VSS cparasitic c=10f
 xwire_vcm vcm VSS cparasitic c=10f
+xwire_cmfb cmfb VSS cparasitic c=5f
 .ends erdoc

@@ -33,10 +33,4 @@ xmrefn CMO VCM cmtn cmtn sg13_lv_pmos w=6u l=1u ng=1 ; matches sense device
 xmcmo CMO CMO VSS VSS sg13_lv_nmos w=6u l=3u ng=1 ; 1.1 uA in balance, 1:1 into each sink
 xmdump dump dump VSS VSS sg13_lv_nmos w=6u l=3u ng=1 ; equalizes sense drain voltages
 
-* wire loads
-xwirep OUTP VSS cparasitic c=5f
-xwiren OUTN VSS cparasitic c=5f
-xwiret tail VSS cparasitic c=5f
-xwirecmo CMO VSS cparasitic c=10f
-
 .ends gm

@@ -10,12 +10,14 @@ xminp OUTN INP tail tail sg13_lv_pmos w=240u l=0.5u ng=24 ; 120 um2 for offset a
 xminn OUTP INN tail tail sg13_lv_pmos w=240u l=0.5u ng=24 ; 120 um2 for offset and 1/f, gm/id near 26
 
 * loads
-xrloadp OUTP VSS VSS rppd w=2u l=154u b=0 ; 20 kohm, 0.3 V output common mode at 15 uA
-xrloadn OUTN VSS VSS rppd w=2u l=154u b=0 ; 20 kohm, 0.3 V output common mode at 15 uA
-
-* wire loads
-xwirep OUTP VSS cparasitic c=10f
-xwiren OUTN VSS cparasitic c=10f
-xwiret tail VSS cparasitic c=10f
+* Each load is four straight segments in series, in the order drawn, interleaved with the other load.
+xrloadp1 OUTP loadp1 VSS rppd w=2u l=38.5u b=0 ; 20 kohm in all, 0.3 V output common mode at 15 uA
+xrloadp2 loadp1 loadp2 VSS rppd w=2u l=38.5u b=0
+xrloadp3 loadp2 loadp3 VSS rppd w=2u l=38.5u b=0
+xrloadp4 loadp3 VSS VSS rppd w=2u l=38.5u b=0
+xrloadn1 OUTN loadn1 VSS rppd w=2u l=38.5u b=0 ; 20 kohm in all, 0.3 V output common mode at 15 uA
+xrloadn2 loadn1 loadn2 VSS rppd w=2u l=38.5u b=0
+xrloadn3 loadn2 loadn3 VSS rppd w=2u l=38.5u b=0
+xrloadn4 loadn3 VSS VSS rppd w=2u l=38.5u b=0
 
 .ends preamp

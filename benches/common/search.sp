@@ -1,6 +1,8 @@
 * trip-point search shared by the offset and supply benches
 * in each search, window 1 settles, window 2 runs at 0 and window 3 at +100 uV, then the input is
-* bisected in a bracket of 2*span around the trip point that windows 2 and 3 predict.
+* bisected in a bracket of 2*span around the trip point that windows 2 and 3 predict. the bracket
+* only has to hold the latch term, at most 8.5 uV over the 60 offset samples of the extracted core,
+* so 64 uV and seven steps keep the 1 uV resolution.
 * searches follow each other in one transient, with one more settling window between them.
 
 vinp inp_source 0 dc {vcm}
@@ -13,8 +15,8 @@ let tick = 312.5e-9
 let period = 16*tick
 let common = 0.3
 let probe = 100e-6
-let span = 256e-6
-let steps = 9
+let span = 64e-6
+let steps = 7
 let windows = 3 + steps
 let first = 6.4e-6
 let finish = first + ($searches*(windows + 1) - 1)*period + tick

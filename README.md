@@ -6,6 +6,7 @@ ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (s
                chop_a/chop_b               demod                  int_reset       strobe
                     |                        |                        |              |
  INP/INN --> [chopper_in] --> [preamp] --> [gm] --> [demod] --> [integrator] --> [latch] --> DEC
+            |<------------ erdoc_core, drawn ------------->|
                                x7.9      gm2 + CMFB               2 x 3 pF         StrongARM + SR
  IBIAS ---> [bias] ---> VBP, VCN, VCM
  CLK, RST_N, COUNT[2:0] ---> [erdoc_seq] ---> chop ---> [phases] ---> chop_a, chop_b
@@ -13,44 +14,65 @@ ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (s
                                  +--> TRIP, DECISION
 ```
 
-The analog blocks are hand-written SPICE on the PDK's devices, one block a file in `spice/`. The sequencer is synthesisable SystemVerilog in `rtl/`. In the benches it runs inside ngspice through d_cosim and Icarus, and drives the analog blocks through the PDK's standard-cell buffers at transistor level.
+The analog blocks are hand-written SPICE on the PDK's devices, one block a file in `spice/`. The four blocks of the signal path up to the integrating capacitors form the drawn core, erdoc_core, whose layout is made by one klayout.db script in `layout/`. The sequencer is synthesisable SystemVerilog in `rtl/`. In the benches it runs inside ngspice through d_cosim and Icarus, and drives the analog blocks through the PDK's standard-cell buffers at transistor level.
 
 ## Results
 
-The figures are from `signoff run signoff/erdoc.toml` of commit 125bc45 in a clean clone (commit 8c8e976 gave the same figures), through `.ci/run`. Every block was simulated from its SPICE schematic with estimated wire loads and no layout. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
+The figures are from `.ci/run` of commit 717da1c in a clean clone with an empty HOME, which runs `signoff run` on `signoff/core.toml` and `signoff/erdoc.toml`. The drawn core (input chopper, preamplifier, transconductor and demodulator) is simulated from its extracted netlist (Magic, capacitance only) in every row. The integrator, latch, bias and standard-cell drivers are simulated from their SPICE schematics with estimated wire loads. signoff's tables for `signoff/erdoc.toml` say "on the schematic" for these rows, while each run folder's `cells.spice` holds the core as Magic extracted it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws. The two commits after 717da1c that touch the project move the core benches onto one shared fixture (84a0b05, whose clean-clone run gave the same core figures) and let the step bench run for 30 minutes (81d93ea, whose step bench gave the same figures at the three corners in a clean clone, 7 min 33 s of wall time).
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical, function (wrong or missing trips) | decide | 0 | 0 of 12 | 0 of 12 | 0 of 12 | met |
-| noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 14.5 | 11.8 | 17.7 | met |
-| offset, worst magnitude over 20 samples | offset | 100 uV | 3.98 | 3.08 | 6.45 | met |
-| step latency, COUNT = 1 | step | 12 us | 6.56 | 6.56 | 6.56 | met |
-| supply_shift, worst over 5 samples | supply | 20 uV | 0.35 | 1.17 | 0.49 | met |
+| noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 14.5 | 11.8 | 17.6 | met |
+| offset, worst magnitude over 20 samples | offset | 100 uV | 6.88 | 5.40 | 8.65 | met |
+| step latency, COUNT = 1, worst of eight steps | step | 12 us | 7.27 | 7.27 | 7.27 | met |
+| supply_shift, worst over 5 samples | supply | 20 uV | 0.83 | 1.02 | 1.17 | met |
 | supply_current at 1.2 V and 27 C | idd | 90 uA | 43.1 | 42.8 | 43.2 | met |
-| cmfb_stability, phase margin | cmfb | 60 deg min | 87.9 | 88.0 | 87.7 | met |
+| cmfb_stability, phase margin | cmfb | 60 deg min | 88.1 | 88.3 | 87.8 | met |
 | sequencer_reset, unknown outputs after reset | sequencer | 0 | 0 | | | met |
 | chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.15, 1.21 | 1.30, 1.38 | 1.03, 1.08 | met |
-| offset_stretch | offset | 30 uV | 3.98 | 3.08 | 6.45 | met |
-| noise_stretch | noise | 15 nV/rtHz | 14.5 | 11.8 | 17.7 | missed at ff_hot |
+| core_noise, drawn core alone | core_noise | 30 nV/rtHz | 14.5 | 11.8 | 17.6 | met |
+| gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 31.4 | 31.5 | 32.0 | met |
+| offset_stretch | offset | 30 uV | 6.88 | 5.40 | 8.65 | met |
+| noise_stretch | noise | 15 nV/rtHz | 14.5 | 11.8 | 17.6 | missed at ff_hot |
 | model_agreement, sequencer_bench, flow rows | | | | | | not built |
 
-The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The sequencer and drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench). The step latency is the same at every corner because TRIP moves on a clock edge.
+The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The sequencer and drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench). The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
 
 The same offset runs print the terms behind the offset of each sample.
 
 | figure (20 samples each) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain G to the end of the window | 248 to 273 | 362 to 403 | 185 to 202 |
-| preamplifier gain A1 | 7.7 to 8.1 | 10.5 to 11.0 | 6.0 to 6.2 |
-| gm2 from G, A1 and the nominal 3 pF | 22.0 to 23.0 uS | 23.7 to 25.1 uS | 21.3 to 22.2 uS |
-| chopped offset Vc, sigma | 0.27 mV | 0.25 mV | 0.30 mV |
-| peak ripple on the capacitors | 36.8 mV | 58.8 mV | 30.3 mV |
-| offset before the latch against Vc | -2.1 uV/mV | -2.5 uV/mV | -2.0 uV/mV |
-| latch term referred to the input, sigma | 1.8 uV | 1.3 uV | 2.9 uV |
+| gain G to the end of the window | 247 to 272 | 358 to 397 | 185 to 201 |
+| preamplifier gain A1 | 7.8 to 8.2 | 10.6 to 11.1 | 6.0 to 6.3 |
+| gm2 from G, A1 and the nominal 3 pF | 21.7 to 22.8 uS | 23.1 to 24.6 uS | 21.1 to 22.0 uS |
+| chopped offset Vc, sigma | 0.32 mV | 0.30 mV | 0.34 mV |
+| peak ripple on the capacitors | 61.4 mV | 84.5 mV | 49.4 mV |
+| offset before the latch against Vc | -1.3 uV/mV | -2.1 uV/mV | -1.0 uV/mV |
+| latch term referred to the input, sigma | 2.1 uV | 1.4 uV | 3.1 uV |
 
-The chopper's break-before-make gap in the whole comparator is 1.15 ns to 1.21 ns at tt, 1.30 ns to 1.38 ns at ss_cold and 1.03 ns to 1.08 ns at ff_hot (decide bench). While both chopper phases are open, the preamplifier gates hold their sampled kT/C noise. With 0.3 pF a gate at 85 C, that is 181 uV rms, weighted by 1.4 ns of the 4.375 us window at each of the two swaps. It adds about 0.25 nV/rtHz to the .noise estimate, which the estimate above does not include because .noise sees no switching.
+The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With 0.3 pF a gate at 85 C, that is 181 uV rms, which adds about 0.25 nV/rtHz to the .noise estimate. The estimate above does not include it, because .noise sees no switching.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The rows that are not met yet, and the parts of the design that are not built yet, are listed in `signoff/pending`.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `signoff/core.toml` ends SIGNOFF PASS. `signoff/erdoc.toml` ends SIGNOFF OPEN, because the rows and parts that are not built yet stand in `signoff/pending`.
+
+## Drawn core
+
+`layout/erdoc_core.py` draws the core, erdoc_core, from the kit's PCells with klayout.db (`make layout` writes `build/gds/erdoc_core.gds`). It is one script: a few drawing conventions, a function for each block and the wiring between them, all as straight segments and vias between named points. The core is 104.9 um by 86.6 um (erdoc_core.area_um2 = 9076 um2) and holds 418 fF of wiring. Its ports are labelled on Metal3 at the block pads and on Metal5 for the supply rails.
+
+![drawn core](doc/erdoc_core_layout.png)
+
+The picture is made from the GDS by `make picture` (`scripts/layout_png.py`).
+
+| block | size | matching |
+|---|---|---|
+| chopper_in | 12.4 um x 13.0 um | P and N halves are mirror images. The two phases share the output strips, and the input risers swap columns at the axis so that each input sees both clock trunks alike |
+| preamp | 31.8 um x 81.6 um | each pair device is 12 units of two 10 um fingers (l = 0.5 um) in two rows, ABBAABBAABBA over BAABBAABBAAB, with a dummy at each row end, in its own well tied to the tail. Each load is four straight rppd segments of 38.5 um in the order PNNPPNNP, with a dummy at each end, joined in metal |
+| gm | 37.3 um x 43.3 um | the pair is 12 fingers of 5 um by 2.5 um, ABBAAB over BAABBA, with end dummies. Each sense pair is ABBA with end dummies in its own well. The sinks and diodes share one row (dummy, CDDC, PNNP, dummy) |
+| demod | 12.0 um x 13.0 um | P and N halves are mirror images, each gm output sees one shared strip per row, and the outputs leave on twisted risers |
+
+`signoff/core.toml` judges the core alone: zero DRC errors in the kit's KLayout deck, an LVS match (Magic and Netgen, 50 devices and 14 ports), and two rows on the extracted netlist. core_noise is the input-referred noise in phase A with the integrator, latch and bias from `spice/`. gm_output_capacitance holds each transconductor output node to the 50 fF that the offset budget allows for the charge it carries across a demodulator swap. The planted layout fault, `tests/faults/gm_dummy_on_output.patch`, ties a pair dummy to OUTN. LVS drops it as a shorted dummy and DRC finds nothing, but the gm_output_capacitance row reads 63.3 fF at tt (`signoff sim signoff/core.toml core_nodes` on a copy with the patch applied), and the fault check of every CI run plants it and sees the row fail.
+
+The blocks were also run at the crossings of the specification's ranges (`make crossings`, recorded in `doc/crossings.rst`). Every block works there and the whole comparator decides every window. The transconductor's output resistance, 6.3 MOhm to 8.6 MOhm, misses the plan's 10 MOhm at every corner and stands in `signoff/pending`. The offset runs show the terms that it feeds inside their budget.
 
 ## Ports
 
@@ -65,6 +87,18 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The rows th
 | COUNT[2:0] | input | debounce count; TRIP changes after COUNT agreeing decisions in a row (0 acts as 1) |
 | TRIP | output | 1 once enough decisions say INP > INN, 0 once enough say the opposite |
 | DECISION | output | the latest registered decision |
+
+The drawn core has these ports, labelled in its top cell.
+
+| port | description |
+|---|---|
+| INP, INN | input, to the input chopper |
+| CAPP, CAPN | integrating capacitor nodes, the demodulator outputs and the CMFB sense inputs |
+| CHA, CHB | input chopper phases from `spice/phases.sp` |
+| DEM | demodulator phase |
+| VBP, VCN, VCM | tail gate, cascode gate and common-mode reference from the bias |
+| CMO, SG | CMFB output and sink gates, joined outside the core in `spice/erdoc.sp` so that the cmfb bench can open the loop |
+| VDD, VSS | supply rails on Metal5 |
 
 ## Timing
 
@@ -86,10 +120,10 @@ In reset the sequencer holds phase A with int_reset high, strobe low and TRIP an
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run signoff/erdoc.toml`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb) at `CORNER` (default tt).
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws the core, `make picture` renews its picture, and `make crossings` runs the block benches and the decide bench at the crossings, outside CI.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off tool that judges every row of the specification. `.ci/run` installs pytest and checks for the others.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`), Python 3 with pytest, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn core. `.ci/run` installs pytest and checks for the others.
 
 ## Run time
 
-One period of the whole comparator costs about 17 s of CPU at tt. This is the difference between the decide deck run to 67 us and to 11 us (230 s and 35 s of user time for 11.2 periods), measured with six other simulations sharing the 8 cores. The `.ci/run` of commits 8c8e976 and 125bc45 took 30 minutes of wall time on 8 cores (227 CPU minutes), with nothing else running. Earlier runs of the same configuration took 36 and 39 minutes while other simulations shared the cores. The offset row's 60 runs of 13 periods each take most of it.
+One period of the whole comparator with the core extracted costs about 17 s of CPU at tt. This is the difference between the decide deck run to 67 us and to 11 us (224 s and 32 s of user time for 11.2 periods), measured with the two runs alone on the 8 cores. The `.ci/run` of commit 717da1c in a clean clone took 43.6 minutes of wall time on 8 cores (328 CPU minutes), with nothing else running. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the spec check of `signoff/erdoc.toml` 43.2 minutes. The offset row's 60 runs of about 12 periods each and the supply_shift row's 15 runs of about 22 periods take most of it. The first run with the core extracted took 50.6 minutes, before the trip-point search was narrowed to the bracket that the latch term needs (`doc/notes.rst`).
