@@ -2,10 +2,10 @@ erdoc supply: trip point at 1.14 V and then at 1.26 V on one mismatch sample, in
 
 .include common/rig.sp
 
-* the supplies ramp in 1 us after the last decision of the first search (window 10, three
-* windows and the seven steps of common/search.sp), so the second search sees 1.26 V from its
-* first window on
-.param supply_start=1.14 supply_end=1.26 supply_switch={start+10*period+1.4*tick}
+* the supplies ramp in 1 us after the last decision of the first search (window 5, the five
+* steps of common/search.sp), inside the settling window between the searches, so the second
+* search sees 1.26 V from its first window on
+.param supply_start=1.14 supply_end=1.26 supply_switch={start+5*period+1.4*tick}
 
 .control
 set supplies = ( 1.14 1.26 )

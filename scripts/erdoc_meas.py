@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-PROBE = 100e-6
+MIN_STEPS = 4  # fewer bisection windows than this cannot bracket a trip point at 1 uV in 16 uV
 CAPACITANCE = 3e-12
 WINDOW = 14 * 312.5e-9
 
@@ -46,22 +46,36 @@ def need(entry, *keys):
 
 # offset and supply
 
-def search(windows):
-    """Gain, offsets and trip point from the windows of one trip-point search."""
-    by_number = {int(need(window, "window")[0]): window for window in windows}
-    if not {1, 2, 3} <= set(by_number) or len(by_number) < 5:
-        raise MeasureError(f"the search has windows {sorted(by_number)}, and needs 1 to 3 and at least two bisection steps")
-    zero, swap_b, swap_a, preamp_zero = need(by_number[2], "closed", "swap_b", "swap_a", "preamp")
-    probed, preamp_probed, probe = need(by_number[3], "closed", "preamp", "input")
-    if abs(probe - PROBE) > 1e-9 or need(by_number[2], "input")[0] != 0:
-        raise MeasureError("windows 2 and 3 must run at 0 and at +100 uV")
-    gain = (probed - zero) / probe
-    if gain <= 0:
-        raise MeasureError(f"the gain is {gain:.4g}: the integrator moved the wrong way for +100 uV")
-    preamp_gain = (preamp_probed - preamp_zero) / probe
+def slope(points):
+    """Least-squares slope of (x, y) points."""
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread <= 0:
+        raise MeasureError("the search ran every window at one input, so it gives no gain")
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
 
-    above = [need(window, "input")[0] for number, window in by_number.items() if number > 3 and need(window, "decision")[0] > 0.5]
-    below = [need(window, "input")[0] for number, window in by_number.items() if number > 3 and need(window, "decision")[0] <= 0.5]
+
+def search(windows):
+    """Gain, offsets and trip point from the windows of one trip-point search.
+
+    Window 1 runs at zero input and every window is a bisection step; the gain is the slope of the
+    integrator voltage at the window's end against the input over all of them.
+    """
+    by_number = {int(need(window, "window")[0]): window for window in windows}
+    if sorted(by_number) != list(range(1, len(by_number) + 1)) or len(by_number) < MIN_STEPS:
+        raise MeasureError(f"the search has windows {sorted(by_number)}, and needs 1 to {MIN_STEPS} at least, in a row")
+    zero, swap_b, swap_a, first = need(by_number[1], "closed", "swap_b", "swap_a", "input")
+    if first != 0:
+        raise MeasureError(f"window 1 must run at zero input, and ran at {first:g} V")
+    rows = [need(window, "input", "closed", "preamp", "decision") for window in by_number.values()]
+    gain = slope([(level, closed) for level, closed, _, _ in rows])
+    if gain <= 0:
+        raise MeasureError(f"the gain is {gain:.4g}: the integrator moved the wrong way for a positive input")
+    preamp_gain = slope([(level, preamp) for level, _, preamp, _ in rows])
+
+    above = [level for level, _, _, decided in rows if decided > 0.5]
+    below = [level for level, _, _, decided in rows if decided <= 0.5]
     if not above or not below:
         raise MeasureError("every bisection step decided the same way, so the trip point lies outside the bracket")
     if min(above) <= max(below):
@@ -120,7 +134,8 @@ def supply(text):
     low, high = search(groups["1.14"]), search(groups["1.26"])
     return {"trip_low_uv": low["offset_uv"], "trip_high_uv": high["offset_uv"],
             "trip_shift_uv": abs(high["offset_uv"] - low["offset_uv"]),
-            "gain_low": low["gain"], "gain_high": high["gain"]}
+            "gain_low": low["gain"], "gain_high": high["gain"],
+            "resolution_uv": max(low["resolution_uv"], high["resolution_uv"])}
 
 
 # decide and step

@@ -11,59 +11,70 @@ import erdoc_meas as meas  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-def search_log(trip, gain=300.0, prelatch=20e-6, supply="corner", swap=1.5e-3, flip=False, volts=None):
+SPAN, STEPS = 16e-6, 5  # as in benches/common/search.sp
+
+
+def search_log(trip, gain=300.0, prelatch=3e-6, supply="corner", swap=1.5e-3, flip=False, volts=None, a1=7.5):
     """The records of one search, as the deck writes them, for a comparator with these figures."""
     zero = -gain * prelatch
     volts = volts or (1.2 if supply == "corner" else float(supply))
-    lines = [f"rec supply {supply} start 6.25e-06",
-             f"rec window 1 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 supply {volts} decision 1",
-             f"rec window 2 input 0 closed {zero} swap_b {swap} swap_a {-swap} preamp 0 supply {volts} decision 1",
-             f"rec window 3 input 1e-4 closed {zero + gain * 1e-4} swap_b {swap} swap_a {-swap} preamp 7.5e-4 supply {volts} decision 1"]
-    low, high = prelatch - 256e-6, prelatch + 256e-6
-    for window in range(4, 13):
-        level = (low + high) / 2
+    lines = [f"rec supply {supply} start 6.25e-06"]
+    low, high, level = -SPAN, SPAN, 0.0
+    for window in range(1, STEPS + 1):
         decided = (level > trip) != flip
-        lines.append(f"rec window {window} input {level} closed 0 swap_b 0 swap_a 0 preamp 0 supply {volts} decision {int(decided)}")
+        ripple = f"swap_b {swap} swap_a {-swap}" if window == 1 else "swap_b 0 swap_a 0"
+        lines.append(f"rec window {window} input {level} closed {zero + gain * level} {ripple} "
+                     f"preamp {a1 * level} supply {volts} decision {int(decided)}")
         if decided:
             high = level
         else:
             low = level
+        level = (low + high) / 2
     return "\n".join(lines) + "\n"
 
 
 # offset
 
 def test_offset_known_trip_and_gain():
-    figures = meas.offset(search_log(trip=37e-6))
-    assert figures["offset_uv"] == pytest.approx(37, abs=1.0)
-    assert figures["offset_abs_uv"] == pytest.approx(37, abs=1.0)
+    figures = meas.offset(search_log(trip=7.3e-6))
+    assert figures["offset_uv"] == pytest.approx(7.3, abs=0.6)
+    assert figures["offset_abs_uv"] == pytest.approx(7.3, abs=0.6)
+    assert figures["resolution_uv"] == pytest.approx(1.0, rel=1e-6)
     assert figures["gain"] == pytest.approx(300, rel=1e-6)
-    assert figures["prelatch_uv"] == pytest.approx(20, rel=1e-6)
-    assert figures["latch_term_uv"] == pytest.approx(17, abs=1.0)
+    assert figures["prelatch_uv"] == pytest.approx(3, rel=1e-6)
+    assert figures["latch_term_uv"] == pytest.approx(4.3, abs=0.6)
     assert figures["a1"] == pytest.approx(7.5, rel=1e-6)
-    assert figures["vc_mv"] == pytest.approx(4 * 1.5 / 300 * 1e3 / 1e3, rel=1e-6)
+    assert figures["vc_mv"] == pytest.approx(4 * 1.5 / 300, rel=1e-6)
     assert figures["ripple_mv"] == pytest.approx(1.5, rel=1e-6)
 
 
 def test_offset_negative_trip_keeps_its_sign():
-    figures = meas.offset(search_log(trip=-45e-6, prelatch=-30e-6))
-    assert figures["offset_uv"] == pytest.approx(-45, abs=1.0)
-    assert figures["offset_abs_uv"] == pytest.approx(45, abs=1.0)
+    figures = meas.offset(search_log(trip=-11.2e-6, prelatch=-4e-6, gain=180.0))
+    assert figures["offset_uv"] == pytest.approx(-11.2, abs=0.6)
+    assert figures["offset_abs_uv"] == pytest.approx(11.2, abs=0.6)
+    assert figures["gain"] == pytest.approx(180, rel=1e-6)
 
 
 def test_offset_swapped_decisions_fail():
     with pytest.raises(meas.MeasureError):
-        meas.offset(search_log(trip=37e-6, flip=True))
+        meas.offset(search_log(trip=7.3e-6, flip=True))
 
 
-def test_offset_trip_outside_bracket_fails():
+@pytest.mark.parametrize("trip", [40e-6, -40e-6])
+def test_offset_trip_outside_bracket_fails(trip):
     with pytest.raises(meas.MeasureError, match="outside the bracket"):
-        meas.offset(search_log(trip=900e-6))
+        meas.offset(search_log(trip=trip))
 
 
 def test_offset_missing_window_fails():
     text = "\n".join(line for line in search_log(trip=0).splitlines() if not line.startswith("rec window 3 "))
     with pytest.raises(meas.MeasureError):
+        meas.offset(text)
+
+
+def test_offset_first_window_off_zero_fails():
+    text = search_log(trip=2e-6).replace("rec window 1 input 0.0 ", "rec window 1 input 1e-06 ", 1)
+    with pytest.raises(meas.MeasureError, match="zero input"):
         meas.offset(text)
 
 
@@ -83,18 +94,19 @@ def test_offset_case_file():
     text = (CASES / "offset_run.log").read_text()
     assert search_log(trip=-12.5e-6, gain=250.0, prelatch=-8e-6) in text
     figures = meas.offset(text)
-    assert figures["offset_uv"] == pytest.approx(-12.5, abs=1.0)
+    assert figures["offset_uv"] == pytest.approx(-12.5, abs=0.6)
     assert figures["gain"] == pytest.approx(250, rel=1e-6)
 
 
 # supply
 
-@pytest.mark.parametrize("low, high", [(10e-6, 25e-6), (25e-6, 10e-6)])
+@pytest.mark.parametrize("low, high", [(3e-6, 12e-6), (12e-6, 3e-6)])
 def test_supply_shift_is_a_magnitude_in_both_orders(low, high):
     text = search_log(trip=low, supply="1.14") + search_log(trip=high, supply="1.26")
     figures = meas.supply(text)
-    assert figures["trip_shift_uv"] == pytest.approx(15, abs=1.5)
-    assert figures["trip_low_uv"] == pytest.approx(low * 1e6, abs=1.0)
+    assert figures["trip_shift_uv"] == pytest.approx(9, abs=1.2)
+    assert figures["trip_low_uv"] == pytest.approx(low * 1e6, abs=0.6)
+    assert figures["resolution_uv"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_supply_window_at_the_wrong_supply_fails():

@@ -1,9 +1,11 @@
 * trip-point search shared by the offset and supply benches
-* in each search, window 1 settles, window 2 runs at 0 and window 3 at +100 uV, then the input is
-* bisected in a bracket of 2*span around the trip point that windows 2 and 3 predict. the bracket
-* only has to hold the latch term, at most 8.5 uV over the 60 offset samples of the extracted core,
-* so 64 uV and seven steps keep the 1 uV resolution.
-* searches follow each other in one transient, with one more settling window between them.
+* each search bisects the input in a bracket of 2*span around zero, where the chopper puts the
+* trip point, from the first window after the settling time on. the bracket only has to hold the
+* offset, at most 8.65 uV over the 60 offset samples of the extracted core, so 16 uV on each side
+* and five steps give 1 uV resolution. a trip point outside the bracket makes every step decide
+* the same way, and the measurement then fails. the first window runs at zero input and gives the
+* integrator voltage at zero, and every window gives a point of the gain line.
+* searches follow each other in one transient, with one settling window between them.
 
 vinp inp_source 0 dc {vcm}
 rinp inp_source inp 1k
@@ -14,10 +16,9 @@ rinn inn_source inn 1k
 let tick = 312.5e-9
 let period = 16*tick
 let common = 0.3
-let probe = 100e-6
-let span = 64e-6
-let steps = 7
-let windows = 3 + steps
+let span = 16e-6
+let steps = 5
+let windows = steps
 let first = 6.4e-6
 let finish = first + ($searches*(windows + 1) - 1)*period + tick
 
@@ -28,6 +29,8 @@ let base = 0
 
 foreach label $supplies
   echo "rec supply $label start $&start"
+  let low = -span
+  let high = span
   let input = 0
   alter vinp dc = common
   alter vinn dc = common
@@ -66,24 +69,12 @@ foreach label $supplies
     echo "rec window $&k input $&input closed $&closed swap_b $&swap_b swap_a $&swap_a preamp $&preamp supply $&supply decision $&decided"
 
     * next input
-    if k eq 2
-      let zero = closed
-      let input = probe
+    if decided
+      let high = input
+    else
+      let low = input
     end
-    if k eq 3
-      let gain = (closed - zero)/probe
-      let low = -zero/gain - span
-      let high = -zero/gain + span
-      let input = (low + high)/2
-    end
-    if k gt 3
-      if decided
-        let high = input
-      else
-        let low = input
-      end
-      let input = (low + high)/2
-    end
+    let input = (low + high)/2
     let level = common + input/2
     alter vinp dc = level
     let level = common - input/2
