@@ -55,7 +55,7 @@ The locked corners pair slow devices with cold, low supply and high-value passiv
 Results
 -------
 
-The figures come from one ``make crossings`` of commit a567bbf (4 min 33 s of wall time, 34 CPU minutes on 8 cores). The block benches simulate the schematics of the blocks from ``spice/``. The decide bench simulates the whole comparator with the drawn core extracted and the other blocks as schematics. No mismatch was drawn.
+The figures come from one ``make crossings`` of commit 6bf1707 (5 min 20 s of wall time, 41 CPU minutes on 8 cores). The block benches simulate the schematics of the blocks from ``spice/``. The decide bench simulates the whole comparator with the drawn core extracted and the other blocks as schematics, with trtol kept at 7 as in ``signoff/erdoc.toml`` and reltol 1e-4 for every bench. No mismatch was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -213,23 +213,23 @@ The figures come from one ``make crossings`` of commit a567bbf (4 min 33 s of wa
    * - chopper gap into phase B (ns)
      - 0.5 to 5
      - 1.15
-     - 1.30
-     - 1.03
+     - 1.31
+     - 1.04
      - 1.18
-     - 1.56
+     - 1.57
      - 0.84
-     - 1.30
-     - 1.03
+     - 1.31
+     - 1.04
    * - chopper gap into phase A (ns)
      - 0.5 to 5
-     - 1.21
-     - 1.38
-     - 1.08
-     - 1.23
-     - 1.64
+     - 1.22
+     - 1.39
+     - 1.09
+     - 1.24
+     - 1.65
      - 0.89
-     - 1.38
-     - 1.08
+     - 1.39
+     - 1.09
 
 Every block works at every crossing, and the whole comparator decides every window correctly. The integrator reset leaves no difference at all without mismatch, so the reset time to 1 uV is the figure that shows margin: the reset is 469 ns long.
 
