@@ -233,7 +233,7 @@ The figures come from one ``make crossings`` of commit 6bf1707 (5 min 20 s of wa
 
 Every block works at every crossing, and the whole comparator decides every window correctly. The integrator reset leaves no difference at all without mismatch, so the reset time to 1 uV is the figure that shows margin: the reset is 469 ns long.
 
-One target is missed at every corner, the crossings included: the transconductor output resistance is 6.3 MOhm to 8.6 MOhm with the plates up to 0.1 V apart, where the plan asked for 10 MOhm a node. The plan wanted 10 MOhm so that the second-order leak term, Vc·Tw²/(32τ²), stays under 2 uV. With 6.3 MOhm and 3 pF, τ is 19 us and the term is 1.7 uV for each mV of chopped offset. The offset bench of the clean-clone ``.ci/run`` of commit 717da1c measures the whole of the terms that follow Vc at -1.0 uV/mV to -2.1 uV/mV, so a 3-sigma Vc of 1.0 mV leaves about 2 uV, inside the 5 uV that the offset budget gives these terms. The miss stands in ``signoff/pending`` with its figure.
+One target is missed at every corner, the crossings included: the transconductor output resistance is 6.3 MOhm to 8.6 MOhm with the plates up to 0.1 V apart, where the plan asked for 10 MOhm a node. The plan wanted 10 MOhm so that the second-order leak term, Vc·Tw²/(32τ²), stays under 2 uV. With 6.3 MOhm and 3 pF, τ is 19 us and the term is 1.7 uV for each mV of chopped offset. The offset bench of the clean-clone ``.ci/run`` of commit e4cda40 measures the whole of the terms that follow Vc at -1.0 uV/mV to -2.2 uV/mV, so a 3-sigma Vc of 1.0 mV leaves about 2 uV, inside the 5 uV that the offset budget gives these terms. The miss stands in ``signoff/pending`` with its figure.
 
 The bench holds the plate difference and lets the common-mode feedback set the common mode, as in operation. With the plates 0.3 V apart, the common mode rises by 50 mV, so the plates reach 0.32 V and 0.62 V at tt rather than 0.25 V and 0.55 V, and the output resistance falls to about 1 MOhm on the high plate, where the input pair leaves saturation. The largest ripple that the offset runs of the same commit show is 84.5 mV, inside that range.
 

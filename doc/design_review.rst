@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, a second review followed the first circuit, and a third came before the core was drawn. The tables keep each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the clean-clone ``.ci/run`` of commit 717da1c, with the drawn core extracted and the other blocks as schematics, and name the bench, corner and samples.
+The plan was reviewed before any circuit existed, a second review followed the first circuit, and a third came before the core was drawn. The tables keep each finding, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the clean-clone ``.ci/run`` of commit e4cda40, with the drawn core extracted and the other blocks as schematics, and name the bench, corner and samples.
 
 Findings of the first review
 ----------------------------
@@ -24,12 +24,12 @@ Findings of the first review
      - Charge shared by the gm output nodes at the demodulator swap leaves -Vc·Cp/C at the input, adding linearly to the leak residual.
      - high
      - A, B, A window, CMFB sensing the capacitor side, Cp at most 50 fF, Rout at least 10 MOhm.
-     - Offset bench, all 60 samples. The offset before the latch follows Vc at -1.3 uV/mV (tt), -2.1 uV/mV (ss_cold) and -1.0 uV/mV (ff_hot), a least-squares fit over each corner's samples. The sample with the largest Vc at ss_cold (sample 12, Vc = 0.89 mV) has -2.24 uV before the latch. A 3-sigma Vc of 1.0 mV therefore leaves about 2 uV, inside the 5 uV budget. The core_nodes bench of ``signoff/core.toml`` measures 31.4 fF to 32.0 fF on each gm output node of the extracted core, and its gm_output_capacitance row holds them to 50 fF. The gm output resistance is 6.3 MOhm to 8.6 MOhm, below the 10 MOhm asked for (``doc/crossings.rst``), which the fit above already contains.
+     - Offset bench, all 60 samples. The offset before the latch follows Vc at -1.4 uV/mV (tt), -2.2 uV/mV (ss_cold) and -1.0 uV/mV (ff_hot), a least-squares fit over each corner's samples. The sample with the largest Vc at ss_cold (sample 12, Vc = 0.89 mV) has -2.28 uV before the latch. A 3-sigma Vc of 1.0 mV therefore leaves about 2 uV, inside the 5 uV budget. The core_nodes bench of ``signoff/core.toml`` measures 31.4 fF to 32.0 fF on each gm output node of the extracted core, and its gm_output_capacitance row holds them to 50 fF. The gm output resistance is 6.3 MOhm to 8.6 MOhm, below the 10 MOhm asked for (``doc/crossings.rst``), which the fit above already contains.
    * - 3
      - The gain budget assumed gm/Id of 30 to 32 /V, so G was overstated.
      - medium
      - gm/Id of 25 /V at 27 C and 21 /V at 85 C, A1 about 7.5, gm2 27 uS at 1.1 uA a device.
-     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 247 to 272 at tt, 358 to 397 at ss_cold and 185 to 201 at ff_hot. A1 is 7.8 to 8.2, 10.6 to 11.1 and 6.0 to 6.3. gm2 is 21.7 to 22.8 uS at tt. The gm block bench of ``make crossings`` measures gm2 directly: 27.1 uS at tt, 23.0 uS to 33.3 uS over the crossings. gm2 from block measurements in the model bench is later work.
+     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 247 to 272 at tt, 358 to 397 at ss_cold and 185 to 201 at ff_hot. A1 is 7.8 to 8.2, 10.5 to 11.1 and 6.0 to 6.3. gm2 is 21.7 to 22.9 uS at tt. The gm block bench of ``make crossings`` measures gm2 directly: 27.1 uS at tt, 23.0 uS to 33.3 uS over the crossings. gm2 from block measurements in the model bench is later work.
    * - 4
      - The model agreement row ran at nominal, where any model trips near zero.
      - medium

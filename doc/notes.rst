@@ -79,9 +79,10 @@ A comparison written with ">" inside a .control block was read as an output redi
 The first whole run of ``signoff/erdoc.toml`` with the core extracted took 50.6 minutes of wall time on 8 cores (379 CPU minutes, with other simulations on the cores part of the time), against the 45 minutes that CI may take.
   The extracted core has 152 devices (every finger and dummy on its own) and 267 wiring capacitors, so a period costs more than on the schematic. The trip-point search also spent nine bisection steps on a 512 uV bracket, where the largest latch term over the 60 offset samples was 8.5 uV.
   The search then bracketed 64 uV on each side of the predicted trip point and took seven steps, which kept the 1 uV resolution and saved two periods of each offset run and four of each supply run (an offset run at tt went from 221 s to 185 s of CPU with the same trip point). KLU in place of the default solver and a 40 ns time step limit saved 1% and 5% and were left out.
-  A whole clean-clone ``.ci/run`` then took 43.6 minutes on 8 cores (328 CPU minutes), against the 30 that CI aims at. On the machine of the next runs the same offset run at tt took 305 s of CPU in place of 185 s, with three runs on the cores, so CI would take over an hour there. The offset bench alone takes about three quarters of the CPU.
+  A whole clean-clone ``.ci/run`` then took 43.6 minutes on 8 cores (328 CPU minutes), against the 30 that CI aims at. On the machine of the next runs the same offset run at tt took 305 s of CPU in place of 185 s, with three runs on the cores, so by that ratio CI would take about 70 minutes there. The offset bench alone takes about three quarters of the CPU.
   The log of every transient says "Reducing trtol to 1 for xspice 'A' devices": the co-simulated sequencer is an XSPICE device, and ngspice then tightens the time-step control of the whole circuit sevenfold. ``set xtrtol=7`` in the configuration's spice init keeps the default; one offset run at tt (the first mismatch sample, ngspice alone on a core) went from 305 s to 197 s of CPU, and the integrator voltage at zero input moved by 0.4 uV, 1.6 nV at the input. reltol 5e-4 in place of 1e-4 saved 29% more on a short run of the same deck and moved that voltage by 0.1 uV; the kit's notes name reltol 1e-4 against "timestep too small", so every bench was run with both changes at tt, ss_cold and ff_hot (signoff sim, two mismatch samples for offset and supply) before they were kept: no run stopped, and every figure stayed within the search's 1 uV resolution, 0.05 ns on the chopper gaps and 0.01 us on the step latency of the runs before.
   The search no longer spends a settling window and a +100 uV probe window before it bisects: it bisects from the first window on, in 16 uV on each side of zero with five steps, which still gives 1 uV resolution and holds the largest offset with twice the room. The gain now comes from the slope of the integrator voltage against the input over the five windows. A trip point outside the bracket makes every step decide alike, and the measurement fails on it.
+  With the three changes the clean-clone ``.ci/run`` of commit e4cda40 took 22.8 minutes on 8 cores (about 170 CPU minutes).
 
 A clean-clone ``.ci/run`` of the drawn core that shared the 8 cores with a second one gave no step figure: ngspice had not finished the step bench after its 10 minutes (signoff run, step row at every corner).
   With the arrivals at ticks 9.25 and 9.75 the bench runs 28 periods, about 8 minutes alone, and twice that on shared cores.

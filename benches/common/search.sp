@@ -1,7 +1,7 @@
 * trip-point search shared by the offset and supply benches
 * each search bisects the input in a bracket of 2*span around zero, where the chopper puts the
 * trip point, from the first window after the settling time on. the bracket only has to hold the
-* offset, at most 8.65 uV over the 60 offset samples of the extracted core, so 16 uV on each side
+* offset, under 9 uV over the 60 offset samples of the extracted core, so 16 uV on each side
 * and five steps give 1 uV resolution. a trip point outside the bracket makes every step decide
 * the same way, and the measurement then fails. the first window runs at zero input and gives the
 * integrator voltage at zero, and every window gives a point of the gain line.

@@ -18,38 +18,38 @@ The analog blocks are hand-written SPICE on the PDK's devices, one block a file 
 
 ## Results
 
-The figures are from `.ci/run` of commit 717da1c in a clean clone with an empty HOME, which runs `signoff run` on `signoff/core.toml` and `signoff/erdoc.toml`. The drawn core (input chopper, preamplifier, transconductor and demodulator) is simulated from its extracted netlist (Magic, capacitance only) in every row. The integrator, latch, bias and standard-cell drivers are simulated from their SPICE schematics with estimated wire loads. signoff's tables for `signoff/erdoc.toml` say "on the schematic" for these rows, while each run folder's `cells.spice` holds the core as Magic extracted it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws. The two commits after 717da1c that touch the project move the core benches onto one shared fixture (84a0b05, whose clean-clone run gave the same core figures) and let the step bench run for 30 minutes (81d93ea, whose step bench gave the same figures at the three corners in a clean clone, 7 min 33 s of wall time).
+The figures are from `.ci/run` of commit e4cda40 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on `signoff/core.toml` and `signoff/erdoc.toml`. The drawn core (input chopper, preamplifier, transconductor and demodulator) is simulated from its extracted netlist (Magic, capacitance only) in every row. The integrator, latch, bias and standard-cell drivers are simulated from their SPICE schematics with estimated wire loads. signoff's tables for `signoff/erdoc.toml` say "on the schematic" for these rows, while each run folder's `cells.spice` holds the core as Magic extracted it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical, function (wrong or missing trips) | decide | 0 | 0 of 12 | 0 of 12 | 0 of 12 | met |
 | noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 14.5 | 11.8 | 17.6 | met |
-| offset, worst magnitude over 20 samples | offset | 100 uV | 6.88 | 5.40 | 8.65 | met |
+| offset, worst magnitude over 20 samples (1 uV resolution) | offset | 100 uV | 6.5 | 5.5 | 8.5 | met |
 | step latency, COUNT = 1, worst of eight steps | step | 12 us | 7.27 | 7.27 | 7.27 | met |
-| supply_shift, worst over 5 samples | supply | 20 uV | 0.83 | 1.02 | 1.17 | met |
+| supply_shift, worst over 5 samples (1 uV resolution) | supply | 20 uV | 0 | 0 | 1 | met |
 | supply_current at 1.2 V and 27 C | idd | 90 uA | 43.1 | 42.8 | 43.2 | met |
 | cmfb_stability, phase margin | cmfb | 60 deg min | 88.1 | 88.3 | 87.8 | met |
 | sequencer_reset, unknown outputs after reset | sequencer | 0 | 0 | | | met |
-| chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.15, 1.21 | 1.30, 1.38 | 1.03, 1.08 | met |
+| chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.33, 1.43 | 1.04, 1.11 | met |
 | core_noise, drawn core alone | core_noise | 30 nV/rtHz | 14.5 | 11.8 | 17.6 | met |
 | gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 31.4 | 31.5 | 32.0 | met |
-| offset_stretch | offset | 30 uV | 6.88 | 5.40 | 8.65 | met |
+| offset_stretch | offset | 30 uV | 6.5 | 5.5 | 8.5 | met |
 | noise_stretch | noise | 15 nV/rtHz | 14.5 | 11.8 | 17.6 | missed at ff_hot |
 | model_agreement, sequencer_bench, flow rows | | | | | | not built |
 
 The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The sequencer and drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench). The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
 
-The same offset runs print the terms behind the offset of each sample.
+Each trip point comes from a bisection of five windows in 16 uV on each side of zero, so it is known to 1 uV and printed as the middle of its last 1 uV step, and a supply shift reads 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the five windows.
 
 | figure (20 samples each) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gain G to the end of the window | 247 to 272 | 358 to 397 | 185 to 201 |
-| preamplifier gain A1 | 7.8 to 8.2 | 10.6 to 11.1 | 6.0 to 6.3 |
-| gm2 from G, A1 and the nominal 3 pF | 21.7 to 22.8 uS | 23.1 to 24.6 uS | 21.1 to 22.0 uS |
+| preamplifier gain A1 | 7.8 to 8.2 | 10.5 to 11.1 | 6.0 to 6.3 |
+| gm2 from G, A1 and the nominal 3 pF | 21.7 to 22.9 uS | 23.1 to 24.6 uS | 21.1 to 22.0 uS |
 | chopped offset Vc, sigma | 0.32 mV | 0.30 mV | 0.34 mV |
 | peak ripple on the capacitors | 61.4 mV | 84.5 mV | 49.4 mV |
-| offset before the latch against Vc | -1.3 uV/mV | -2.1 uV/mV | -1.0 uV/mV |
-| latch term referred to the input, sigma | 2.1 uV | 1.4 uV | 3.1 uV |
+| offset before the latch against Vc | -1.4 uV/mV | -2.2 uV/mV | -1.0 uV/mV |
+| latch term referred to the input, sigma | 2.0 uV | 1.4 uV | 3.3 uV |
 
 The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With 0.3 pF a gate at 85 C, that is 181 uV rms, which adds about 0.25 nV/rtHz to the .noise estimate. The estimate above does not include it, because .noise sees no switching.
 
@@ -126,4 +126,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit'
 
 ## Run time
 
-One period of the whole comparator with the core extracted costs about 17 s of CPU at tt. This is the difference between the decide deck run to 67 us and to 11 us (224 s and 32 s of user time for 11.2 periods), measured with the two runs alone on the 8 cores. The `.ci/run` of commit 717da1c in a clean clone took 43.6 minutes of wall time on 8 cores (328 CPU minutes), with nothing else running. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the spec check of `signoff/erdoc.toml` 43.2 minutes. The offset row's 60 runs of about 12 periods each and the supply_shift row's 15 runs of about 22 periods take most of it. The first run with the core extracted took 50.6 minutes, before the trip-point search was narrowed to the bracket that the latch term needs (`doc/notes.rst`).
+One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit e4cda40 in a clean clone took 22.8 minutes of wall time on 8 cores (about 170 CPU minutes), with nothing else running. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the spec check of `signoff/erdoc.toml` 22.4 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
