@@ -310,6 +310,20 @@ def twisted_risers(canvas, outer, inner, outer_end, inner_end, s=1):
     canvas.via(middle, -CROSSING, "metal2", "metal3", s, along="x")
     canvas.wire("metal3", [(middle, -CROSSING), (outer, -CROSSING), (outer, -outer_end)], s)
 
+def tie_rows(canvas, left_edge, right_edge, tap_row, risers):
+    """Substrate ties along the top and bottom of a switch block, joined on both sides by Metal2
+    risers; returns the VSS pads."""
+    width = right_edge - left_edge - 0.2
+    vss = []
+    for t in (1, -1):
+        canvas.device("ptap1", left_edge + 0.1, tap_row, width, 0.5, t=t, w=f"{width:g}u", l="0.5u")
+        for u in risers:
+            canvas.via(u, tap_row + 0.25, "metal1", "metal3", t=t)
+            vss.append(canvas.pad(u, tap_row + 0.25, t=t))
+    for u in risers:
+        canvas.wire("metal2", [(u, tap_row + 0.25), (u, -(tap_row + 0.25))], width=0.3)
+    return vss
+
 # input chopper
 
 # switch rows: pmos next to the horizontal axis in one well, nmos outside
@@ -437,16 +451,7 @@ def draw_chopper_supplies(canvas):
     canvas.rect("nwell", CHOPPER_LEFT_WELL, -(CHOPPER_PMOS_ROW + CHOPPER_SWITCH_W + 0.31), -CHOPPER_LEFT_WELL, CHOPPER_PMOS_ROW + CHOPPER_SWITCH_W + 0.31)
     canvas.wire("metal2", [(CHOPPER_VDD_TAP, 0), (-CHOPPER_VDD_TAP, 0)])
 
-    # substrate ties along the top and bottom, joined on both sides
-    width = CHOPPER_RIGHT_EDGE - CHOPPER_LEFT_EDGE - 0.2
-    vss = []
-    for t in (1, -1):
-        canvas.device("ptap1", CHOPPER_LEFT_EDGE + 0.1, CHOPPER_TAP_ROW, width, 0.5, t=t, w=f"{width:g}u", l="0.5u")
-        for u in (CHOPPER_VSS_RISER, CHOPPER_VSS_RISER_RIGHT):
-            canvas.via(u, CHOPPER_TAP_ROW + 0.25, "metal1", "metal3", t=t)
-            vss.append(canvas.pad(u, CHOPPER_TAP_ROW + 0.25, t=t))
-    for u in (CHOPPER_VSS_RISER, CHOPPER_VSS_RISER_RIGHT):
-        canvas.wire("metal2", [(u, CHOPPER_TAP_ROW + 0.25), (u, -(CHOPPER_TAP_ROW + 0.25))], width=0.3)
+    vss = tie_rows(canvas, CHOPPER_LEFT_EDGE, CHOPPER_RIGHT_EDGE, CHOPPER_TAP_ROW, (CHOPPER_VSS_RISER, CHOPPER_VSS_RISER_RIGHT))
     vdd = [canvas.pad(CHOPPER_VDD_TAP, 0), canvas.pad(-CHOPPER_VDD_TAP, 0)]
     return {"VDD": vdd, "VSS": vss}
 
@@ -1065,16 +1070,7 @@ def draw_demod_supplies(canvas):
     for t in (1, -1):
         canvas.wire("metal2", [(DEMOD_VDD_TAP, 0), (DEMOD_VDD_TAP, DEMOD_VDD_TRACK), (-DEMOD_VDD_TAP, DEMOD_VDD_TRACK), (-DEMOD_VDD_TAP, 0)], t=t)
 
-    # substrate ties along the top and bottom, joined on both sides
-    width = DEMOD_RIGHT_EDGE - DEMOD_LEFT_EDGE - 0.2
-    vss = []
-    for t in (1, -1):
-        canvas.device("ptap1", DEMOD_LEFT_EDGE + 0.1, DEMOD_TAP_ROW, width, 0.5, t=t, w=f"{width:g}u", l="0.5u")
-        for u in (DEMOD_VSS_RISER, DEMOD_VSS_RISER_RIGHT):
-            canvas.via(u, DEMOD_TAP_ROW + 0.25, "metal1", "metal3", t=t)
-            vss.append(canvas.pad(u, DEMOD_TAP_ROW + 0.25, t=t))
-    for u in (DEMOD_VSS_RISER, DEMOD_VSS_RISER_RIGHT):
-        canvas.wire("metal2", [(u, DEMOD_TAP_ROW + 0.25), (u, -(DEMOD_TAP_ROW + 0.25))], width=0.3)
+    vss = tie_rows(canvas, DEMOD_LEFT_EDGE, DEMOD_RIGHT_EDGE, DEMOD_TAP_ROW, (DEMOD_VSS_RISER, DEMOD_VSS_RISER_RIGHT))
     vdd = [canvas.pad(DEMOD_VDD_TAP, 0), canvas.pad(-DEMOD_VDD_TAP, 0)]
     return {"VDD": vdd, "VSS": vss}
 
