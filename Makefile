@@ -7,7 +7,7 @@ SEQUENCER := build/rtl/erdoc_seq.vvp
 LAYOUT := build/gds/erdoc_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean
+.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots flow
 
 all: $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) decide --corner $(CORNER)
@@ -20,6 +20,10 @@ $(SEQUENCER): rtl/erdoc_seq.sv benches/cosim/erdoc_seq_cosim.v
 	iverilog -g2012 -o $@ $^
 
 build/rtl/tb_erdoc_seq.vvp: rtl/erdoc_seq.sv tests/seq/tb_erdoc_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/tb_erdoc_seq_model.vvp: rtl/erdoc_seq.sv model/erdoc_model.sv tests/seq/tb_erdoc_seq_model.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
@@ -36,8 +40,9 @@ picture: $(LAYOUT)
 unit:
 	python3 -m pytest -q tests
 
-sequencer: build/rtl/tb_erdoc_seq.vvp
-	vvp -n $<
+sequencer: build/rtl/tb_erdoc_seq.vvp build/rtl/tb_erdoc_seq_model.vvp
+	vvp -n build/rtl/tb_erdoc_seq.vvp
+	vvp -n build/rtl/tb_erdoc_seq_model.vvp
 
 $(BENCHES): $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
@@ -56,5 +61,25 @@ test: unit sequencer signoff
 	@echo "open items, from signoff/pending:"
 	@grep -v '^#' signoff/pending
 
+# sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
+
+# datasheet curves, outside CI. The runs take about 15 minutes on two cores, and the plots are
+# generated files, committed in doc/ with scripts/datasheet_plots.py.
+DATASHEET := benches/datasheet/datasheet.toml
+DATASHEET_BENCHES := wave noise_density idd source
+
+datasheet-runs: $(SEQUENCER) $(LAYOUT)
+	status=0; for bench in $(DATASHEET_BENCHES); do \
+	  $(SIGNOFF) sim $(DATASHEET) $$bench -j 2 --out build/datasheet/$$bench || status=1; done; exit $$status
+
+# the trip-point histogram needs a full signoff run of signoff/erdoc.toml
+OFFSETS ?= build/signoff/erdoc/spec/values.csv
+TRANSFER ?= build/model/transfer.csv
+
+plots:
+	python3 scripts/datasheet_plots.py --runs build/datasheet --offsets $(OFFSETS) --transfer $(TRANSFER) --out doc

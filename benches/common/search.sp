@@ -7,10 +7,12 @@
 * integrator voltage at zero, and every window gives a point of the gain line.
 * searches follow each other in one transient, with one settling window between them.
 
+* source resistance of each input, moved only by the datasheet's source sweep
+.param rsource=1k
 vinp inp_source 0 dc {vcm}
-rinp inp_source inp 1k
+rinp inp_source inp {rsource}
 vinn inn_source 0 dc {vcm}
-rinn inn_source inn 1k
+rinn inn_source inn {rsource}
 
 .control
 let tick = 312.5e-9

@@ -1,0 +1,11 @@
+erdoc source: trip point and gain with the source resistance rsource on each input
+
+.include ../common/rig.sp
+
+.control
+set supplies = ( corner )
+set searches = 1
+.endc
+
+.include ../common/search.sp
+.end

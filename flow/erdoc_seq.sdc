@@ -1,0 +1,23 @@
+current_design erdoc_seq
+
+set clk_period 312.5
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# port budgets
+# chop, demod and int_reset can change on the falling edge, which leaves them half a period
+# against these delays, so the budgets stay well inside 156 ns
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+set inputs [all_inputs -no_clocks]
+set_input_delay {*}$outside -max [expr {0.2 * $clk_period}] $inputs
+set_input_delay {*}$outside -min 0.1 $inputs
+set_output_delay {*}$outside -max [expr {0.2 * $clk_period}] [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -1,0 +1,112 @@
+`timescale 1ns/1ps
+
+module tb_model_trip;
+
+  localparam real TICK = 312.5;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic chop, demod, int_reset, strobe, trip, decision, dec;
+  real  vin = 0.0;
+
+  erdoc_seq sequencer (
+    .clk(clk), .rst_n(rst_n), .count(3'd1), .dec(dec),
+    .chop(chop), .demod(demod), .int_reset(int_reset), .strobe(strobe),
+    .trip(trip), .decision(decision)
+  );
+
+  erdoc_model model (
+    .vin(vin), .chop(chop), .demod(demod), .int_reset(int_reset),
+    .strobe(strobe), .dec(dec)
+  );
+
+  always #(TICK / 2.0) clk = ~clk;
+
+  // one window at a level, decided at the next registered decision
+  real closed;
+  task automatic window(input real level, output logic decided);
+    vin = level;
+    @(negedge strobe);
+    closed = model.v_strobe;
+    #1;
+    decided = decision;
+  endtask
+
+  task automatic load(input string name, inout real value);
+    real given;
+    if ($value$plusargs({name, "=%f"}, given))
+      value = given;
+  endtask
+
+  real low, high, span, level, trip_point, above, below, step;
+  integer steps, windows, levels, index, count, highs;
+  logic decided;
+
+  initial begin
+    load("a1", model.a1);
+    load("vos_pre", model.vos_pre);
+    load("gm2", model.gm2);
+    load("vos_gm", model.vos_gm);
+    load("c", model.c);
+    load("tau", model.tau);
+    load("cp", model.cp);
+    load("vos_latch", model.vos_latch);
+    load("en", model.en);
+    load("latch_noise", model.latch_noise);
+    if (!$value$plusargs("seed=%d", model.seed))
+      model.seed = 1;
+    span = 200e-6;
+    load("span", span);
+    if (!$value$plusargs("steps=%d", steps))
+      steps = 30;
+
+    #(3 * TICK) rst_n = 1'b1;
+    window(0.0, decided);
+
+    // bisection with the noise off
+    low = -span;
+    high = span;
+    for (index = 0; index < steps; index = index + 1) begin
+      level = (low + high) / 2.0;
+      window(level, decided);
+      if (decided)
+        high = level;
+      else
+        low = level;
+    end
+    if (high - low > 1e-9 || high >= span || low <= -span) begin
+      $display("model trip point not bracketed: %g to %g V", low, high);
+      $finish(1);
+    end
+    trip_point = (low + high) / 2.0;
+
+    // gain across the trip point
+    window(trip_point + 10e-6, decided);
+    above = closed;
+    window(trip_point - 10e-6, decided);
+    below = closed;
+    $display("trip_uv = %.6f", trip_point * 1e6);
+    $display("gain = %.6f", (above - below) / 20e-6);
+
+    // transfer curve over noisy windows
+    if ($value$plusargs("windows=%d", windows)) begin
+      if (!$value$plusargs("levels=%d", levels))
+        levels = 41;
+      step = 1e-6;
+      load("level_step", step);
+      model.noisy = 1'b1;
+      $display("transfer input_uv,fraction_high");
+      for (index = 0; index < levels; index = index + 1) begin
+        level = trip_point + (index - (levels - 1) / 2) * step;
+        highs = 0;
+        for (count = 0; count < windows; count = count + 1) begin
+          window(level, decided);
+          highs = highs + decided;
+        end
+        $display("transfer %.4f,%.4f", level * 1e6, 1.0 * highs / windows);
+      end
+    end
+    $finish;
+  end
+
+endmodule

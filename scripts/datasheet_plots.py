@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+"""Datasheet curves of ERDOC as small PNGs, generated from the results of `make datasheet-runs`."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+TICK_NS = 312.5
+RESOLUTION_UV = 1
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SIZE = (6.4, 4.0)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+# readers
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlotError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def read_values(path):
+    """The rows of a spec/values.csv as dicts, with the value as a float."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        table = list(csv.reader(stream))
+    if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise PlotError(f"{path} does not start with the header row,where,value,unit,netlist")
+    rows = []
+    for line, entry in enumerate(table[1:], start=2):
+        if len(entry) != 5:
+            raise PlotError(f"{path}:{line}: {len(entry)} fields, not 5")
+        row, where, value, unit, netlist = entry
+        rows.append({"row": row, "where": where, "value": number(value, f"{path}:{line}"), "unit": unit, "netlist": netlist})
+    if not rows:
+        raise PlotError(f"{path} holds no values")
+    return rows
+
+
+def parse_where(where):
+    """'tt vdd=1.14 sample 3' as ('tt', {'vdd': 1.14}, 3)."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise PlotError(f"'{where}' names no corner")
+    corner, conditions, sample = words[0], {}, None
+    rest = words[1:]
+    if len(rest) >= 2 and rest[-2] == "sample":
+        if not rest[-1].isdigit():
+            raise PlotError(f"'{where}' has no sample number")
+        sample, rest = int(rest[-1]), rest[:-2]
+    for word in rest:
+        name, equals, value = word.partition("=")
+        if not equals or not name:
+            raise PlotError(f"'{where}': '{word}' is not NAME=VALUE")
+        conditions[name] = number(value, where)
+    return corner, conditions, sample
+
+
+def pick(rows, name):
+    """(corner, conditions, sample, value) of every row called name."""
+    found = [(*parse_where(row["where"]), row["value"]) for row in rows if row["row"] == name]
+    if not found:
+        raise PlotError(f"no row '{name}' among the values")
+    return found
+
+
+def read_columns(path, names):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as {column: [floats]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != names:
+        raise PlotError(f"{path} must have the columns {' '.join(names)}")
+    columns = {name: [] for name in names}
+    for line, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise PlotError(f"{path}:{line}: {len(words)} columns, not {len(names)}")
+        for name, word in zip(names, words):
+            columns[name].append(number(word, f"{path}:{line}"))
+    if len(lines) < 3:
+        raise PlotError(f"{path} holds fewer than two points")
+    return columns
+
+
+def read_figures(path):
+    """The 'name = number' lines of a log, as a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match[1]] = number(match[2], f"{path}: {match[1]}")
+    if not figures:
+        raise PlotError(f"{path} holds no figure")
+    return figures
+
+
+def trip_points(values_path):
+    """{corner: [(trip point in uV, signed)]} of the offset row.
+
+    values.csv holds the magnitude, so the signed trip point is taken from each sample's post.log
+    where the run folder is still there.
+    """
+    values_path = Path(values_path)
+    found = {}
+    for corner, _, sample, magnitude in pick(read_values(values_path), "offset"):
+        if sample is None:
+            raise PlotError(f"an offset value at {corner} has no sample number")
+        log = values_path.parent / "offset" / f"{corner}_sample_{sample}" / "post.log"
+        if log.is_file():
+            figures = read_figures(log)
+            if "offset_uv" not in figures:
+                raise PlotError(f"{log} has no offset_uv")
+            signed = figures["offset_uv"]
+            if abs(abs(signed) - magnitude) > 1e-6 * max(1.0, magnitude):
+                raise PlotError(f"{log} gives {signed:g} uV, and values.csv {magnitude:g} uV")
+            found.setdefault(corner, []).append((signed, True))
+        else:
+            found.setdefault(corner, []).append((magnitude, False))
+    return found
+
+
+def read_transfer(path):
+    """(input in uV, share of windows decided high) from the model's transfer.csv, by input."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        table = list(csv.DictReader(stream))
+    if not table or not {"input_uv", "fraction_high"} <= set(table[0]):
+        raise PlotError(f"{path} must have the columns input_uv and fraction_high")
+    points = []
+    for line, entry in enumerate(table, start=2):
+        level = number(entry["input_uv"], f"{path}:{line}")
+        share = number(entry["fraction_high"], f"{path}:{line}")
+        if not 0 <= share <= 1:
+            raise PlotError(f"{path}:{line}: fraction_high {share:g} lies outside 0 to 1")
+        points.append((level, share))
+    if len(points) < 2:
+        raise PlotError(f"{path} holds fewer than two points")
+    return sorted(points)
+
+
+def by_corner(found):
+    corners = {}
+    for corner, conditions, _, value in found:
+        corners.setdefault(corner, []).append((conditions, value))
+    return dict(sorted(corners.items(), key=lambda item: CORNERS.index(item[0]) if item[0] in CORNERS else len(CORNERS)))
+
+
+def swept(points, name):
+    """(condition, value) pairs sorted by the condition called name."""
+    if any(name not in conditions for conditions, _ in points):
+        raise PlotError(f"a value was not run at a swept {name}")
+    return sorted((conditions[name], value) for conditions, value in points)
+
+
+# figures
+
+def figure():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    shape, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
+    return shape, axes
+
+
+def save(shape, out, name):
+    from matplotlib import pyplot
+
+    shape.tight_layout()
+    path = Path(out) / name
+    shape.savefig(path, dpi=DPI)
+    pyplot.close(shape)
+    return path
+
+
+def plot_wave(runs, out):
+    bench = Path(runs) / "wave" / "spec"
+    data = read_columns(bench / "wave" / "tt" / "wave.txt", ["since", "plus", "minus"])
+    rows = read_values(bench / "values.csv")
+    ends = {name: pick(rows, name)[0][3] for name in ("window_end_plus", "window_end_minus")}
+    ticks = [seconds * 1e9 / TICK_NS for seconds in data["since"]]
+    shape, axes = figure()
+    axes.plot(ticks, data["plus"], color="tab:red", label=f"+200 uV, end {ends['window_end_plus']:.1f} mV")
+    axes.plot(ticks, data["minus"], color="tab:blue", label=f"-200 uV, end {ends['window_end_minus']:.1f} mV")
+    axes.axvspan(0.5, 2, color="0.9", label="int_reset")
+    for swap in (5.5, 12.5):
+        axes.axvline(swap, color="0.5", linestyle="--", linewidth=0.8)
+    axes.axhline(0, color="0.3", linewidth=0.6)
+    axes.set_xlim(0, 16)
+    axes.set_xticks(range(0, 17, 2))
+    axes.set_xlabel("tick from the strobe (312.5 ns), swaps at 5.5 and 12.5")
+    axes.set_ylabel("integrator voltage (mV)")
+    axes.set_title("Integrator voltage over one period, tt")
+    axes.legend(loc="lower left", fontsize=8)
+    axes.grid(alpha=0.3)
+    return save(shape, out, "datasheet_wave.png")
+
+
+def plot_offsets(values_path, out):
+    corners = trip_points(values_path)
+    shape, axes = figure()
+    # trip points are printed as the middle of their 1 uV step, so the bins run between whole uV
+    top = max(12, math.ceil(max(abs(value) for points in corners.values() for value, _ in points)))
+    edges = list(range(-top, top + 1))
+    for corner, points in sorted(corners.items(), key=lambda item: CORNERS.index(item[0]) if item[0] in CORNERS else 9):
+        signed = all(flag for _, flag in points)
+        label = f"{corner}, {len(points)} samples" + ("" if signed else ", magnitude")
+        axes.hist([value for value, _ in points], bins=edges, histtype="step", linewidth=1.5,
+                  color=COLOURS.get(corner), label=label)
+    axes.set_xlabel("trip point (uV), 1 uV bins")
+    axes.set_ylabel("samples")
+    axes.yaxis.get_major_locator().set_params(integer=True)
+    axes.set_title("Trip point over the mismatch samples")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    return save(shape, out, "datasheet_offset.png")
+
+
+def plot_noise(runs, out):
+    bench = Path(runs) / "noise_density" / "spec"
+    spot = by_corner(pick(read_values(bench / "values.csv"), "noise_200k"))
+    shape, axes = figure()
+    for corner, points in spot.items():
+        data = read_columns(bench / "noise_density" / corner / "noise.txt", ["frequency", "density"])
+        axes.loglog(data["frequency"], data["density"], color=COLOURS.get(corner),
+                    label=f"{corner}, {points[0][1]:.1f} nV/rtHz at 200 kHz")
+        axes.plot([200e3], [points[0][1]], "o", color=COLOURS.get(corner))
+    axes.axhline(30, color="0.4", linestyle="--", linewidth=0.8, label="limit at 200 kHz, 30 nV/rtHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_title("Input-referred noise, static path in phase A (not chopped)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    return save(shape, out, "datasheet_noise.png")
+
+
+def plot_idd(runs, out):
+    corners = by_corner(pick(read_values(Path(runs) / "idd" / "spec" / "values.csv"), "supply_current"))
+    shape, axes = figure()
+    for corner, points in corners.items():
+        curve = swept(points, "vdd")
+        axes.plot([vdd for vdd, _ in curve], [idd for _, idd in curve], "o-", color=COLOURS.get(corner), label=f"{corner} process and passives")
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("analog supply current (uA)")
+    axes.set_title("Supply current at 27 C")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    return save(shape, out, "datasheet_idd.png")
+
+
+def plot_source(runs, out):
+    rows = read_values(Path(runs) / "source" / "spec" / "values.csv")
+    trips = swept([(conditions, value) for _, conditions, _, value in pick(rows, "trip_point")], "rsource")
+    gains = swept([(conditions, value) for _, conditions, _, value in pick(rows, "gain")], "rsource")
+    shape, trip_axes = figure()
+    gain_axes = trip_axes.twinx()
+    trip_axes.errorbar([ohms / 1e3 for ohms, _ in trips], [trip for _, trip in trips], yerr=RESOLUTION_UV / 2,
+                       fmt="o-", capsize=3, color="tab:blue")
+    gain_axes.plot([ohms / 1e3 for ohms, _ in gains], [gain for _, gain in gains], "s--", color="tab:red")
+    trip_axes.set_xscale("log")
+    trip_axes.set_xticks([ohms / 1e3 for ohms, _ in trips], [f"{ohms / 1e3:g}" for ohms, _ in trips])
+    limit = max(5, *(abs(trip) + RESOLUTION_UV for _, trip in trips))
+    trip_axes.set_ylim(-limit, limit)
+    trip_axes.set_xlabel("source resistance on each input (kOhm)")
+    trip_axes.set_ylabel("trip point (uV), bars show the 1 uV step", color="tab:blue")
+    gain_axes.set_ylabel("gain to the window's end (V/V)", color="tab:red")
+    trip_axes.set_title("Trip point and gain against source resistance, tt")
+    trip_axes.grid(alpha=0.3, which="both")
+    return save(shape, out, "datasheet_source.png")
+
+
+def plot_transfer(path, out):
+    points = read_transfer(path)
+    shape, axes = figure()
+    axes.plot([level for level, _ in points], [share for _, share in points], "o-", markersize=3)
+    axes.axhline(0.5, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_ylim(-0.02, 1.02)
+    axes.set_xlabel("differential input (uV)")
+    axes.set_ylabel("share of noisy windows decided high")
+    axes.set_title("Transfer curve of the behavioural model")
+    axes.grid(alpha=0.3)
+    return save(shape, out, "datasheet_transfer.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", help="folder of the datasheet runs, one --out folder a bench")
+    parser.add_argument("--offsets", help="values.csv of a signoff run with the offset row")
+    parser.add_argument("--transfer", help="transfer.csv of the model")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    jobs = []
+    if args.runs:
+        jobs += [(draw, args.runs) for draw in (plot_wave, plot_noise, plot_idd, plot_source)]
+    if args.offsets:
+        jobs.append((plot_offsets, args.offsets))
+    if args.transfer:
+        jobs.append((plot_transfer, args.transfer))
+    if not jobs:
+        parser.error("give --runs, --offsets or --transfer")
+    try:
+        for draw, source in jobs:
+            print(f"wrote {draw(source, args.out)}")
+    except PlotError as error:
+        print(f"plot failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

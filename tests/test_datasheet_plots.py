@@ -1,0 +1,113 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet_plots as plots  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+# values.csv
+
+def test_values_known_answer():
+    rows = plots.read_values(CASES / "values.csv")
+    assert len(rows) == 3
+    assert rows[1] == {"row": "supply_current", "where": "tt temp=27 vdd=1.26", "value": 43.75, "unit": "uA", "netlist": "schematic"}
+
+
+def test_values_missing_or_garbled():
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_values(CASES / "absent.csv")
+    with pytest.raises(plots.PlotError, match="not a number"):
+        plots.read_values(CASES / "garbled.csv")
+    with pytest.raises(plots.PlotError, match="header"):
+        plots.read_values(CASES / "wave.txt")
+
+
+def test_where():
+    assert plots.parse_where("tt sample 3") == ("tt", {}, 3)
+    assert plots.parse_where("ss_cold temp=27 vdd=1.14") == ("ss_cold", {"temp": 27.0, "vdd": 1.14}, None)
+    assert plots.parse_where("tt rsource=100000") == ("tt", {"rsource": 1e5}, None)
+    for garbled in ("", "vdd=1.2", "tt vdd", "tt sample x"):
+        with pytest.raises(plots.PlotError):
+            plots.parse_where(garbled)
+
+
+def test_sweep_by_corner():
+    corners = plots.by_corner(plots.pick(plots.read_values(CASES / "values.csv"), "supply_current"))
+    assert list(corners) == ["tt", "ff_hot"]
+    assert plots.swept(corners["tt"], "vdd") == [(1.14, 42.5), (1.26, 43.75)]
+    with pytest.raises(plots.PlotError, match="swept rsource"):
+        plots.swept(corners["tt"], "rsource")
+    with pytest.raises(plots.PlotError, match="no row 'gain'"):
+        plots.pick(plots.read_values(CASES / "values.csv"), "gain")
+
+
+# wrdata files
+
+def test_columns_known_answer():
+    data = plots.read_columns(CASES / "wave.txt", ["since", "plus", "minus"])
+    assert data["since"] == [2.2e-9, 1.22e-8, 2.22e-8]
+    assert data["minus"][2] == -1.0
+
+
+def test_columns_missing_or_garbled():
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_columns(CASES / "absent.txt", ["since", "plus", "minus"])
+    with pytest.raises(plots.PlotError, match="columns"):
+        plots.read_columns(CASES / "wave.txt", ["frequency", "density"])
+    with pytest.raises(plots.PlotError, match="2 columns, not 3"):
+        plots.read_columns(CASES / "wave_cut.txt", ["since", "plus", "minus"])
+
+
+# post.log and the offset row
+
+def test_figures():
+    figures = plots.read_figures(CASES / "offsets" / "offset" / "tt_sample_1" / "post.log")
+    assert figures == {"gain": 261.633412, "offset_uv": -1.5, "offset_abs_uv": 1.5}
+    with pytest.raises(plots.PlotError, match="no figure"):
+        plots.read_figures(CASES / "values.csv")
+
+
+def test_trip_points_prefer_signed():
+    found = plots.trip_points(CASES / "offsets" / "values.csv")
+    assert found == {"tt": [(-1.5, True)], "ss_cold": [(0.5, True)], "ff_hot": [(2.5, False)]}
+
+
+def test_trip_points_disagree(tmp_path):
+    shutil.copytree(CASES / "offsets", tmp_path / "offsets")
+    log = tmp_path / "offsets" / "offset" / "tt_sample_1" / "post.log"
+    log.write_text(log.read_text().replace("offset_uv = -1.5", "offset_uv = -2.5"))
+    with pytest.raises(plots.PlotError, match="values.csv 1.5"):
+        plots.trip_points(tmp_path / "offsets" / "values.csv")
+
+
+def test_trip_points_need_samples():
+    with pytest.raises(plots.PlotError, match="no row 'offset'"):
+        plots.trip_points(CASES / "values.csv")
+
+
+# transfer curve
+
+def test_transfer(tmp_path):
+    assert plots.read_transfer(CASES / "transfer.csv") == [(-2.0, 0.1), (0.0, 0.5), (2.0, 0.9)]
+    wrong = tmp_path / "transfer.csv"
+    wrong.write_text("input_uv,fraction_high\n0,1.5\n1,1\n")
+    with pytest.raises(plots.PlotError, match="outside 0 to 1"):
+        plots.read_transfer(wrong)
+    wrong.write_text("input,share\n0,0.5\n")
+    with pytest.raises(plots.PlotError, match="columns"):
+        plots.read_transfer(wrong)
+
+
+# drawing
+
+def test_draw(tmp_path):
+    pytest.importorskip("matplotlib")
+    assert plots.main(["--offsets", str(CASES / "offsets" / "values.csv"), "--transfer", str(CASES / "transfer.csv"), "--out", str(tmp_path)]) == 0
+    for name in ("datasheet_offset.png", "datasheet_transfer.png"):
+        assert 0 < (tmp_path / name).stat().st_size < 80_000
+    assert plots.main(["--runs", str(tmp_path / "absent"), "--out", str(tmp_path)]) == 1

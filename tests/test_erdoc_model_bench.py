@@ -1,0 +1,92 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import erdoc_model_bench as bench  # noqa: E402
+
+
+def exponential(origin, v0, slope, tau, start, stop, count=60):
+    return [(t, bench.value_at(v0, slope, tau, origin, t))
+            for t in (start + (stop - start) * k / (count - 1) for k in range(count))]
+
+
+def test_leaky_fit_known_answer():
+    points = exponential(1e-6, 2e-3, 5e4, 24e-6, 1.3e-6, 2.95e-6)
+    v0, slope, tau = bench.leaky_fit(points, 1e-6)
+    assert v0 == pytest.approx(2e-3, rel=1e-3)
+    assert slope == pytest.approx(5e4, rel=1e-3)
+    assert tau == pytest.approx(24e-6, rel=2e-2)
+
+
+def test_leaky_fit_too_few_points():
+    with pytest.raises(bench.BenchError):
+        bench.leaky_fit([(0, 0), (1e-6, 1e-3)], 0)
+
+
+def latch_rows(offset, decide_high=True):
+    rows = []
+    for k in range(40):
+        edge = 8.55e-6 + k * 200e-9
+        voltage = -2e-3 + k * 0.1e-3
+        decided = 1.2 if (voltage > offset) == decide_high else 0.0
+        rows.append((edge - 10e-9, voltage / 2, -voltage / 2, 0.0, 0.0))
+        rows.append((edge + 10e-9, voltage / 2, -voltage / 2, 1.2, 0.0))
+        rows.append((edge + 100e-9, voltage / 2, -voltage / 2, 1.2, decided))
+    return rows
+
+
+def test_latch_offset_known_answer_both_signs():
+    assert bench.latch(latch_rows(0.35e-3))["vos_latch"] * 1e3 == pytest.approx(0.35, abs=0.06)
+    assert bench.latch(latch_rows(-0.62e-3))["vos_latch"] * 1e3 == pytest.approx(-0.62, abs=0.06)
+
+
+def test_latch_inverted_decisions_fail():
+    with pytest.raises(bench.BenchError):
+        bench.latch(latch_rows(0.35e-3, decide_high=False))
+
+
+def test_latch_outside_ramp_fails():
+    with pytest.raises(bench.BenchError):
+        bench.latch(latch_rows(5e-3))
+
+
+def preamp_log(gain_a, gain_b, offset):
+    lines = []
+    for phase, gain in ((0, gain_a), (1, gain_b)):
+        for level in (0, 1, -1):
+            lines.append(f"rec preamp phase {phase} input {level} out {gain * level * 1e-3 + abs(gain) * offset}")
+    return "\n".join(lines)
+
+
+def test_preamp_known_answer():
+    found = bench.preamp(preamp_log(8.0, -7.9, 0.2e-3))
+    assert found["a1"] == pytest.approx(7.95)
+    assert found["vos_pre"] == pytest.approx(0.2e-3)
+
+
+def test_preamp_without_chopper_swap_fails():
+    with pytest.raises(bench.BenchError):
+        bench.preamp(preamp_log(8.0, 7.9, 0.2e-3))
+
+
+def test_preamp_missing_record_fails():
+    text = "\n".join(preamp_log(8.0, -7.9, 0).splitlines()[:-1])
+    with pytest.raises(bench.BenchError):
+        bench.preamp(text)
+
+
+def test_wrdata_garbled_fails(tmp_path):
+    path = tmp_path / "ramps.txt"
+    path.write_text("0 1 0 2 0 3\n" * 20)
+    with pytest.raises(bench.BenchError):
+        bench.read_wrdata(path, 4)
+
+
+def test_inline_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include nothere.sp\n")
+    with pytest.raises(bench.BenchError):
+        bench.inline(deck, set())
