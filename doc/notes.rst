@@ -123,3 +123,10 @@ The first planted layout fault drew the preamplifier load segments 3.85 um long 
 The first version of that fault left the dummy above it floating, and the extracted core had no operating point ("timestep too small", core_nodes bench).
   A dummy with every terminal on a net that nothing else drives leaves that net without a DC path.
   The upper dummy keeps its strap to the well tie row in the patch.
+
+Model bench
+-----------
+
+The first latch ramp of the model bench failed on two of five samples at tt ("the latch ramp does not rise through the strobes").
+  The fast descent to -2 mV overshoots by about 0.2 mV before the slow ramp turns it, so the first three strobes see falling voltages.
+  The latch offset is now read from the lowest strobe on, and a decision of 1 before that point fails the bench.
