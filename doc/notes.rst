@@ -130,3 +130,7 @@ Model bench
 The first latch ramp of the model bench failed on two of five samples at tt ("the latch ramp does not rise through the strobes").
   The fast descent to -2 mV overshoots by about 0.2 mV before the slow ramp turns it, so the first three strobes see falling voltages.
   The latch offset is now read from the lowest strobe on, and a decision of 1 before that point fails the bench.
+
+The clean-clone .ci/run of 31251ad failed the model rows ("erdoc_seq.vvp: Unable to open", model bench, every run), and the spec check then waited 24 minutes for the bench's 30-minute time-out.
+  The bench wrote the project's absolute path into the d_cosim arguments, and ngspice lowercases them, so a clone under a path with capitals could not find the sequencer.
+  The bench now reaches the project through a lowercase link in its run folder, as signoff does for the deck benches. It was then run under a path with capitals (signoff sim, two samples and the nominal run at tt).

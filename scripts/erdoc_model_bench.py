@@ -37,9 +37,9 @@ def subckt_names(text):
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
 
 
-def inline(path, skip, top=True):
+def inline(path, skip, root, top=True):
     """The lines of a deck with its includes written out, the subcircuits in skip left out (the netlist
-    under test defines them), and $ROOT replaced."""
+    under test defines them), and $ROOT replaced by root."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
@@ -56,19 +56,23 @@ def inline(path, skip, top=True):
             dropping = words[1]
             continue
         if words[:1] and words[0].lower() == ".include":
-            lines += inline(path.parent / words[1].strip("\"'"), skip, top=False)
+            lines += inline(path.parent / words[1].strip("\"'"), skip, root, top=False)
         elif words[:1] and words[0].lower() == ".end":
             continue
         else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line.replace("$ROOT", root))
     if dropping:
         raise BenchError(f"{path}: subcircuit {dropping} has no .ends")
     return lines
 
 
 def write_deck(folder, name, bench, header, netlist):
+    # ngspice lowercases the d_cosim arguments, so the project is reached through a lowercase link
+    link = Path(folder) / "project"
+    if not link.is_symlink():
+        link.symlink_to(ROOT)
     skip = subckt_names(Path(netlist).read_text())
-    body = inline(ROOT / bench, skip)
+    body = inline(ROOT / bench, skip, "./project")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join([f"* model bench: {name}", f".include {header}", f".include {netlist}", *body, ".end", ""]))
     return deck

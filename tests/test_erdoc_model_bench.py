@@ -89,4 +89,12 @@ def test_inline_missing_include_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include nothere.sp\n")
     with pytest.raises(bench.BenchError):
-        bench.inline(deck, set())
+        bench.inline(deck, set(), "./project")
+
+
+def test_inline_replaces_root_and_drops_listed_subcircuits(tmp_path):
+    (tmp_path / "part.sp").write_text("* part\n.subckt erdoc_core a b\nr1 a b 1k\n.ends erdoc_core\n.model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.include part.sp\nv1 a 0 1\n.end\n")
+    lines = bench.inline(deck, {"erdoc_core"}, "./project")
+    assert lines == ["* part", '.model m d_cosim sim_args=["./project/build/x.vvp"]', "v1 a 0 1"]
