@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import erdoc_meas as meas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CAPACITANCE = 3e-12
+CAPACITANCE = meas.CAPACITANCE
 RAMP = 0.8e-3             # transconductor ramp input, as in benches/model/blocks.sp
 PROBE = 1e-3              # preamplifier probe input
 SEGMENTS = [              # reset opens, fit starts, swap, reset closes (s)
@@ -158,7 +158,7 @@ def leaky_fit(points, origin, tau=None):
         return linear_fit(basis, [v for _, v in points])
 
     if tau is not None:
-        v0, slope, _ = solve(tau)
+        v0, slope, _ = solve(tau) if math.isfinite(tau) else linear_fit([(1.0, t - origin) for t, _ in points], [v for _, v in points])
         return v0, slope, tau
     grid = [10 ** (-6.5 + step * 0.02) for step in range(226)]
     best = min(grid, key=lambda trial: solve(trial)[2])

@@ -98,3 +98,10 @@ def test_inline_replaces_root_and_drops_listed_subcircuits(tmp_path):
     deck.write_text("title line\n.include part.sp\nv1 a 0 1\n.end\n")
     lines = bench.inline(deck, {"erdoc_core"}, "./project")
     assert lines == ["* part", '.model m d_cosim sim_args=["./project/build/x.vvp"]', "v1 a 0 1"]
+
+
+def test_leaky_fit_with_no_leak_given():
+    points = [(t, 1e-3 + 4e4 * t) for t in (k * 1e-7 for k in range(20))]
+    v0, slope, tau = bench.leaky_fit(points, 0.0, tau=math.inf)
+    assert (v0, slope) == (pytest.approx(1e-3), pytest.approx(4e4))
+    assert math.isinf(tau)
