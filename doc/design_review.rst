@@ -29,12 +29,12 @@ Findings of the first review
      - The gain budget assumed gm/Id of 30 to 32 /V, so G was overstated.
      - medium
      - gm/Id of 25 /V at 27 C and 21 /V at 85 C, A1 about 7.5, gm2 27 uS at 1.1 uA a device.
-     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 247 to 272 at tt, 358 to 397 at ss_cold and 185 to 201 at ff_hot. A1 is 7.8 to 8.2, 10.5 to 11.1 and 6.0 to 6.3. gm2 is 21.7 to 22.9 uS at tt. The gm block bench of ``make crossings`` measures gm2 directly: 27.1 uS at tt, 23.0 uS to 33.3 uS over the crossings. gm2 from block measurements in the model bench is later work.
+     - Offset bench prints G and A1 on every sample, and gm2 derived from them with the nominal 3 pF. G is 247 to 272 at tt, 358 to 397 at ss_cold and 185 to 201 at ff_hot. A1 is 7.8 to 8.2, 10.5 to 11.1 and 6.0 to 6.3. gm2 is 21.7 to 22.9 uS at tt. The gm block bench of ``make crossings`` measures gm2 directly: 27.1 uS at tt, 23.0 uS to 33.3 uS over the crossings. The model bench measures gm2 from two integrator ramps in a fixed phase with the nominal 3 pF: 25.3 uS at tt without mismatch, with A1 7.98 (run of 10b8a80).
    * - 4
      - The model agreement row ran at nominal, where any model trips near zero.
      - medium
      - The locked row takes 5 mismatch samples at typical.
-     - Open. The model and its bench are later work, and the row stands in signoff/pending.
+     - Closed by the model_agreement row on 5 mismatch samples at tt. The transistor trip points of those samples lie between -1.5 uV and 0.5 uV, and the model differs from them by 0.02 uV to 1.47 uV (run of 10b8a80).
    * - 5
      - CI time of about 1,050 whole-circuit periods at up to 20 s a period.
      - medium
@@ -72,7 +72,7 @@ Cases of the second review
      - A model whose parameters are measured in the whole circuit agrees with the transistors by algebra, so a missing term such as chopper charge injection would pass.
      - medium
      - The model must take each block's parameters from block simulations on the same mismatch draw, without the integrator voltage at zero input or the trip search, and is compared with the input at which the transistor comparator's decision changes.
-     - Not built yet. The rule stands in the model_agreement row of signoff/pending.
+     - Built that way. The model bench takes A1, the offsets, gm2, tau, Cp and the latch offset from operating points and ramps of the blocks in ``benches/model/blocks.sp``, on the same draw as its transistor search, and agrees within 1.47 uV on 5 samples (run of 10b8a80). The model leaves out chopper charge injection. On four of the five samples the transistors' trip point lies 0.02 uV to 1.47 uV below the model's, and on the fifth 0.30 uV above it, against the 1 uV resolution of the search.
 
 Cases of the third review
 -------------------------

@@ -18,7 +18,7 @@ The analog blocks are hand-written SPICE on the PDK's devices, one block a file 
 
 ## Results
 
-The figures are from `.ci/run` of commit e4cda40 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on `signoff/core.toml` and `signoff/erdoc.toml`. The drawn core (input chopper, preamplifier, transconductor and demodulator) is simulated from its extracted netlist (Magic, capacitance only) in every row. The integrator, latch, bias and standard-cell drivers are simulated from their SPICE schematics with estimated wire loads. signoff's tables for `signoff/erdoc.toml` say "on the schematic" for these rows, while each run folder's `cells.spice` holds the core as Magic extracted it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
+The figures are from `.ci/run` of commit 10b8a80 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on `signoff/core.toml` and `signoff/erdoc.toml`. The drawn core (input chopper, preamplifier, transconductor and demodulator) is simulated from its extracted netlist (Magic, capacitance only) in every row. The integrator, latch, bias and standard-cell drivers are simulated from their SPICE schematics with estimated wire loads. signoff's tables for `signoff/erdoc.toml` say "on the schematic" for these rows, while each run folder's `cells.spice` holds the core as Magic extracted it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -35,9 +35,14 @@ The figures are from `.ci/run` of commit e4cda40 in a clean clone with an empty 
 | gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 31.4 | 31.5 | 32.0 | met |
 | offset_stretch | offset | 30 uV | 6.5 | 5.5 | 8.5 | met |
 | noise_stretch | noise | 15 nV/rtHz | 14.5 | 11.8 | 17.6 | missed at ff_hot |
-| model_agreement, sequencer_bench, flow rows | | | | | | not built |
+| model_agreement, worst of 5 samples (model against transistors) | model | 10 uV | 1.47 | | | met |
+| sequencer_bench, failed checks around the model | sequencer | 0 | 0 | | | met |
+| flow_slack_slow, flow_slack_fast (5% derate, worst setup or hold) | flow | 0 ns min | 0.335, 0.111 | | | met |
+| flow_violations (routing DRC and antenna) | flow | 0 | 0 | | | met |
+| model_statistics (stretch), model trip sigma | model | 33 uV | 1.95 | | | met |
+| model_drift (stretch), 2 mV input device shift | model | 20 uV | 3.94 | | | met |
 
-The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The sequencer and drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench). The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
+The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner, with switching activity set by hand in `flow/report.tcl`. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
 
 Each trip point comes from a bisection of five windows in 16 uV on each side of zero, so it is known to 1 uV and printed as the middle of its last 1 uV step, and a supply shift reads 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the five windows.
 
@@ -53,7 +58,30 @@ Each trip point comes from a bisection of five windows in 16 uV on each side of 
 
 The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With 0.3 pF a gate at 85 C, that is 181 uV rms, which adds about 0.25 nV/rtHz to the .noise estimate. The estimate above does not include it, because .noise sees no switching.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `signoff/core.toml` ends SIGNOFF PASS. `signoff/erdoc.toml` ends SIGNOFF OPEN, because the rows and parts that are not built yet stand in `signoff/pending`.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Both `signoff/core.toml` and `signoff/erdoc.toml` end SIGNOFF PASS in that run. `signoff/pending` still lists the stretch noise row, the transconductor output-resistance target of `make crossings` and the datasheet, which gate nothing there.
+
+## Model
+
+`model/erdoc_model.sv` is a real-number model driven by the sequencer's outputs. It has the chopped preamplifier (A1 and its offset), the transconductor (gm2 and its offset), the integrating capacitors with the leak of the gm output resistance, the charge that the gm output nodes carry across each demodulator swap, the latch offset, and a seeded noise draw for each window from the .noise density. Its parameters come from the model bench (`scripts/erdoc_model_bench.py`). On each mismatch sample that bench runs `benches/model/blocks.sp`, the comparator with sources in place of the sequencer and the same kit devices in the same order, so it draws the same mismatch. The bench takes the preamplifier gain and offset from operating points in both phases, gm2, the chopped offset Vc, tau and Cp from two integrator ramps with a swap in a fixed phase, and the latch offset from a slow ramp under fast strobes. It never uses the integrator voltage at zero input or the trip search. It then bisects the model in Icarus and the transistor comparator with the offset search, and fails if the two decks' preamplifier outputs at zero input differ by more than 0.1 mV.
+
+| sample at tt (run of 10b8a80) | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| model against transistor trip error, uV | 0.02 | 1.05 | 0.88 | 1.47 | 0.30 |
+
+The transistor trip points are known to 1 uV. Without mismatch the model bench prints the trip sigma from the input pairs' threshold matching (kit coefficient, pair areas from `spice/`), 1.95 uV, and the model's drift for a 2 mV shift of the INP-side preamplifier pair, 3.9 uV. The same shift on the transistors, drawn as a 2 mV source at the gates of the 24 units of that side in the extracted core, moves the trip point by 9 uV (1 uV resolution).
+
+The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) checks the timing table, every COUNT from 0 to 7, steady and alternating inputs, steps at six points of a window and resets at seven points of a period. `flow/run.sh` takes the sequencer through the stock OpenROAD flow (IHP platform) at slow and fast Liberty corners and times the routed design with a 5% derate.
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| gm_dummy_on_output (`signoff/core.toml`) | a transconductor pair dummy tied to OUTN | gm_output_capacitance, 63.3 fF |
+| preamp_load_length | preamplifier load segments drawn 3.85 um long, so A1 falls below 1 | noise, 61.6 to 108.9 nV/rtHz |
+| bias_diode_width | the VBP diode drawn 0.8 um wide | supply_current, 159.5 uA at tt |
+| debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, 698 failed checks |
+
+The figures of the three new faults come from `signoff sim` on patched copies. The fault check of each CI run plants every patch and sees its row fail.
 
 ## Drawn core
 
@@ -120,10 +148,10 @@ In reset the sequencer holds phase A with int_reset high, strobe low and TRIP an
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws the core, `make picture` renews its picture, and `make crossings` runs the block benches and the decide bench at the crossings, outside CI.
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws the core, `make picture` renews its picture, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. `make datasheet-runs` and `make plots` make the datasheet curves in `doc/` (about 15 minutes on two cores), outside CI.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`), Python 3 with pytest, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn core. `.ci/run` installs pytest and checks for the others.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`), OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn core. `.ci/run` installs pytest and matplotlib and checks for the others.
 
 ## Run time
 
-One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit e4cda40 in a clean clone took 22.8 minutes of wall time on 8 cores (about 170 CPU minutes), with nothing else running. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the spec check of `signoff/erdoc.toml` 22.4 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
+One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit 10b8a80 in a clean clone took 31.0 minutes of wall time on 8 cores, with nothing else running, against 22.8 minutes for commit e4cda40 before the model bench, the flow and the three new faults. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the fault check of `signoff/erdoc.toml` 2.6 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
