@@ -7,7 +7,7 @@ SEQUENCER := build/rtl/erdoc_seq.vvp
 LAYOUT := build/gds/erdoc_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots flow
+.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer
 
 all: $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) decide --corner $(CORNER)
@@ -77,9 +77,32 @@ datasheet-runs: $(SEQUENCER) $(LAYOUT)
 	status=0; for bench in $(DATASHEET_BENCHES); do \
 	  $(SIGNOFF) sim $(DATASHEET) $$bench -j 2 --out build/datasheet/$$bench || status=1; done; exit $$status
 
-# the trip-point histogram needs a full signoff run of signoff/erdoc.toml
-OFFSETS ?= build/signoff/erdoc/spec/values.csv
+# the model's transfer curve, outside CI: the model bench at tt without mismatch writes the block
+# parameters (about 3 minutes), then the model decides 1,000 noisy windows at each of 41 input levels
+# 1 uV apart around its trip point
+MODEL_RUN := build/model/sim
 TRANSFER ?= build/model/transfer.csv
+
+build/model/model_trip.vvp: model/erdoc_model.sv rtl/erdoc_seq.sv model/tb_model_trip.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+transfer: build/model/model_trip.vvp $(SEQUENCER) $(LAYOUT)
+	rm -rf $(MODEL_RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_RUN)
+	python3 scripts/model_transfer.py --vvp build/model/model_trip.vvp --plusargs $(MODEL_RUN)/spec/model/tt/model.plusargs \
+	  --windows 1000 --levels 41 --step 1e-6 --seed 1 --out $(TRANSFER) > build/model/transfer.log
+	cat build/model/transfer.log
+
+# the trip-point histogram and the datasheet's table of rows need a full signoff run of both
+# configurations (make signoff, or the build/signoff of a CI clone), named by RUN in the table
+SIGNOFF_RUN ?= build/signoff
+OFFSETS ?= $(SIGNOFF_RUN)/erdoc/spec/values.csv
+RUN ?= signoff run in $(SIGNOFF_RUN)
 
 plots:
 	python3 scripts/datasheet_plots.py --runs build/datasheet --offsets $(OFFSETS) --transfer $(TRANSFER) --out doc
+
+datasheet-table:
+	python3 scripts/datasheet_table.py --config signoff/erdoc.toml --values $(SIGNOFF_RUN)/erdoc/spec/values.csv \
+	  --config signoff/core.toml --values $(SIGNOFF_RUN)/core/spec/values.csv --run "$(RUN)" --datasheet doc/datasheet.rst

@@ -299,7 +299,7 @@ def plot_transfer(path, out):
     axes.set_ylim(-0.02, 1.02)
     axes.set_xlabel("differential input (uV)")
     axes.set_ylabel("share of noisy windows decided high")
-    axes.set_title("Transfer curve of the behavioural model")
+    axes.set_title(f"Transfer curve of the model at tt, {len(points)} levels")
     axes.grid(alpha=0.3)
     return save(shape, out, "datasheet_transfer.png")
 

@@ -25,6 +25,7 @@ SETTLE = 0.1e-6           # skipped after a swap
 DECIDED = 90e-9           # read the decision this long after each strobe edge
 SAME_DRAW = 0.1e-3        # preamplifier output at zero input in the two decks
 SHIFT = 2e-3              # bench-imposed threshold shift of one preamplifier input device
+PLUSARGS = "model.plusargs"  # the parameters as the model testbench reads them
 
 
 class BenchError(Exception):
@@ -259,6 +260,11 @@ def model_build(folder):
     return binary
 
 
+def write_plusargs(path, parameters):
+    """The model's parameters as vvp plusargs, a line each, for runs outside the bench (make transfer)."""
+    Path(path).write_text("".join(f"+{name}={value:.9e}\n" for name, value in parameters.items()))
+
+
 def model_trip(binary, parameters, extra=()):
     arguments = [f"+{name}={value:.9e}" for name, value in parameters.items()]
     done = subprocess.run(["vvp", "-n", str(binary), *arguments, *extra], capture_output=True, text=True)
@@ -335,6 +341,7 @@ def main():
 
     binary = model_build(folder)
     parameters = model_parameters(blocks)
+    write_plusargs(folder / PLUSARGS, parameters)
     trip, gain = model_trip(binary, parameters)
     figures = {
         "a1": blocks["a1"], "vos_pre_mv": blocks["vos_pre"] * 1e3, "gm2_us": parameters["gm2"] * 1e6,

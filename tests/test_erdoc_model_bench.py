@@ -105,3 +105,13 @@ def test_leaky_fit_with_no_leak_given():
     v0, slope, tau = bench.leaky_fit(points, 0.0, tau=math.inf)
     assert (v0, slope) == (pytest.approx(1e-3), pytest.approx(4e4))
     assert math.isinf(tau)
+
+
+def test_plusargs_written_as_the_testbench_reads_them(tmp_path):
+    import model_transfer
+    parameters = {"a1": 7.98, "vos_pre": -1.5e-4, "gm2": 2.53e-5, "vos_gm": 3e-7, "c": 3e-12, "tau": 2.45e-5,
+                  "cp": 3.69e-14, "vos_latch": 2.9e-5, "en": 1.56e-8}
+    path = tmp_path / bench.PLUSARGS
+    bench.write_plusargs(path, parameters)
+    read = model_transfer.read_plusargs(path)
+    assert {argument[1:].split("=")[0]: float(argument.split("=")[1]) for argument in read} == pytest.approx(parameters)

@@ -1,0 +1,194 @@
+ERDOC datasheet
+===============
+
+ERDOC is a chopper-stabilized threshold comparator on IHP SG13G2 (sg13_lv devices). It decides every 5 us whether its differential input is above zero, and it is meant as the trip detector of a thermopile or bridge readout. The specification asks for a residual offset of 100 uV or less without trim and an input noise of 30 nV/rtHz or less, from 1.14 V to 1.26 V and -40 C to 85 C. This datasheet collects the figures of the project's runs. Each figure names its run and the netlist that it was simulated on. Only ``SIGNOFF PASS`` on the last line of ``signoff run`` is signed off. This file holds no verdict of its own.
+
+Netlists
+--------
+
+The tables and curves name their netlist with these short names.
+
+============================  ==========================================================================================
+name                          what was simulated
+============================  ==========================================================================================
+circuit                       the whole comparator in ngspice: erdoc_core (input chopper, preamplifier, transconductor and
+                              demodulator) extracted from its layout by Magic with capacitance only; integrator, latch,
+                              bias and the kit's standard-cell drivers from their SPICE schematics; the sequencer
+                              (``rtl/erdoc_seq.sv``) co-simulated in Icarus through d_cosim
+core bench                    the extracted erdoc_core with the integrator, latch and bias from their schematics
+extracted core                the extracted erdoc_core alone, with its output nodes held
+model                         ``model/erdoc_model.sv`` in Icarus, with parameters from block simulations of the circuit
+model against circuit         the model's trip point against the circuit's trip point, on the same mismatch draw
+model and RTL                 the model driven by ``rtl/erdoc_seq.sv`` in Icarus
+RTL                           ``rtl/erdoc_seq.sv`` alone in Icarus
+routed RTL                    the sequencer after the kit's stock OpenROAD flow (IHP platform), timed with a 5% derate
+============================  ==========================================================================================
+
+Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the fixed-seed draws of ``signoff/erdoc.toml``.
+
+Ports
+-----
+
+==========  ==========  =========================================================================================
+port        direction   description
+==========  ==========  =========================================================================================
+VDD, VSS    supply      analog supply, 1.14 V to 1.26 V, and ground
+DVDD        supply      sequencer and driver supply, at the same voltage as VDD
+INP, INN    input       sensor input, common mode 0.3 V
+IBIAS       input       2 uA reference current, sunk by a diode-connected NMOS
+CLK         input       3.2 MHz clock
+RST_N       input       asynchronous sequencer reset, active low
+COUNT[2:0]  input       debounce count: TRIP changes after COUNT agreeing decisions in a row (0 acts as 1)
+TRIP        output      1 once enough decisions say INP > INN, 0 once enough say the opposite
+DECISION    output      the latest registered decision
+==========  ==========  =========================================================================================
+
+Timing
+------
+
+A period is 16 ticks of the 3.2 MHz clock, 5 us. Half-tick events use the falling clock edge.
+
+======  ==============================================================================
+tick    event
+======  ==============================================================================
+0.0     strobe rises, and the latch decides on the window that has just closed
+0.5     int_reset rises
+1.0     strobe falls, the decision is registered, the debounce counter and TRIP update
+2.0     int_reset falls, and the window opens in phase A
+5.5     chop and demod rise (phase B)
+12.5    chop and demod fall (phase A)
+16.0    the window closes
+======  ==============================================================================
+
+The integration window is 14 ticks, 4.375 us, in the order A, B, A (3.5, 7 and 3.5 ticks). The chopper phases chop_a and chop_b are made from chop by a break-before-make gate of standard cells, with gaps of 1.04 ns to 1.43 ns over the corners (the chopper_gap rows below). In reset the sequencer holds phase A with int_reset high, strobe low, and TRIP and DECISION at 0. The first registered decision after the release follows a complete window. With COUNT = 1, an input step is decided within 7.27 us at every corner (the step row). A step that arrives just after mid-window leaves that window on the old side and trips one period later.
+
+Rows of the specification
+-------------------------
+
+Every ``[[spec]]`` row of ``signoff/erdoc.toml`` and ``signoff/core.toml``, with its limit, is listed in the table. The minimum and maximum are taken over all corners and mismatch samples that the row runs. The typical value is the value at tt, or the median of the tt samples where the row runs samples. Offset and supply shift are magnitudes, each known to 1 uV: a trip point is printed as the middle of its last 1 uV step. In that run both configurations end ``SIGNOFF PASS``. Every row is met except the stretch row noise_stretch at ff_hot, 17.64 nV/rtHz against 15. Stretch rows gate nothing, and noise_stretch stays listed in ``signoff/pending``.
+
+.. begin table, generated by scripts/datasheet_table.py (make datasheet-table); do not edit by hand
+
+Made from the spec/values.csv of the clean-clone .ci/run of commit 837c5ea, with ../shared beside it and an empty HOME (18.0 minutes).
+
+==========================  ========  =======  ======  ======  =======  =========================================  =====================
+row                         limit     min      typ     max     unit     values                                     netlist
+==========================  ========  =======  ======  ======  =======  =========================================  =====================
+noise                       30 max    11.78    14.48   17.64   nV/rtHz  3 at tt, ss_cold, ff_hot                   circuit
+offset                      100 max   0.5      1.5     8.5     uV       20 samples at each of tt, ss_cold, ff_hot  circuit
+step                        12 max    7.267    7.268   7.268   us       3 at tt, ss_cold, ff_hot                   circuit
+supply_shift                20 max    0        0       1       uV       5 samples at each of tt, ss_cold, ff_hot   circuit
+supply_current              90 max    42.84    43.07   43.17   uA       3 at tt, ss_cold, ff_hot                   circuit
+model_agreement             10 max    0.02326  0.8802  1.471   uV       5 samples at tt                            model against circuit
+function_typical            0 max     0        0       0       count    1 at tt                                    circuit
+function                    0 max     0        0       0       count    3 at tt, ss_cold, ff_hot                   circuit
+cmfb_stability              60 min    87.8     88.06   88.34   deg      3 at tt, ss_cold, ff_hot                   circuit
+sequencer_bench             0 max     0        0       0       count    1 run, no analog corner                    model and RTL
+sequencer_reset             0 max     0        0       0       count    1 run, no analog corner                    RTL
+flow_slack_slow             0 min     0.3349   0.3349  0.3349  ns       1 run, no analog corner                    routed RTL
+flow_slack_fast             0 min     0.1113   0.1113  0.1113  ns       1 run, no analog corner                    routed RTL
+flow_violations             0 max     0        0       0       count    1 run, no analog corner                    routed RTL
+offset_stretch (stretch)    30 max    0.5      1.5     8.5     uV       20 samples at each of tt, ss_cold, ff_hot  circuit
+noise_stretch (stretch)     15 max    11.78    14.48   17.64   nV/rtHz  3 at tt, ss_cold, ff_hot                   circuit
+model_statistics (stretch)  33 max    1.949    1.949   1.949   uV       1 at tt                                    model
+model_drift (stretch)       20 max    3.943    3.943   3.943   uV       1 at tt                                    model
+chopper_gap_into_b          0.5 to 5  1.042    1.157   1.33    ns       3 at tt, ss_cold, ff_hot                   circuit
+chopper_gap_into_a          0.5 to 5  1.113    1.253   1.432   ns       3 at tt, ss_cold, ff_hot                   circuit
+core_noise                  30 max    11.78    14.48   17.64   nV/rtHz  3 at tt, ss_cold, ff_hot                   core bench
+gm_output_capacitance       50 max    31.44    31.44   31.95   fF       3 at tt, ss_cold, ff_hot                   extracted core
+==========================  ========  =======  ======  ======  =======  =========================================  =====================
+
+.. end table
+
+The supply_current row is held at 1.2 V and 27 C, so its corners differ only in process and passives. The standard-cell drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench). The co-simulated sequencer draws no current in ngspice. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V. This figure is from the flow bench's power report at the typical Liberty corner, with switching activity set by hand in ``flow/report.tcl``.
+
+The noise row is the .noise estimate of the static path in phase A at 200 kHz, the chopping frequency, through 1 kOhm on each input with the resistors' own noise off, so it is the comparator's own. The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each swap. This adds about 0.25 nV/rtHz, which .noise does not see (README, Results).
+
+Curves
+------
+
+The curves come from ``make datasheet-runs`` (``benches/datasheet/datasheet.toml``, about 15 minutes on two cores) on the circuits, benches and layout of commit 837c5ea, drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve, which comes from the model.
+
+Integrator voltage over one period
+    At +200 uV and -200 uV, tt, nominal (no mismatch), through 1 kOhm on each input. The differential capacitor voltage is 14.47 mV at the first swap, 40.69 mV at the second and 51.91 mV at the window's end, and mirrors these at -200 uV. The gain to the window's end is 259.6.
+
+    .. image:: datasheet_wave.png
+
+Trip point over the mismatch samples
+    The signed trip point of each of the 20 samples at each corner, from the offset row of the clean-clone ``.ci/run`` of 837c5ea, circuit. The values are known to 1 uV, so the bins run between whole uV. The trip points lie from -6.5 uV to 2.5 uV at tt (standard deviation 2.2 uV), -5.5 uV to 1.5 uV at ss_cold (1.8 uV) and -8.5 uV to 4.5 uV at ff_hot (3.3 uV), each read from the sample's post.log.
+
+    .. image:: datasheet_offset.png
+
+Noise density against frequency
+    The .noise estimate of the static path in phase A (not chopped), through 1 kOhm on each input with the resistors' own noise off, at the three corners. At 1 kHz it is 96.2, 83.6 and 105.4 nV/rtHz (tt, ss_cold, ff_hot), and at 200 kHz 14.48, 11.78 and 17.64 nV/rtHz. The chopper moves the input to 200 kHz, so the comparator sees the flat part of the curve. The 1/f part below it becomes ripple that cancels over the window.
+
+    .. image:: datasheet_noise.png
+
+Supply current against supply
+    The analog supply current at 27 C over 1.14 V to 1.26 V at the three process corners: 42.52 uA to 43.40 uA.
+
+    .. image:: datasheet_idd.png
+
+Trip point and gain against source resistance
+    The trip point and the gain to the window's end at tt, nominal, with 1 kOhm to 100 kOhm in series with each input (a thermopile's range). The trip point is 0.5 uV at 1, 3, 10 and 100 kOhm and -0.5 uV at 30 kOhm, each known to 1 uV, so it stays within one step of its 1 kOhm value. The gain falls from 259.6 at 1 kOhm to 256.8 at 10 kOhm and 227.2 at 100 kOhm, close to linearly with the resistance, as if the input had about 0.8 MOhm of differential input resistance. The runs do not separate its causes. The source resistors add their own thermal noise, 4kTR for the two in series: at 27 C, 2 x 6.3 kOhm give 14.5 nV/rtHz, as much as the comparator's own noise at tt.
+
+    .. image:: datasheet_source.png
+
+Transfer curve of the model
+    The share of windows decided high at 41 input levels, 1 uV apart, around the model's trip point, 1,000 windows a level with the model's noise on. ``make transfer`` runs the model bench at tt without mismatch for the parameters (``signoff sim signoff/erdoc.toml model --corner tt --samples 0``), then the model in Icarus with seed 1. The curve is too long a record for the circuit. Half the windows decide high at -0.27 uV, against the model's noise-free trip point of 0.11 uV. Half the span from 15.9 % to 84.1 % high is 5.05 uV. The per-window noise that the model draws is 15.6 nV/rtHz / sqrt(2 x 4.375 us) = 5.27 uV. Its density is the comparator's 14.48 nV/rtHz and the 5.76 nV/rtHz of the two 1 kOhm source resistors of the model bench, in quadrature. The latch noise is not in the model (see Model). Run of ``make transfer`` on commit 837c5ea with the scripts of this commit.
+
+    .. image:: datasheet_transfer.png
+
+Layout of the drawn core
+    erdoc_core, 104.9 um by 86.6 um (9076 um2), drawn by ``layout/erdoc_core.py`` and pictured by ``make picture``. The README's table of blocks gives the matching of each block.
+
+    .. image:: erdoc_core_layout.png
+
+Model
+-----
+
+``model/erdoc_model.sv`` is a real-number model driven by the sequencer's outputs. It holds the input as the chopper samples it and models the chopped preamplifier (A1 and its offset), the transconductor (gm2 and its offset), the integrating capacitors with the leak of the gm output resistance, and the charge that the gm output nodes carry across each demodulator swap. It also holds the latch offset at the capacitors and a seeded noise draw each window from the .noise density. The model bench (``scripts/erdoc_model_bench.py``) takes every parameter from block simulations of the circuit on the same mismatch draw. It never uses the integrator voltage at zero input or the trip search.
+
+The parameters at tt without mismatch, from the model bench of the clean-clone ``.ci/run`` of 837c5ea (``make transfer`` gives the same):
+
+=========================================  ==============  ============================================================
+parameter                                  value           from
+=========================================  ==============  ============================================================
+preamplifier gain A1                       7.98            operating points in phase A and B at 0 and +-1 mV
+transconductor gm2                         25.3 uS         two integrator ramps at +-0.8 mV, nominal 3 pF
+chopped offset Vc                          -0.04 uV        the same ramps
+integrator leak tau                        24.5 us         the same ramps
+charge-sharing capacitance Cp              36.9 fF         the step of each ramp at its demodulator swap
+latch offset, at the capacitors            0.029 mV        a slow ramp under strobes every 200 ns
+input noise density                        15.6 nV/rtHz    .noise at zero input, with the noise of 1 kOhm on each input
+gain to the window's end                   263.8           the model (the circuit: 259.6)
+trip point                                 0.11 uV         the model (the circuit: 0.5 uV, known to 1 uV)
+=========================================  ==============  ============================================================
+
+On the five mismatch samples of the model_agreement row, from the same run:
+
+======  ======  ========  ========  ===============  ==================  ======================  ==========
+sample  A1      gm2 (uS)  Vc (mV)   latch (mV)       model trip (uV)     circuit trip (uV)       difference
+======  ======  ========  ========  ===============  ==================  ======================  ==========
+1       7.99    25.57     0.078     0.182            0.52                0.5                     0.02
+2       7.84    25.02     0.064     -0.084           -0.45               -1.5                    1.05
+3       8.05    25.53     0.003     0.103            0.38                -0.5                    0.88
+4       8.02    25.32     0.618     0.318            -0.03               -1.5                    1.47
+5       8.05    25.45     -0.257    -0.615           -1.80               -1.5                    0.30
+======  ======  ========  ========  ===============  ==================  ======================  ==========
+
+The circuit's trip points are known to 1 uV, so differences of up to 0.5 uV are inside its resolution. Without mismatch the bench gives the trip sigma from the input pairs' threshold matching (the kit's coefficient and the pair areas in ``spice/``), 1.95 uV (model_statistics). It also gives the model's drift for a 2 mV threshold shift of the INP-side preamplifier pair, 3.94 uV (model_drift). The same shift on the circuit moves its trip point by 9 uV (1 uV resolution). The shift is a 2 mV source at the gates of that side's 24 units in the extracted core.
+
+Limits of the model, as it stands:
+
+- The latch noise parameter is 0. ngspice has no device noise in a transient, and the bench does not measure the latch's noise. A hand estimate puts it at about 60 uV rms at the capacitors, from the integration phase alone: 4kT·gamma/(gm·T) for the latch's input pair in weak inversion, about 7 uA a side for about 15 ns of integration. Those two figures were read from a transient of the latch alone at tt, run outside the project's benches and not committed. Referred through the gain of 260, that is about 0.2 uV at the input, under 0.1 % of the 5.27 uV window noise in quadrature.
+- The chop level of the block deck (``benches/model/blocks.sp``) is written for 1.2 V. The model bench runs at tt only, as its rows do.
+- The model runs the sequencer's timing as Icarus runs ``rtl/erdoc_seq.sv``. Its latency is that of the RTL, not of the routed netlist.
+
+Application notes
+-----------------
+
+- Source resistance: up to 100 kOhm on each input leaves the trip point within one 1 uV step of its 1 kOhm value at tt, and the gain falls by 12 % (Curves). The source's own thermal noise adds to the input noise and widens the transfer curve.
+- Debounce: COUNT sets how many agreeing decisions move TRIP. Each added count adds one 5 us period to the latency, and a wrong trip from noise then needs COUNT wrong decisions in a row.
+- Near the threshold a single decision follows the transfer curve: an input one sigma, about 5 uV, above the trip point is decided high in about 84 % of windows (model, tt).
+- Supply: VDD and DVDD are specified together from 1.14 V to 1.26 V. The trip point moves by at most 1 uV over that range (supply_shift).

@@ -14,6 +14,8 @@ ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (s
                                  +--> TRIP, DECISION
 ```
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every row of the specification with its minimum, typical and maximum over the corners and mismatch samples, the block parameters of the model and the main curves.
+
 The analog blocks are hand-written SPICE on the PDK's devices, one block a file in `spice/`. The four blocks of the signal path up to the integrating capacitors form the drawn core, erdoc_core, whose layout is made by one klayout.db script in `layout/`. The sequencer is synthesisable SystemVerilog in `rtl/`. In the benches it runs inside ngspice through d_cosim and Icarus, and drives the analog blocks through the PDK's standard-cell buffers at transistor level.
 
 ## Results
@@ -58,7 +60,7 @@ Each trip point comes from a bisection of five windows in 16 uV on each side of 
 
 The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With 0.3 pF a gate at 85 C, that is 181 uV rms, which adds about 0.25 nV/rtHz to the .noise estimate. The estimate above does not include it, because .noise sees no switching.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Both `signoff/core.toml` and `signoff/erdoc.toml` end SIGNOFF PASS in that run. `signoff/pending` still lists the stretch noise row, the transconductor output-resistance target of `make crossings` and the datasheet, which gate nothing there.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Both `signoff/core.toml` and `signoff/erdoc.toml` end SIGNOFF PASS in that run. `signoff/pending` still lists the stretch noise row and the transconductor output-resistance target of `make crossings`, which gate nothing there. The clean-clone `.ci/run` of commit 837c5ea gave the same figures; the datasheet's table is made from its values.
 
 ## Model
 
@@ -69,6 +71,8 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Both `signo
 | model against transistor trip error, uV | 0.02 | 1.05 | 0.88 | 1.47 | 0.30 |
 
 The transistor trip points are known to 1 uV. Without mismatch the model bench prints the trip sigma from the input pairs' threshold matching (kit coefficient, pair areas from `spice/`), 1.95 uV, and the model's drift for a 2 mV shift of the INP-side preamplifier pair, 3.9 uV. The same shift on the transistors, drawn as a 2 mV source at the gates of the 24 units of that side in the extracted core, moves the trip point by 9 uV (1 uV resolution).
+
+`make transfer` uses the model for a record too long for the transistors: its transfer curve over 1,000 noisy windows at each of 41 input levels, recorded in the datasheet. The model holds no latch noise, because ngspice gives no device noise in a transient; the datasheet gives a hand estimate of its size.
 
 The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) checks the timing table, every COUNT from 0 to 7, steady and alternating inputs, steps at six points of a window and resets at seven points of a period. `flow/run.sh` takes the sequencer through the stock OpenROAD flow (IHP platform) at slow and fast Liberty corners and times the routed design with a 5% derate.
 
@@ -148,10 +152,10 @@ In reset the sequencer holds phase A with int_reset high, strobe low and TRIP an
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws the core, `make picture` renews its picture, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. `make datasheet-runs` and `make plots` make the datasheet curves in `doc/` (about 15 minutes on two cores), outside CI.
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws the core, `make picture` renews its picture, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`, about 10 to 15 minutes on two cores). `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels (about 3 minutes). `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`).
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`), OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn core. `.ci/run` installs pytest and matplotlib and checks for the others.
 
 ## Run time
 
-One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit 10b8a80 in a clean clone took 31.0 minutes of wall time on 8 cores, with nothing else running, against 22.8 minutes for commit e4cda40 before the model bench, the flow and the three new faults. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the fault check of `signoff/erdoc.toml` 2.6 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
+One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit 10b8a80 in a clean clone took 31.0 minutes of wall time on 8 cores, with nothing else running, against 22.8 minutes for commit e4cda40 before the model bench, the flow and the three new faults. The CI of the landing that followed took 39.2 minutes (2351 s). A clean-clone `.ci/run` of commit 837c5ea, whose circuits, benches and configurations are those of 10b8a80, took 18.0 minutes later the same day on this machine, with one model bench run beside it for part of the time; its `signoff/erdoc.toml` spec group took 964 s and its fault check 85 s. The runs were not timed per deck, so what made the machine faster that day is not known. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the fault check of `signoff/erdoc.toml` 2.6 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
