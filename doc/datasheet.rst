@@ -107,7 +107,7 @@ The noise row is the .noise estimate of the static path in phase A at 200 kHz, t
 Curves
 ------
 
-The curves come from ``make datasheet-runs`` (``benches/datasheet/datasheet.toml``, about 15 minutes on two cores) on the circuits, benches and layout of commit 837c5ea, drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve, which comes from the model.
+The curves come from ``make datasheet-runs`` (``benches/datasheet/datasheet.toml``, 9.1 minutes on two cores) on the circuits, benches and layout of commit 837c5ea, drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve, which comes from the model.
 
 Integrator voltage over one period
     At +200 uV and -200 uV, tt, nominal (no mismatch), through 1 kOhm on each input. The differential capacitor voltage is 14.47 mV at the first swap, 40.69 mV at the second and 51.91 mV at the window's end, and mirrors these at -200 uV. The gain to the window's end is 259.6.
@@ -135,7 +135,7 @@ Trip point and gain against source resistance
     .. image:: datasheet_source.png
 
 Transfer curve of the model
-    The share of windows decided high at 41 input levels, 1 uV apart, around the model's trip point, 1,000 windows a level with the model's noise on. ``make transfer`` runs the model bench at tt without mismatch for the parameters (``signoff sim signoff/erdoc.toml model --corner tt --samples 0``), then the model in Icarus with seed 1. The curve is too long a record for the circuit. Half the windows decide high at -0.27 uV, against the model's noise-free trip point of 0.11 uV. Half the span from 15.9 % to 84.1 % high is 5.05 uV. The per-window noise that the model draws is 15.6 nV/rtHz / sqrt(2 x 4.375 us) = 5.27 uV. Its density is the comparator's 14.48 nV/rtHz and the 5.76 nV/rtHz of the two 1 kOhm source resistors of the model bench, in quadrature. The latch noise is not in the model (see Model). Run of ``make transfer`` on commit 837c5ea with the scripts of this commit.
+    The share of windows decided high at 41 input levels, 1 uV apart, around the model's trip point, 1,000 windows a level with the model's noise on. ``make transfer`` runs the model bench at tt without mismatch for the parameters (``signoff sim signoff/erdoc.toml model --corner tt --samples 0``), then the model in Icarus with seed 1. The curve is too long a record for the circuit. Half the windows decide high at -0.27 uV, against the model's noise-free trip point of 0.11 uV. Half the span from 15.9 % to 84.1 % high is 5.05 uV. The per-window noise that the model draws is 15.6 nV/rtHz / sqrt(2 x 4.375 us) = 5.27 uV. Its density is the comparator's 14.48 nV/rtHz and the 5.76 nV/rtHz of the two 1 kOhm source resistors of the model bench, in quadrature. The latch noise is not in the model (see Model). Run of ``make transfer`` and ``make plots`` on commit 90b92ca.
 
     .. image:: datasheet_transfer.png
 
