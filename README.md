@@ -158,4 +158,4 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit'
 
 ## Run time
 
-One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit 10b8a80 in a clean clone took 31.0 minutes of wall time on 8 cores, with nothing else running, against 22.8 minutes for commit e4cda40 before the model bench, the flow and the three new faults. The CI of the landing that followed took 39.2 minutes (2351 s). A clean-clone `.ci/run` of commit 837c5ea, whose circuits, benches and configurations are those of 10b8a80, took 18.0 minutes later the same day on this machine, with one model bench run beside it for part of the time; its `signoff/erdoc.toml` spec group took 964 s and its fault check 85 s. The runs were not timed per deck, so what made the machine faster that day is not known. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the fault check of `signoff/erdoc.toml` 2.6 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
+One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit 10b8a80 in a clean clone took 31.0 minutes of wall time on 8 cores, with nothing else running, against 22.8 minutes for commit e4cda40 before the model bench, the flow and the three new faults. The CI of the landing that followed took 39.2 minutes (2351 s). A clean-clone `.ci/run` of commit 837c5ea, whose circuits, benches and configurations are those of 10b8a80, took 18.0 minutes later the same day on this machine, with one model bench run beside it for part of the time; its `signoff/erdoc.toml` spec group took 964 s and its fault check 85 s. The runs were not timed per deck, so what made the machine faster that day is not known. The clean-clone `.ci/run` of commit 43968e2, which adds the datasheet, took 20.9 minutes (1253 s) with `../shared` beside it and 20.7 minutes (1244 s) without it, each with nothing else running, both with the same values as 837c5ea. Without `../shared`, signoff's lock check has nothing to compare and reads N/A. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the fault check of `signoff/erdoc.toml` 2.6 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
