@@ -79,18 +79,15 @@ datasheet-runs: $(SEQUENCER) $(LAYOUT)
 
 # the model's transfer curve, outside CI: the model bench at tt without mismatch writes the block
 # parameters (about 3 minutes), then the model decides 1,000 noisy windows at each of 41 input levels
-# 1 uV apart around its trip point
+# 1 uV apart around its trip point, in the testbench that the bench built in its run folder
 MODEL_RUN := build/model/sim
+MODEL_FOLDER := $(MODEL_RUN)/spec/model/tt
 TRANSFER ?= build/model/transfer.csv
 
-build/model/model_trip.vvp: model/erdoc_model.sv rtl/erdoc_seq.sv model/tb_model_trip.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
-
-transfer: build/model/model_trip.vvp $(SEQUENCER) $(LAYOUT)
+transfer: $(SEQUENCER) $(LAYOUT)
 	rm -rf $(MODEL_RUN)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_RUN)
-	python3 scripts/model_transfer.py --vvp build/model/model_trip.vvp --plusargs $(MODEL_RUN)/spec/model/tt/model.plusargs \
+	python3 scripts/model_transfer.py --vvp $(MODEL_FOLDER)/model_trip.vvp --plusargs $(MODEL_FOLDER)/model.plusargs \
 	  --windows 1000 --levels 41 --step 1e-6 --seed 1 --out $(TRANSFER) > build/model/transfer.log
 	cat build/model/transfer.log
 

@@ -260,14 +260,18 @@ def model_build(folder):
     return binary
 
 
+def plusargs(parameters):
+    """The model's parameters as the testbench's vvp plusargs."""
+    return [f"+{name}={value:.9e}" for name, value in parameters.items()]
+
+
 def write_plusargs(path, parameters):
-    """The model's parameters as vvp plusargs, a line each, for runs outside the bench (make transfer)."""
-    Path(path).write_text("".join(f"+{name}={value:.9e}\n" for name, value in parameters.items()))
+    """The plusargs, a line each, for runs outside the bench (make transfer)."""
+    Path(path).write_text("".join(f"{argument}\n" for argument in plusargs(parameters)))
 
 
 def model_trip(binary, parameters, extra=()):
-    arguments = [f"+{name}={value:.9e}" for name, value in parameters.items()]
-    done = subprocess.run(["vvp", "-n", str(binary), *arguments, *extra], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs(parameters), *extra], capture_output=True, text=True)
     figures = dict(re.findall(r"(?m)^(trip_uv|gain) = (\S+)$", done.stdout))
     if done.returncode or set(figures) != {"trip_uv", "gain"}:
         raise BenchError(f"the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
