@@ -4,7 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := decide noise offset step supply idd cmfb
 SEQUENCER := build/rtl/erdoc_seq.vvp
-LAYOUT := build/gds/erdoc_core.gds
+DRAWN := erdoc_core integrator latch bias
+LAYOUT := $(DRAWN:%=build/gds/%.gds)
+CORE_BLOCKS := chopper_in preamp gm demod
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer
@@ -29,9 +31,11 @@ build/rtl/tb_erdoc_seq_model.vvp: rtl/erdoc_seq.sv model/erdoc_model.sv tests/se
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/erdoc_core.py
+build/gds/erdoc_core.gds: $(CORE_BLOCKS:%=layout/%.py)
+
+build/gds/%.gds: layout/%.py layout/conventions.py
 	mkdir -p $(dir $@)
-	$(KLAYOUT) -r layout/erdoc_core.py -rd out=$@
+	$(KLAYOUT) -r $< -rd out=$@
 
 # the committed picture of the core is made from the GDS by this rule
 picture: $(LAYOUT)
