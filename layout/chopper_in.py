@@ -7,22 +7,23 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from conventions import *
 
 # switch rows: pmos next to the horizontal axis in one well, nmos outside
-CHOPPER_SWITCH_W = 1.8
+CHOPPER_SWITCH_W = 3.6
 CHOPPER_PMOS_ROW = 0.4
-CHOPPER_NMOS_ROW = 3.3
+CHOPPER_BAND = CHOPPER_PMOS_ROW + CHOPPER_SWITCH_W
+CHOPPER_NMOS_ROW = CHOPPER_BAND + 1.1
 CHOPPER_ROW_TOP = CHOPPER_NMOS_ROW + CHOPPER_SWITCH_W
 CHOPPER_GATE_CONTACT = CHOPPER_ROW_TOP + 0.36
 CHOPPER_TAP_ROW = CHOPPER_GATE_CONTACT + 0.25
-CHOPPER_PORT_ROW = 6.2
-CHOPPER_SIDE = 6.5
+CHOPPER_PORT_ROW = CHOPPER_TAP_ROW + 0.49
+CHOPPER_SIDE = CHOPPER_PORT_ROW + 0.3
 
 # strips of a two-finger switch pair, and its gate centres
 CHOPPER_STRIPS = (-0.51, 0.0, 0.51)
 CHOPPER_GATES = (-0.255, 0.255)
 
 # band tracks between the pmos and nmos rows
-CHOPPER_NEAR_TRACK = 2.5
-CHOPPER_FAR_TRACK = 3.05
+CHOPPER_NEAR_TRACK = CHOPPER_BAND + 0.3
+CHOPPER_FAR_TRACK = CHOPPER_BAND + 0.85
 
 # columns left of the switches; the right side is their mirror image
 CHOPPER_INVERTER = -2.26
@@ -40,8 +41,8 @@ CHOPPER_RIGHT_EDGE = 5.8
 
 def draw_chopper_switches(canvas):
     for t in (1, -1):
-        canvas.device("nmos", -0.66, CHOPPER_NMOS_ROW, 1.32, CHOPPER_SWITCH_W, t=t, w="3.6u", l="0.13u", ng=2)
-        canvas.device("pmos", -0.66, CHOPPER_PMOS_ROW, 1.32, CHOPPER_SWITCH_W, t=t, w="3.6u", l="0.13u", ng=2)
+        canvas.device("nmos", -0.66, CHOPPER_NMOS_ROW, 1.32, CHOPPER_SWITCH_W, t=t, w=f"{2 * CHOPPER_SWITCH_W:g}u", l="0.13u", ng=2)
+        canvas.device("pmos", -0.66, CHOPPER_PMOS_ROW, 1.32, CHOPPER_SWITCH_W, t=t, w=f"{2 * CHOPPER_SWITCH_W:g}u", l="0.13u", ng=2)
 
         # strips joined across the band
         for u in CHOPPER_STRIPS:

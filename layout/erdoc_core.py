@@ -6,16 +6,16 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from conventions import *
-from chopper_in import draw_chopper_in
+from chopper_in import CHOPPER_SIDE, draw_chopper_in
 from demod import draw_demod
 from gm import draw_gm
 from preamp import draw_preamp
 
-CHOPPER = (2.0, 20.3)
+CHOPPER = (2.0, 28.0)
 PREAMP = (18.0, 0.0)
 GM = (54.0, 0.0)
 DEMOD = (95.0, 7.5)
-CHOPPER_HEIGHT = 13.0
+CHOPPER_HEIGHT = 2 * CHOPPER_SIDE
 VSS_Y, VDD_Y, VBP_Y = -1.5, -3.0, -4.5
 RAIL = 0.6
 

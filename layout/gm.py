@@ -10,12 +10,13 @@ def draw_gm(cell):
     ports = {}
     port_y = 1.1
 
-    # nmos row: dummy, diodes C D D C, sinks P N N P, dummy
+    # nmos row: dummy, diodes C D D C, sinks P N N P, dummy. The sinks carry twice the diode
+    # current in fingers twice as wide.
     row = 2.6
     left_end = dummy(cell, "nmos", 0.6, row, 3, 3, "top")
     diodes = Mos(cell, "nmos", left_end.right + 0.4, row, 12, 3, 4)
-    sinks = Mos(cell, "nmos", diodes.right + 0.4, row, 12, 3, 4)
-    right_end = dummy(cell, "nmos", sinks.right + 0.4, row, 3, 3, "top")
+    sinks = Mos(cell, "nmos", diodes.right + 0.4, row, 24, 3, 4)
+    right_end = dummy(cell, "nmos", sinks.right + 0.4, row, 6, 3, "top")
     width = right_end.right + 0.5
 
     # substrate tie under the row
@@ -47,9 +48,9 @@ def draw_gm(cell):
 
     # cascodes just under the pair well, with the sink gate bias between them
     cascode_y = 18.6
-    casn = Mos(cell, "nmos", right_end.right - 2.06, cascode_y, 4, 0.5, 2)
+    casn = Mos(cell, "nmos", right_end.right - 2.06, cascode_y, 8, 0.5, 2)
     channel = casn.strip(1) - 1.44
-    casp = Mos(cell, "nmos", channel - 1.44 - 1.03, cascode_y, 4, 0.5, 2)
+    casp = Mos(cell, "nmos", channel - 1.44 - 1.03, cascode_y, 8, 0.5, 2)
     bar = gate_bar(cell, casp, "bottom")
     gate_bar(cell, casn, "bottom")
     hline(cell, "metal1", casp.gate(1)[1] - 0.2, casn.gate(0)[0] + 0.2, bar, 0.26)
@@ -78,15 +79,17 @@ def draw_gm(cell):
     # each output joins its two rows inside the pair and leaves from the row that owns its end
     # strip. this keeps the wire lengths of OUTP and OUTN within 1 um of each other.
     pair_left = 8.8
-    lower_y, upper_y = 22.4, 28.9
+    finger = 7.5
+    lower_y = 24.4
+    upper_y = lower_y + finger + 1.5
     outp_line, tail_line, outn_line = 1.0, 2.5, 4.0
     rows = []
     for y, inp, inn, outp, outn in ((lower_y, [1, 2, 5], [0, 3, 4], (0, 4), (2, 6)),
                                     (upper_y, [0, 3, 4], [1, 2, 5], (2, 6), (0, 4))):
         side = "bottom" if y == lower_y else "top"
-        left = dummy(cell, "pmos", pair_left, y, 5, 2.5, side)
-        pair = Mos(cell, "pmos", left.right + 0.3, y, 30, 2.5, 6)
-        right = dummy(cell, "pmos", pair.right + 0.3, y, 5, 2.5, side)
+        left = dummy(cell, "pmos", pair_left, y, finger, 2.5, side)
+        pair = Mos(cell, "pmos", left.right + 0.3, y, 6 * finger, 2.5, 6)
+        right = dummy(cell, "pmos", pair.right + 0.3, y, finger, 2.5, side)
         inp_line = finger_pads(cell, pair, inp, "top", reach=(0, 5))
         inn_line = finger_pads(cell, pair, inn, "bottom", reach=(0, 5))
         rows.append((pair, left, right, inp_line, inn_line))
@@ -124,8 +127,8 @@ def draw_gm(cell):
     ports["INP"] = [port_pad(cell, inp_x, gap_y)]
     ports["INN"] = [port_pad(cell, inn_x, gap_y)]
 
-    # tail and cmfb tails: cmtp, tail, tail, cmtn on one gate bar
-    tail_block = Mos(cell, "pmos", pair.strip(3) - 0.15 - 2 * 2.38, 35.4, 17.6, 2, 4)
+    # tail and cmfb tails: cmtp, four tail fingers, cmtn on one gate bar
+    tail_block = Mos(cell, "pmos", pair.strip(3) - 0.15 - 3 * 2.38, upper_y + finger + 1.5, 26.4, 2, 6)
     vbp_line = gate_bar(cell, tail_block, "bottom")
     vbp_x = centre(tail_block, 0)
     via(cell, vbp_x, vbp_line, "metal1", "metal3", along="x")
@@ -133,24 +136,33 @@ def draw_gm(cell):
     ports["VBP"] = [port_pad(cell, vbp_x, port_y)]
     tap_row = tail_block.top + 1.2
     strap_y = tail_block.bottom + 2.2
-    for index in (0, 2, 4):
+    for index in (0, 6):
         strip_via(cell, tail_block, index, strap_y, "metal3")
-    vline(cell, "metal3", tail_block.strip(2), lower_y + tail_line, strap_y)
-    cmtp_x, cmtn_x = tail_block.strip(0), tail_block.strip(4)
+    for index in (2, 4):
+        strip_via(cell, tail_block, index, strap_y)
+    hline(cell, "metal2", tail_block.strip(2), tail_block.strip(4), strap_y)
+    via(cell, tail_block.strip(3), strap_y, "metal2", "metal3")
+    vline(cell, "metal3", tail_block.strip(3), lower_y + tail_line, strap_y)
+    cmtp_x, cmtn_x = tail_block.strip(0), tail_block.strip(6)
 
     # well tie row, also the supply for the tails and the dummy columns
-    pcell(cell, "ntap1", pair_left, tap_row, w=f"{round(rows[0][2].right - pair_left, 2):g}u", l="1u")
-    for index in (1, 3):
+    # and a column at each end of the pair rows, so that no pair finger is far from a tie
+    tie_left, tie_right = pair_left - 1.6, rows[0][2].right + 0.6
+    pcell(cell, "ntap1", tie_left, tap_row, w=f"{round(tie_right + 1.0 - tie_left, 2):g}u", l="1u")
+    for x in (tie_left, tie_right):
+        pcell(cell, "ntap1", x, lower_y, w="1u", l=f"{round(tap_row - 0.4 - lower_y, 2):g}u")
+        rect(cell, "metal1", x, tap_row - 0.6, x + 1.0, tap_row + 0.5)
+    for index in (1, 3, 5):
         strip_to(cell, tail_block, index, tap_row + 0.5)
     for column in (1, 2):
         for index in (0, 1):
             x = rows[0][column].strip(index)
             rect(cell, "metal1", x - 0.08, rows[0][4], x + 0.08, tap_row + 0.5)
     ports["VDD"] = []
-    for x in (pair_left + 1.5, tail_block.strip(2), rows[0][2].right - 1.5):
+    for x in (pair_left + 1.5, tail_block.strip(3), rows[0][2].right - 1.5):
         via(cell, x, tap_row + 0.5, "metal1", "metal3", along="x")
         ports["VDD"].append(port_pad(cell, x, tap_row + 0.5))
-    rect(cell, "nwell", pair_left - 0.6, lower_y - 1.0, rows[0][2].right + 0.6, tap_row + 1.4)
+    rect(cell, "nwell", tie_left - 0.24, lower_y - 1.0, tie_right + 1.24, tap_row + 1.4)
 
     # cmfb sense pairs, sense A B B A reference, each in its own well tied to its tail.
     # the wells keep 0.9 um from the block edge, half the spacing to a well of another net.
@@ -206,7 +218,8 @@ def draw_gm(cell):
     via(cell, cmo_port, cmo_line, "metal1", "metal3", along="x")
     vline(cell, "metal3", cmo_port, cmo_line, port_y)
     ports["CMO"] = [port_pad(cell, cmo_port, port_y)]
-    sg_x = cmo_port + 1.45
+    # sg leaves from the far end of its bar, clear of the cmtn strap over the sinks
+    sg_x = centre(sinks, 3)
     via(cell, sg_x, sg_line, "metal1", "metal3", along="x")
     vline(cell, "metal3", sg_x, sg_line, port_y)
     ports["SG"] = [port_pad(cell, sg_x, port_y)]

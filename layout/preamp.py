@@ -6,9 +6,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from conventions import *
 
-# input pair: units of two 10 um fingers, abutted on shared source strips
+# input pair: units of two 20 um fingers, abutted on shared source strips
 PAIR_L = 0.5
-PAIR_FINGER = 10.0
+PAIR_FINGER = 20.0
 UNIT_FINGERS = 2
 UNIT_STEP = UNIT_FINGERS * (PAIR_L + STRIP_GAP)
 ROW_PATTERN = "ABBAABBAABBA"
@@ -19,11 +19,11 @@ GATE_NET = {"A": "INP", "B": "INN"}
 DRAIN_NET = {"A": "OUTN", "B": "OUTP"}
 
 # tail device
-TAIL_W, TAIL_L, TAIL_NG = 120.0, 2.0, 12
+TAIL_W, TAIL_L, TAIL_NG = 135.6, 2.0, 12
 
 # load segments, P for xrloadp and N for xrloadn, one dummy at each end
 LOAD_PATTERN = "PNNPPNNP"
-LOAD_W, LOAD_L = 2.0, 38.5
+LOAD_W, LOAD_L = 2.0, 34.1
 # Segments stand 0.3 um apart so that their salicide, implant and extraction blocks merge.
 # Any gap from 0.4 um to 0.82 um fails Sal.b, pSD.b and EXTB.b.
 LOAD_PITCH = 2.3
@@ -33,7 +33,8 @@ HEAD = 0.28
 # floor plan
 CENTRE_X = 15.73
 TAIL_Y = 0.9
-ROW0_Y = TAIL_Y + 14.4
+# the pair well keeps 1.96 um from the tail well, which is on another net
+ROW0_Y = TAIL_Y + TAIL_W / TAIL_NG + 4.4
 CHANNEL = 3.0
 OUTN_X, OUTP_X = 31.0, 31.8
 EDGE_X = 0.5

@@ -46,7 +46,12 @@ def compare(first, second):
         regions = []
         for layout, top in ((layout_a, top_a), (layout_b, top_b)):
             index = layout.find_layer(number, datatype)
-            regions.append(db.Region() if index is None else db.Region(top.begin_shapes_rec(index)))
+            if index is None:
+                regions.append(db.Region())
+                continue
+            shapes = top.begin_shapes_rec(index)
+            shapes.shape_flags = db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths
+            regions.append(db.Region(shapes))
         xor = regions[0] ^ regions[1]
         if not xor.is_empty():
             box = xor.bbox()
