@@ -39,6 +39,7 @@ UNIT_GAP = 0.4
 PMOS_GAP = 0.3
 TAP_LOW = 0.5
 LONG_Y = 2.5
+LONG_DRAIN = LONG_Y + 1.0
 TAP_MID = 5.6
 CASCODE_Y = 7.6
 PMOS_Y = 14.4
@@ -69,25 +70,22 @@ def terminals(index, count):
     return (0, 1) if index < count / 2 else (1, 0)
 
 
-def gate_contact(cell, device, side):
-    # one contact on a pad across the finger, so that the strips beside it can pass in Metal1
+def gate_contact(cell, device):
+    # one contact on a pad under the finger, so that the strips beside it can pass in Metal1
     left, right = device.gate(0)
     x = (left + right) / 2
-    if side == "bottom":
-        y1, y2 = device.bottom - ENDCAP - 0.36, device.bottom - ENDCAP
-    else:
-        y1, y2 = device.top + ENDCAP, device.top + ENDCAP + 0.36
+    y1, y2 = device.bottom - ENDCAP - 0.36, device.bottom - ENDCAP
     y = (y1 + y2) / 2
     rect(cell, "gatpoly", left, y1, right, y2)
     rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     return x, y
 
 
-def drop(cell, device, index, y, top="metal2"):
-    # strip carried in Metal1 past the device's edge, then up to a horizontal track
+def drop(cell, device, index, y):
+    # strip carried in Metal1 past the device's edge to a Metal2 track
     x = device.strip(index)
     strip_to(cell, device, index, y)
-    via(cell, x, y, "metal1", top, along="x")
+    via(cell, x, y, "metal1", "metal2", along="x")
     return x
 
 
@@ -113,7 +111,7 @@ def draw_long_row(cell):
     drains = {}
     for net, device, (source, drain) in (("nref", ref, (0, 1)), ("nvbp", vbp, (0, 1)), ("nvcn", triode, (1, 0))):
         strip_to(cell, device, source, tie)
-        drains[net] = strip_via(cell, device, drain, LONG_Y + 1.0, "metal3")
+        drains[net] = strip_via(cell, device, drain, LONG_DRAIN, "metal3")
     return units, line, drains
 
 
@@ -142,10 +140,8 @@ def draw_cascode_rows(cell, long_units):
                 strips.setdefault(net, []).append(strip_via(cell, device, strip, CASCODE_Y + height[net]))
 
     # gate lines on top
-    line = None
-    for units in (cascodes[1:-1], copies[1:-1]):
-        for device in units:
-            line = finger_pads(cell, device, [0], "top")
+    for device in cascodes[1:-1] + copies[1:-1]:
+        line = finger_pads(cell, device, [0], "top")
     hline(cell, "metal1", centre(cascodes[1], 0), centre(cascodes[-2], 0), line, 0.26)
     return cascodes, copies, strips, height, line
 
@@ -169,7 +165,7 @@ def draw_pmos_row(cell):
         strip_to(cell, device, source, tie)
         net = PMOS_DRAIN[kind]
         drains.setdefault(net, []).append(drop(cell, device, drain, PMOS_TRACK[net]))
-        x, y = gate_contact(cell, device, "bottom")
+        x, y = gate_contact(cell, device)
         via(cell, x, y, "metal1", "metal2", along="x")
         gates.append(x)
     hline(cell, "metal2", gates[0], gates[-1], PMOS_TRACK["VBP"])
@@ -199,7 +195,7 @@ def draw_resistor(cell, vcm_y):
 
     # vcm from its track up to the first segment
     x = centres[1]
-    via(cell, x, vcm_y, "metal2", "metal3")
+    via(cell, x, vcm_y, "metal2", "metal3", along="x")
     vline(cell, "metal3", x, vcm_y, top)
     via(cell, x, top, "metal1", "metal3", along="x")
     return x, centres[-1] + SEGMENT_W / 2 + 0.2
@@ -209,7 +205,7 @@ def draw_bias(cell):
     ports = {}
     long_units, long_line, long_drains = draw_long_row(cell)
     cascodes, copies, strips, height, cascode_line = draw_cascode_rows(cell, long_units)
-    pmos_units, vdd_y, pmos_drains = draw_pmos_row(cell)
+    _, vdd_y, pmos_drains = draw_pmos_row(cell)
     vcm_x, right = draw_resistor(cell, PMOS_TRACK["VCM"])
 
     # substrate ties, joined at the left edge
@@ -219,7 +215,7 @@ def draw_bias(cell):
     rect(cell, "metal1", TAP_LOW + 0.23, TAP_LOW + 0.9, TAP_LOW + 0.73, TAP_MID + 0.1)
 
     # cascode row tracks, each from its first to its last strip or riser
-    ref, vbp, triode = long_units[1:-1]
+    triode = long_units[3]
     ibias_x = (cascodes[1].right + cascodes[2].x) / 2
     vbp_x = (cascodes[2].right + cascodes[3].x) / 2
     vcn_x = centre(triode, 0)
@@ -233,29 +229,28 @@ def draw_bias(cell):
     for net in ("nref", "nvbp", "nvcn"):
         x = long_drains[net]
         y = CASCODE_Y + height[net]
-        vline(cell, "metal3", x, LONG_Y + 1.0, y)
-        via(cell, x, y, "metal2", "metal3")
+        vline(cell, "metal3", x, LONG_DRAIN, y)
+        via(cell, x, y, "metal2", "metal3", along="x")
 
     # ibias: cascode drains, both gate lines
-    via(cell, ibias_x, long_line, "metal1", "metal3")
-    via(cell, ibias_x, CASCODE_Y + height["IBIAS"], "metal2", "metal3")
-    via(cell, ibias_x, cascode_line, "metal1", "metal3")
+    via(cell, ibias_x, long_line, "metal1", "metal3", along="x")
+    via(cell, ibias_x, CASCODE_Y + height["IBIAS"], "metal2", "metal3", along="x")
+    via(cell, ibias_x, cascode_line, "metal1", "metal3", along="x")
     vline(cell, "metal3", ibias_x, long_line, cascode_line)
     ports["IBIAS"] = [port_pad(cell, ibias_x, cascode_line)]
 
     # vbp: cascode copy drains up to the pmos gate track
-    via(cell, vbp_x, CASCODE_Y + height["VBP"], "metal2", "metal3")
-    via(cell, vbp_x, PMOS_TRACK["VBP"], "metal2", "metal3")
+    via(cell, vbp_x, CASCODE_Y + height["VBP"], "metal2", "metal3", along="x")
+    via(cell, vbp_x, PMOS_TRACK["VBP"], "metal2", "metal3", along="x")
     vline(cell, "metal3", vbp_x, CASCODE_Y + height["VBP"], PMOS_TRACK["VBP"])
     ports["VBP"] = [port_pad(cell, vbp_x, PMOS_TRACK["VBP"])]
 
     # vcn: triode gate, cascode copies, pmos drains
-    copy_line = cascode_line
-    hline(cell, "metal1", vcn_x, centre(copies[-2], 0), copy_line, 0.26)
-    via(cell, vcn_x, long_line, "metal1", "metal3")
-    via(cell, vcn_x, CASCODE_Y + height["VCN"], "metal2", "metal3")
-    via(cell, vcn_x, copy_line, "metal1", "metal3", along="x")
-    via(cell, vcn_x, PMOS_TRACK["VCN"], "metal2", "metal3")
+    hline(cell, "metal1", vcn_x, centre(copies[-2], 0), cascode_line, 0.26)
+    via(cell, vcn_x, long_line, "metal1", "metal3", along="x")
+    via(cell, vcn_x, CASCODE_Y + height["VCN"], "metal2", "metal3", along="x")
+    via(cell, vcn_x, cascode_line, "metal1", "metal3", along="x")
+    via(cell, vcn_x, PMOS_TRACK["VCN"], "metal2", "metal3", along="x")
     vline(cell, "metal3", vcn_x, long_line, PMOS_TRACK["VCN"])
     ports["VCN"] = [port_pad(cell, vcn_x, PMOS_TRACK["VCN"])]
 
