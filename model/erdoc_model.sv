@@ -15,10 +15,11 @@ module erdoc_model (
   real vos_pre = 0.0;        // preamplifier offset, at its input (V)
   real gm2 = 22.0e-6;        // transconductor device gm (S)
   real vos_gm = 0.0;         // transconductor offset, at its input (V)
-  real c = 3.0e-12;          // integrating capacitor, each side (F)
+  real c = 6.0e-12;          // integrating capacitor, each side (F)
   real tau = 21.0e-6;        // c times the output resistance of a node (s)
   real cp = 35.0e-15;        // gm output node capacitance, each side (F)
   real vos_latch = 0.0;      // latch offset, at the capacitors (V)
+  real latch_delay = 0.0;    // strobe rising to the instant the latch samples the capacitors (s)
   real en = 14.5e-9;         // input noise density (V/rtHz)
   real latch_noise = 0.0;    // latch noise, at the capacitors, rms (V)
   integer seed = 1;
@@ -83,8 +84,10 @@ module erdoc_model (
       v = 0.0;
   end
 
-  // latch
+  // latch. The capacitors go on integrating until the latch's input pair has sampled them, a few
+  // ns after the strobe, which counts where the offset current makes them slew.
   always @(posedge strobe) begin
+    #(latch_delay * 1.0e9);
     advance();
     v_strobe = v;
     dec = (v + (noisy ? latch_noise * gauss() : 0.0)) > vos_latch;

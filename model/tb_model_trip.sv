@@ -51,6 +51,7 @@ module tb_model_trip;
     load("tau", model.tau);
     load("cp", model.cp);
     load("vos_latch", model.vos_latch);
+    load("latch_delay", model.latch_delay);
     load("en", model.en);
     load("latch_noise", model.latch_noise);
     if (!$value$plusargs("seed=%d", model.seed))

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 MIN_STEPS = 4  # fewer bisection windows than this cannot bracket a trip point at 1 uV in 16 uV
-CAPACITANCE = 3e-12
+CAPACITANCE = 6e-12
 WINDOW = 14 * 312.5e-9
 
 

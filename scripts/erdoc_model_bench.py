@@ -23,6 +23,7 @@ SEGMENTS = [              # reset opens, fit starts, swap, reset closes (s)
 LATCH_START = 8.5e-6
 SETTLE = 0.1e-6           # skipped after a swap
 DECIDED = 90e-9           # read the decision this long after each strobe edge
+RAMP_FIT = 30e-9          # plate ramp fitted over this time before each strobe of the latch delay deck
 SAME_DRAW = 0.1e-3        # preamplifier output at zero input in the two decks
 SHIFT = 2e-3              # bench-imposed threshold shift of one preamplifier input device
 PLUSARGS = "model.plusargs"  # the parameters as the model testbench reads them
@@ -244,6 +245,50 @@ def latch(rows):
     return {"vos_latch": (voltages[first - 1] + voltages[first]) / 2, "latch_step": voltages[first] - voltages[first - 1]}
 
 
+def latch_delay(rows):
+    """The time from the strobe's rising edge at the latch's buffer to the instant the latch samples its
+    inputs, from plate ramps that cross zero a little later at each strobe. rows: (time, capp, capn,
+    strobe, dout). A rising ramp decides 1 while its crossing comes less than delay - vos/slope after
+    the strobe, a falling ramp once it comes more than delay + vos/slope after it, so the mean of the
+    two boundaries is the delay."""
+    high = max(strobe for _, _, _, strobe, _ in rows)
+    if high <= 0:
+        raise BenchError("the strobe never rose")
+    edges = [t1 + (high / 2 - s1) / (s2 - s1) * (t2 - t1)
+             for (t1, _, _, s1, _), (t2, _, _, s2, _) in zip(rows, rows[1:]) if s1 < high / 2 <= s2]
+    found = {True: [], False: []}
+    for edge in edges:
+        # the ramp's zero crossing from a line through the 30 ns before the strobe, because the
+        # latch's kickback disturbs the plates once the strobe arrives
+        before = [(t, p - n) for t, p, n, _, _ in rows if edge - RAMP_FIT <= t <= edge]
+        if len(before) < 5:
+            raise BenchError(f"{len(before)} points in the ramp before the strobe at {edge:.4g} s")
+        slope, level, _ = linear_fit([(t - edge, 1.0) for t, _ in before], [v for _, v in before])
+        if abs(slope) * RAMP_FIT < 1e-3:
+            raise BenchError(f"the plates moved {abs(slope) * RAMP_FIT * 1e3:.3g} mV in the ramp before the strobe at {edge:.4g} s")
+        moment = -level / slope
+        if abs(moment) > 2 * RAMP_FIT:
+            raise BenchError(f"the ramp before the strobe at {edge:.4g} s crosses zero {moment * 1e9:.3g} ns from it")
+        later = [row for row in rows if row[0] >= edge + DECIDED]
+        if not later:
+            raise BenchError(f"no decision read after the strobe at {edge:.4g} s")
+        found[slope > 0].append((moment, later[0][4] > high / 2))
+
+    boundaries = {}
+    for rising, expected_first in ((True, True), (False, False)):
+        points = sorted(found[rising])
+        if len(points) < 10:
+            raise BenchError(f"{len(points)} {'rising' if rising else 'falling'} ramps met a strobe")
+        decisions = [decided for _, decided in points]
+        flips = [index for index in range(1, len(points)) if decisions[index] != decisions[index - 1]]
+        if len(flips) != 1 or decisions[0] != expected_first:
+            raise BenchError(f"the {'rising' if rising else 'falling'} ramps do not turn the decision once, "
+                             f"from {int(expected_first)}: {''.join(str(int(decided)) for decided in decisions)}")
+        boundaries[rising] = (points[flips[0] - 1][0] + points[flips[0]][0]) / 2
+    return {"latch_delay": (boundaries[True] + boundaries[False]) / 2,
+            "latch_delay_step": max(points[index][0] - points[index - 1][0] for index in range(1, len(points)))}
+
+
 def noise(text):
     found = meas.records(text, "noise")
     if len(found) != 1:
@@ -283,7 +328,8 @@ def model_parameters(blocks):
     return {"a1": a1, "vos_pre": blocks["vos_pre"], "gm2": blocks["gain_per_c"] * CAPACITANCE / a1,
             "vos_gm": (blocks["vc"] - blocks["vos_pre"]) * a1, "c": CAPACITANCE,
             "tau": blocks["tau"] if math.isfinite(blocks["tau"]) else 1.0,
-            "cp": blocks["cp_ratio"] * CAPACITANCE, "vos_latch": blocks["vos_latch"], "en": blocks["en"]}
+            "cp": blocks["cp_ratio"] * CAPACITANCE, "vos_latch": blocks["vos_latch"],
+            "latch_delay": blocks["latch_delay"], "en": blocks["en"]}
 
 
 # mismatch statistics from the pair areas and the kit's coefficient
@@ -331,10 +377,13 @@ def main():
     sampled = bool(os.environ.get("SIGNOFF_SEED"))
 
     blocks_log = simulate(folder, write_deck(folder, "blocks", "benches/model/blocks.sp", header, netlist))
+    simulate(folder, write_deck(folder, "latch_delay", "benches/model/latch_delay.sp", header, netlist))
     search_log = simulate(folder, write_deck(folder, "search", "benches/offset.sp", header, netlist))
 
     blocks = preamp(blocks_log)
     blocks |= ramps(read_wrdata(folder / "ramps.txt", 4))
+    blocks |= latch_delay(read_wrdata(folder / "latch_delay.txt", 4))
+
     # the transconductor is balanced at zero input only without mismatch, so a sample takes no noise
     blocks["en"] = noise(blocks_log) if not sampled else 0.0
     transistors = meas.offset(search_log)
@@ -351,7 +400,8 @@ def main():
         "a1": blocks["a1"], "vos_pre_mv": blocks["vos_pre"] * 1e3, "gm2_us": parameters["gm2"] * 1e6,
         "vc_mv": blocks["vc"] * 1e3, "tau_us": blocks["tau"] * 1e6, "cp_ff": parameters["cp"] * 1e15,
         "swap_step_mv": blocks["swap_step"] * 1e3, "vos_latch_mv": blocks["vos_latch"] * 1e3,
-        "latch_step_mv": blocks["latch_step"] * 1e3, "same_draw_uv": drawn * 1e6,
+        "latch_step_mv": blocks["latch_step"] * 1e3, "latch_delay_ns": blocks["latch_delay"] * 1e9,
+        "latch_delay_step_ns": blocks["latch_delay_step"] * 1e9, "same_draw_uv": drawn * 1e6,
         "gain": gain, "trip_uv": trip, "transistor_gain": transistors["gain"],
         "transistor_trip_uv": transistors["offset_uv"], "transistor_resolution_uv": transistors["resolution_uv"],
         "trip_error_uv": abs(trip - transistors["offset_uv"]),
@@ -372,13 +422,21 @@ def main():
                     "trip_per_vc_uv_mv": per_vc * 1e-3, "trip_per_latch_uv_mv": per_latch * 1e-3,
                     "trip_sigma_uv": math.hypot(per_vc * sigma_vc, per_latch * pair["latch"])}
 
-        # drift under a threshold shift of one preamplifier input device, model and transistors
-        shifted = model_trip(binary, parameters | {"vos_pre": parameters["vos_pre"] + SHIFT})[0]
+        # drift under a threshold shift of one preamplifier input device, model and transistors. The
+        # transistor search splits it at 3 ns before the strobe into the integrator's share and the
+        # rest, which the latch sees as the capacitors slew on to the instant it samples them.
+        added = parameters | {"vos_pre": parameters["vos_pre"] + SHIFT}
+        shifted = model_trip(binary, added)[0]
         devices = shifted_netlist(netlist, folder / "shifted.spice")
         shifted_log = simulate(folder, write_deck(folder, "search_shifted", "benches/offset.sp", header, folder / "shifted.spice"))
-        moved = meas.offset(shifted_log)["offset_uv"]
+        moved = meas.offset(shifted_log)
         figures |= {"drift_uv": abs(shifted - trip), "drift_signed_uv": shifted - trip,
-                    "transistor_drift_uv": moved - transistors["offset_uv"], "shifted_devices": devices}
+                    "drift_without_latch_delay_uv": model_trip(binary, added | {"latch_delay": 0.0})[0]
+                    - model_trip(binary, parameters | {"latch_delay": 0.0})[0],
+                    "transistor_drift_uv": moved["offset_uv"] - transistors["offset_uv"],
+                    "transistor_drift_prelatch_uv": moved["prelatch_uv"] - transistors["prelatch_uv"],
+                    "transistor_drift_latch_uv": moved["latch_term_uv"] - transistors["latch_term_uv"],
+                    "shifted_vc_mv": moved["vc_mv"], "shifted_ripple_mv": moved["ripple_mv"], "shifted_devices": devices}
 
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")

@@ -115,3 +115,53 @@ def test_plusargs_written_as_the_testbench_reads_them(tmp_path):
     bench.write_plusargs(path, parameters)
     read = model_transfer.read_plusargs(path)
     assert {argument[1:].split("=")[0]: float(argument.split("=")[1]) for argument in read} == pytest.approx(parameters)
+
+
+def delay_rows(delay, offset, slope=0.2e6, pairs=40, glitch=None, inverted=False):
+    """Plate ramps past strobes 250 ns apart, each pair meeting its crossings 0.5 ns later, decided by
+    a latch that samples `delay` after the strobe and trips at `offset`."""
+    rows, decided = [], 0.0
+    for strobe in range(2 * pairs):
+        edge = 1e-6 + strobe * 250e-9
+        rising = strobe % 2 == 0
+        crossing = edge - 5e-9 + (strobe // 2) * 0.5e-9
+        sign = 1 if rising else -1
+        sampled = sign * slope * (edge + delay - crossing)
+        high = (sampled > offset) != inverted
+        if strobe == glitch:
+            high = not high
+        for step in range(-80, 240):
+            t = edge + step * 0.5e-9
+            difference = sign * slope * (t - crossing)
+            strobe_level = 1.2 if 0 <= t - edge < 100e-9 else 0.0
+            if t - edge >= 20e-9:
+                decided = 1.2 if high else 0.0
+            rows.append((t, 0.4 + difference / 2, 0.4 - difference / 2, strobe_level, decided))
+    return rows
+
+
+def test_latch_delay_known_answer_with_offset_of_both_signs():
+    for offset in (1e-3, -0.6e-3, 0.0):
+        found = bench.latch_delay(delay_rows(4e-9, offset))
+        assert found["latch_delay"] * 1e9 == pytest.approx(4.0, abs=0.5)
+        assert found["latch_delay_step"] * 1e9 == pytest.approx(0.5, abs=0.01)
+    assert bench.latch_delay(delay_rows(9e-9, 0.2e-3))["latch_delay"] * 1e9 == pytest.approx(9.0, abs=0.5)
+
+
+def test_latch_delay_inverted_latch_fails():
+    with pytest.raises(bench.BenchError):
+        bench.latch_delay(delay_rows(4e-9, 0.0, inverted=True))
+
+
+def test_latch_delay_stray_decision_fails():
+    with pytest.raises(bench.BenchError):
+        bench.latch_delay(delay_rows(4e-9, 0.0, glitch=60))
+
+
+def test_latch_delay_without_flip_or_strobes_fails():
+    with pytest.raises(bench.BenchError):
+        bench.latch_delay(delay_rows(40e-9, 0.0))
+    with pytest.raises(bench.BenchError):
+        bench.latch_delay([(t, p, n, 0.0, d) for t, p, n, _, d in delay_rows(4e-9, 0.0)])
+    with pytest.raises(bench.BenchError):
+        bench.latch_delay(delay_rows(4e-9, 0.0)[:-150])
