@@ -37,9 +37,9 @@ build/gds/%.gds: layout/%.py layout/conventions.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -r $< -rd out=$@
 
-# the committed picture of the core is made from the GDS by this rule
+# the committed pictures of the drawn blocks are made from their GDS by this rule
 picture: $(LAYOUT)
-	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$(LAYOUT) -rd png=doc/erdoc_core_layout.png
+	for block in $(DRAWN); do $(KLAYOUT) -r scripts/layout_png.py -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; done
 
 unit:
 	python3 -m pytest -q tests

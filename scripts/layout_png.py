@@ -1,5 +1,5 @@
 # klayout -zz -r scripts/layout_png.py -rd gds=build/gds/erdoc_core.gds -rd png=doc/erdoc_core_layout.png
-# writes a picture of the drawn core from its GDS, with the kit's layer colours
+# writes a picture of a drawn block from its GDS, with the kit's layer colours
 
 import os
 import pya

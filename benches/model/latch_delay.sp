@@ -1,6 +1,6 @@
 erdoc model latch delay: plate ramps swept past the strobe find the instant the latch samples its inputs
 
-.param vcm=0.4 swing=5m ramp=100n step=0.25n first=400n lead=0.5n
+.param vcm=0.4 swing=5m ramp=100n step=0.25n first=400n lead=10.5n
 
 vdd vdd 0 {vdd}
 
@@ -22,7 +22,7 @@ xdout_load decision dout vdd 0 sg13g2_buf_1
 
 .control
 save v(capp) v(capn) v(strobe) v(dout)
-tran 0.1n 25.8u 0 0.5n
+tran 0.1n 25.9u 0 0.5n
 wrdata latch_delay.txt v(capp) v(capn) v(strobe) v(dout)
 .endc
 .end
