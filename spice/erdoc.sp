@@ -32,4 +32,5 @@ xwire_vbp vbp VSS cparasitic c=20f
 xwire_vcn vcn VSS cparasitic c=10f
 xwire_vcm vcm VSS cparasitic c=10f
 xwire_cmfb cmfb VSS cparasitic c=5f
+xwire_dout dout VSS cparasitic c=2f
 .ends erdoc

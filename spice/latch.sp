@@ -51,10 +51,4 @@ xmp_nand_qb_b q_b q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmn_out DOUT q_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; keeps the external load off the latch
 xmp_out DOUT q_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* wire loads
-xwire_diff_p diff_p VSS cparasitic c=2f
-xwire_diff_n diff_n VSS cparasitic c=2f
-xwire_out_p out_p VSS cparasitic c=2f
-xwire_out_n out_n VSS cparasitic c=2f
-xwire_dout DOUT VSS cparasitic c=2f
 .ends latch
