@@ -33,9 +33,11 @@ layout: $(LAYOUT)
 
 build/gds/erdoc_core.gds: $(CORE_BLOCKS:%=layout/%.py)
 
+# the kit's PCell library writes fixed file names into the temporary folder as it loads, so each
+# run gets its own, because the fault check draws copies of the project side by side
 build/gds/%.gds: layout/%.py layout/conventions.py
-	mkdir -p $(dir $@)
-	$(KLAYOUT) -r $< -rd out=$@
+	mkdir -p $(dir $@) build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd out=$@
 
 # the committed pictures of the drawn blocks are made from their GDS by this rule
 picture: $(LAYOUT)
