@@ -22,6 +22,9 @@ xdout_load decision dout vdd 0 sg13g2_buf_1
 
 .control
 save v(capp) v(capn) v(strobe) v(dout)
+* trtol 1, because the plate node otherwise stalls the time step just after a decision (the
+* series resistance of the kit's cap_cmim)
+option trtol=1
 tran 0.1n 25.9u 0 0.5n
 wrdata latch_delay.txt v(capp) v(capn) v(strobe) v(dout)
 .endc
