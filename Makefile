@@ -108,4 +108,7 @@ plots:
 
 datasheet-table:
 	python3 scripts/datasheet_table.py --config signoff/erdoc.toml --values $(SIGNOFF_RUN)/erdoc/spec/values.csv \
-	  --config signoff/core.toml --values $(SIGNOFF_RUN)/core/spec/values.csv --run "$(RUN)" --datasheet doc/datasheet.rst
+	  --config signoff/core.toml --values $(SIGNOFF_RUN)/core/spec/values.csv \
+	  --config signoff/integrator.toml --values $(SIGNOFF_RUN)/integrator/spec/values.csv \
+	  --config signoff/latch.toml --values $(SIGNOFF_RUN)/latch/spec/values.csv \
+	  --config signoff/bias.toml --values $(SIGNOFF_RUN)/bias/spec/values.csv --run "$(RUN)" --datasheet doc/datasheet.rst

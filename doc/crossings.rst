@@ -52,8 +52,159 @@ The locked corners pair slow devices with cold, low supply and high-value passiv
      - 85 C
      - wcs
 
-Results
--------
+Results after the resize for noise
+----------------------------------
+
+The preamplifier pair, the preamplifier and transconductor currents, the chopper switches and the plates were resized for the stretch noise row, and the integrator, latch and bias were drawn. ``make crossings`` was run again on commit e1734d2. Its latch bench stopped with "timestep too small" at ss_hot on the plate node, and it was run again with trtol 1 (the only change to that bench), which every corner passed. The block benches simulate the schematics from ``spice/``, and the decide bench the whole comparator with every analog block extracted. No mismatch was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_hot
+     - ff_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - VCM (V)
+     - 0.3 to 0.5
+     - 0.415
+     - 0.445
+     - 0.383
+     - 0.380
+     - 0.455
+     - 0.377
+     - 0.367
+     - 0.466
+   * - static supply current (uA)
+     - 90 at most
+     - 48.9
+     - 47.9
+     - 49.5
+     - 49.1
+     - 48.7
+     - 49.0
+     - 47.9
+     - 49.5
+   * - preamplifier gain A1
+     - 5 to 12
+     - 8.33
+     - 11.42
+     - 6.37
+     - 6.32
+     - 7.77
+     - 9.39
+     - 9.48
+     - 7.53
+   * - preamplifier output common mode (V)
+     - 0.2 to 0.45
+     - 0.299
+     - 0.319
+     - 0.275
+     - 0.272
+     - 0.331
+     - 0.266
+     - 0.261
+     - 0.335
+   * - preamplifier tail source to drain (V)
+     - 0.2 at least
+     - 0.565
+     - 0.408
+     - 0.729
+     - 0.609
+     - 0.511
+     - 0.622
+     - 0.408
+     - 0.728
+   * - gm2, plates together (uS)
+     - 15 to 40
+     - 50.3
+     - 59.4
+     - 44.7
+     - 44.3
+     - 43.1
+     - 61.4
+     - 59.9
+     - 44.6
+   * - gm output resistance, plates within 0.1 V (MOhm)
+     - 10 at least
+     - 3.78
+     - 3.43
+     - 3.58
+     - 3.35
+     - 4.15
+     - 3.09
+     - 3.31
+     - 3.09
+   * - input chopper on-resistance (kOhm)
+     - 1.5 at most
+     - 0.33
+     - 0.50
+     - 0.28
+     - 0.36
+     - 0.49
+     - 0.25
+     - 0.50
+     - 0.28
+   * - demodulator on-resistance, worst plate (kOhm)
+     - 100 at most
+     - 9.1
+     - 93.6
+     - 3.5
+     - 4.8
+     - 19.8
+     - 5.0
+     - 93.6
+     - 3.5
+   * - latch, wrong decisions at +-0.1 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decide, wrong or missing trips
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - chopper gap into phase B (ns)
+     - 0.5 to 5
+     - 1.15
+     - 1.31
+     - 1.03
+     - 1.18
+     - 1.57
+     - 0.84
+     - 1.31
+     - 1.03
+   * - chopper gap into phase A (ns)
+     - 0.5 to 5
+     - 1.22
+     - 1.39
+     - 1.09
+     - 1.24
+     - 1.65
+     - 0.90
+     - 1.39
+     - 1.09
+
+Every block works at every crossing, the integrator's reset leaves no difference, and the whole comparator decides every window correctly. The two transconductor targets are missed at every corner, because they were written for the earlier size: 1.1 uA a device into 3 pF plates. The transconductor now runs 2.2 uA a device into 6 pF, so its gm2 is about twice the old one while the gain to the window's end is the same, and its output resistance is about half while the time constant with the plates, 6 pF x 3.09 MOhm = 18.5 us at worst, is the one that the earlier design had (3 pF x 6.26 MOhm = 18.8 us). The offset bench of the clean-clone ``.ci/run`` of e1734d2 measures the terms that follow Vc at -1.3 uV/mV to -2.3 uV/mV. Both targets stand in ``signoff/pending`` with their figures.
+
+Results before the resize
+-------------------------
 
 The figures come from one ``make crossings`` of commit 6bf1707 (5 min 20 s of wall time, 41 CPU minutes on 8 cores). The block benches simulate the schematics of the blocks from ``spice/``. The decide bench simulates the whole comparator with the drawn core extracted and the other blocks as schematics, with trtol kept at 7 as in ``signoff/erdoc.toml`` and reltol 1e-4 for every bench. No mismatch was drawn.
 

@@ -44,7 +44,7 @@ Findings of the first review
      - The 15 nV/rtHz stretch noise row was missed at ff_hot with a 20 uA preamplifier and 2.5 kOhm switches.
      - low
      - Preamplifier at 30 uA, switches of 1.5 kOhm or less.
-     - Open. The noise_stretch row reads 14.5 nV/rtHz at tt and 17.6 nV/rtHz at ff_hot (noise bench, extracted core), so it is missed at ff_hot and listed in signoff/pending.
+     - Met after the resize of the fourth review's N1. The noise_stretch row reads 11.9, 9.5 and 14.5 nV/rtHz at tt, ss_cold and ff_hot (noise bench, every analog block extracted, run of e1734d2). It read 17.6 nV/rtHz at ff_hot before (run of e4cda40).
 
 Cases of the second review
 --------------------------
@@ -98,3 +98,59 @@ The first circuit and its benches were reviewed once more before the core was dr
      - low
      - The core brings the gm's CMO and sink-gate (SG) nodes out as two ports, which erdoc.sp joins. The cmfb bench opens the loop between these ports of erdoc_core itself.
      - cmfb bench, the cmfb_stability row at every corner: 88.1, 88.3 and 87.8 degrees at tt, ss_cold and ff_hot on the extracted core, against 87.9 degrees at tt with the loop built from the blocks.
+
+Cases of the fourth review
+--------------------------
+
+Case D1 comes from a review of the landed comparator. The other cases came out of the resize for the stretch noise row and of drawing the integrator, latch and bias. Figures come from the clean-clone ``.ci/run`` of commit e1734d2 unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - For a 2 mV threshold shift of the INP-side preamplifier pair the model's trip point moved 3.9 uV and the transistors' 9 uV (run of 10b8a80), so the model_drift figure did not describe the circuit. The model held the integrator voltage at the strobe's edge, while the latch samples the capacitors a few ns later and they still slew with the offset current of the last A phase.
+     - medium
+     - The latch delay is measured on the extracted latch (``benches/model/latch_delay.sp``, 3.97 ns at tt) and the model samples the capacitors that long after the strobe. The model bench prints both drifts from the same run and draw, and splits the transistors' drift at 3 ns before the strobe. The part before the strobe, about twice the model's leak and charge-sharing terms, is not explained.
+     - Model bench without mismatch, every CI run: model -5.27 uV (-3.26 uV without the delay), transistors -8 uV, of which -3.71 uV before the strobe. The model_drift stretch row holds the model's figure to 20 uV.
+   * - N1
+     - The noise_stretch row read 17.6 nV/rtHz at ff_hot. By device, input-referred: preamplifier pair 9.64 nV/rtHz a device (channel and induced gate 8.2, 1/f 5.0), transconductor pair 5.28, sinks 3.71, chopper switches 3.49, rppd loads 8 x 1.49. The threshold DAC's auxiliary pair will add about 0.7 nV/rtHz.
+     - low
+     - Preamplifier pair of twice the area at 34 uA, transconductor at twice its current into twice the capacitance with the same gain, chopper switches twice as wide. Supply 49.1 uA against the 50 uA kept free for the DAC's 12 uA. The aim of 14 nV/rtHz at ff_hot is missed by 0.55 nV/rtHz (``doc/notes.rst``).
+     - noise_stretch row: 11.9, 9.5, 14.5 nV/rtHz; supply_current row 48.8 uA to 49.2 uA.
+   * - N2
+     - Twice the transconductor current through a 60 um pair put 52.8 fF on each gm output node at ss_cold, over the 50 fF of the offset budget's charge-sharing term (core_nodes bench, extracted core, before the pair was narrowed).
+     - medium
+     - The pair is 45 um. With the plates now 6 pF, Cp/C is 0.73 %, against 1.05 % with 31.4 fF on 3 pF before.
+     - gm_output_capacitance row: 43.4 fF to 43.7 fF.
+   * - N3
+     - The drawn integrator couples 26.8 fF between its plates, so each side acts as 6.08 pF for a differential signal and the gain G falls by 1.4%.
+     - low
+     - None. G stays inside its window (248 to 267 at tt, 185 to 197 at ff_hot, offset bench).
+     - Offset bench, G of every sample.
+   * - N4
+     - The first complete drawing of the latch had a systematic offset of -157 uV at tt from wiring that was mirrored only near the devices, where Magic's coupling reaches several micrometres. Divided by G it is under 1 uV at the input, but a larger slip of the same kind would add to every sample's latch term.
+     - low
+     - Every net that the regeneration sees is mirrored over that range, and the crossings are twisted.
+     - latch_offset row of ``signoff/latch.toml``: 16.6, 14.6 and 24.4 uV, limit 100 uV. A slip of 2 um more wire on out_p moved it from 26 uV to 130 uV at ff_hot (run of the block configuration on a temporary copy, not kept, with the bench's earlier 3 pF plates).
+   * - N5
+     - The VCM resistor drawn as 20 straight segments adds the contact resistance of 40 ends, about 2.8 kOhm, so VCM rises from 0.408 V to 0.415 V at tt.
+     - low
+     - None. The CMFB holds the plates at VCM, which stays inside the 0.25 V to 0.55 V range at every corner.
+     - bias_tail bench of ``signoff/bias.toml`` prints VCM at every corner: 0.415 V, 0.445 V and 0.383 V.
+   * - N6
+     - The preamplifier pair of twice the gate area takes longer to recharge through the source resistance after each chopper swap. The gain to the window's end at 100 kOhm a side falls by 26 % (260.0 to 193.0), where it fell by 12 % with the earlier pair, and a threshold referred to the input (design review T6) rises by as much.
+     - medium
+     - None in this design. The trip point stays at -0.5 uV from 1 kOhm to 100 kOhm. The datasheet gives the gain against source resistance, and the threshold rows are to be judged at 1 kOhm a side, with the threshold's own curve in the datasheet.
+     - Source-resistance curve of ``make datasheet-runs`` on commit e1734d2.
+   * - N7
+     - The fault check draws the patched copies of the project side by side. The kit's PCell library writes fixed file names into the temporary folder as it loads, so one KLayout run deleted a file that another was loading, and the bias fault's build failed (clean-clone ``.ci/run`` of 2e110ac).
+     - medium
+     - Each KLayout run of the Makefile has a temporary folder of its own under ``build/tmp/``.
+     - The fault check of every CI run draws erdoc_core and the bias at once.
+

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit, its benches and the drawn core were built, with its cause and the fix.
+Each entry is a failure met while the circuit, its benches and the drawn blocks were built, with its cause and the fix.
 Figures name the bench and corner that showed them. Block benches (bias, gm, latch, demodulator and noise benches of one block) were run while each block was designed and are not kept in the project. The offset, noise, supply and decide benches are those in benches/, run through signoff.
 
 Bias
@@ -32,6 +32,15 @@ Noise at 200 kHz was 18.6 nV/rtHz at ff_hot with a 200 um by 0.3 um pair (block 
   The pair's 1/f noise still counted at the chopping frequency.
   The pair is now 240 um by 0.5 um, which gives 17.0 nV/rtHz at ff_hot.
 
+Stretch noise row
+-----------------
+
+The noise_stretch row read 17.64 nV/rtHz at ff_hot against 15 (noise bench, extracted core, clean-clone run of 837c5ea).
+  A breakdown of the .noise run by device (ngspice ``noise`` with one point a summary, input-referred, run outside the project's benches and not committed) gave, at ff_hot: each preamplifier pair device 9.64 nV/rtHz (channel 6.9, induced gate 4.5, 1/f 5.0), each transconductor pair device 5.28, each transconductor sink 3.71, each input chopper NMOS switch 3.49 and each rppd load segment 1.49. Nothing outside the core added more than 0.05.
+  The channel and induced gate terms of the pair did not move when the pair was made wider, so the pair already runs near its largest gm/Id, and only its current lowers them. The 1/f term falls with the pair's area, and the transconductor's share falls as its gm grows against a capacitance that grows with it.
+  Attempt 1: the pair is 480 um by 0.5 um (twice the area), the preamplifier runs 34 uA (tail 135.6 um, loads 34.1 um a segment for the same 0.3 V output), the transconductor runs 2.2 uA a device with a 45 um pair, 12 um sinks, 8 um cascodes and 6 pF plates, so its gain to the window's end stays the same, and the chopper switches are 3.6 um. The noise bench reads 11.90, 9.46 and 14.55 nV/rtHz at tt, ss_cold and ff_hot (clean-clone ``.ci/run`` of commit e1734d2, every analog block extracted), so the row is met at every corner. The supply current is 49.1 uA (idd bench, tt).
+  The aim of 14 nV/rtHz at ff_hot is missed by 0.55 nV/rtHz. The pair's channel and induced gate terms are 117 of the 212 nV2/Hz left, and they fall only with the pair's current. Schematic runs of the noise bench (run outside the project's benches, not committed) give 14.32 nV/rtHz with the preamplifier at 35 uA, which takes the supply current above 50 uA, 14.27 with a 600 um by 0.7 um pair, whose gate capacitance lowers the gain from a high source resistance, and 14.10 with 35 uA and a transconductor at 2.6 uA a device (51 uA in all).
+
 Latch
 -----
 
@@ -45,6 +54,18 @@ The latch offset sigma was 3.96 mV at tt and 7.17 mV at ff_hot over 20 samples (
 
 Mismatch samples of the latch stopped with "timestep too small" at the strobe buffer (latch offset bench).
   The bench drove the strobe buffer with 0.2 ns edges. With 1 ns edges, as the sequencer's bridge gives, every sample runs.
+
+The drawn latch had a systematic offset of -157 uV at tt (latch_offset bench, extracted latch, no mismatch), against 100 uV for the block.
+  Magic's sideways coupling reaches several micrometres, so a wire that ran 3.5 um from the input channel on one side only took 14 aF less substrate capacitance than its mirror twin. At tt and 0.25 V the offset moves by about -1.1 mV per fF of load on diff_p, -0.5 mV/fF on out_p, and about -4 mV/fF of tail_gate or strobe_b coupling into out_p.
+  The strobe_b track was moved, the output crossing twisted, the tail device centred, the lower row's drain crossing moved out of the row, and the tail_gate route turned low in the logic band. The offset is 16.6, 14.6 and 24.4 uV at tt, ss_cold and ff_hot.
+
+The latch bench found no operating point at ss_cold while the pair dummies shared the pair's diffusion with every terminal on the tail.
+  The tail is a high-impedance node, and gmin and source stepping could not bring it up. Dummies with their gates on VDD would have been counted by LVS, which drops only fully shorted devices.
+  The dummies now stand in their own diffusion, 0.3 um away, with every terminal on VDD.
+
+The latch bench stopped with "timestep too small" at ff_hot just after a decision.
+  The kit's cap_cmim holds a 55 mOhm series resistance, and the plate node stalled the step. A 2 ns step limit did not help.
+  ``signoff/latch.toml`` runs with trtol=1, which let every corner and the slip run through with the same figures.
 
 Demodulator
 -----------
@@ -88,6 +109,42 @@ A clean-clone ``.ci/run`` of the drawn core that shared the 8 cores with a secon
   With the arrivals at ticks 9.25 and 9.75 the bench runs 28 periods, about 8 minutes alone, and twice that on shared cores.
   The step bench may now take 30 minutes, which leaves room on a machine with fewer cores.
 
+Drawn blocks
+------------
+
+The layout was split into one klayout.db script a block with the drawing conventions in ``layout/conventions.py``. The GDS of erdoc_core from the split scripts (commit 12c61d0) equals the GDS of the single script of commit b74100d: the XOR of every layer is empty and the labels are the same (``scripts/gds_compare.py``).
+
+With the transconductor's pair at 60 um, each gm output node held 52.8 fF at ss_cold against 50 fF (core_nodes bench, extracted core).
+  The pair drains and their gate-drain overlap grow with the width.
+  The pair is 45 um, six fingers of 7.5 um. The nodes hold 43.6 fF to 43.9 fF.
+
+The transconductor failed LVS after its sinks were drawn 6 um tall: SG was joined to the cmtn tail (block LVS).
+  The SG via stack at the middle of the sinks' gate bar now stood under the Metal2 strap that carries cmtn across the block.
+  SG leaves from the far end of its bar, clear of the strap.
+
+The taller transconductor pair rows failed LU.a, the largest distance from P+ in a well to a well tie (block DRC).
+  The only tie row stood above the tail, more than 20 um from the lower row's fingers.
+  A tie column stands at each end of the pair rows and joins the tie row.
+
+The preamplifier failed the 5 nm grid rule on its tail with a 136 um, 12-finger device (core DRC).
+  Each finger was 11.333 um.
+  The tail is 135.6 um, 11.3 um a finger.
+
+The bias's riser vias left 0.06 um Metal2 notches and too little Metal1 space beside the strip vias on the same track (M1.b, M2.b, block DRC).
+  The via pads stand vertically by default.
+  The pads of those vias lie along the track.
+
+A first current band of 30 uA to 38 uA for the bias row passed a finger lost in the self-cascode copies, which moves the preamplifier tail copy by -6.5 % and +7 % (bias bench, schematic).
+  The band is 32.2 uA to 35.6 uA, 5 % about the 33.9 uA that the tail's width and the unit density give.
+
+The integrator's switch gate contact failed M1.d (block DRC).
+  The contact and via pads covered only 0.061 um2 of Metal1.
+  A 0.28 um by 0.36 um Metal1 pad covers them.
+
+The first figures of the integrator's row came from a variant of the layout.
+  A trial script had written ``build/gds/integrator.gds`` itself, so make saw the GDS newer than the real script and did not draw it again.
+  The GDS is deleted before make after such a trial.
+
 Drawn core
 ----------
 
@@ -126,6 +183,22 @@ The first version of that fault left the dummy above it floating, and the extrac
 
 Model bench
 -----------
+
+The first attempt to explain the model's drift measured the blocks again on the netlist with the 2 mV shift, and its latch ramp never rose through the strobes ("1 strobes in the latch ramp", model bench, tt).
+  The block deck places the latch ramp from Vc and the gain that it reads from two chords of the transconductor ramps. With 2 mV of chopped offset those ramps reach 350 mV, where the leak bends them, and the estimate of Vc was 27 uV off, more than the slow ramp's whole rise.
+  That measurement was dropped. The bench now prints the transistors' drift split into the integrator voltage 3 ns before the strobe and the rest, and measures the latch delay in a deck of its own.
+
+The latch delay deck found three zero crossings of the plate difference within 60 ns of a strobe (model bench, tt).
+  The latch's kickback disturbs the plates once the strobe arrives.
+  The crossing is taken from a line through the 30 ns of ramp before each strobe.
+
+The latch delay deck stopped with "timestep too small" on the plate node in the run without mismatch, while the five samples ran (clean-clone ``.ci/run`` of 2e110ac, model bench, tt).
+  The extracted plates meet the same stall as the latch's own bench after a decision.
+  The deck runs with trtol 1, as ``signoff/latch.toml`` does. It then reads 3.974 ns on the extracted latch, the same as without it on the latch's schematic.
+
+The bias fault's build failed in the same run with "No such file or directory: '/tmp/bondpad_code_pre.py'" (fault check of ``signoff/erdoc.toml``).
+  The kit's PCell library preprocesses its modules into fixed file names in the temporary folder and deletes them after loading. The fault check drew erdoc_core and the bias in two copies of the project at once, and one KLayout run deleted the file that the other was loading.
+  Every KLayout run of the Makefile gets a temporary folder of its own under ``build/tmp/``.
 
 The first latch ramp of the model bench failed on two of five samples at tt ("the latch ramp does not rise through the strobes").
   The fast descent to -2 mV overshoots by about 0.2 mV before the slow ramp turns it, so the first three strobes see falling voltages.

@@ -29,6 +29,7 @@ NETLIST = {
     "supply_current": CIRCUIT, "cmfb_stability": CIRCUIT, "chopper_gap_into_a": CIRCUIT,
     "chopper_gap_into_b": CIRCUIT,
     "core_noise": "core bench", "gm_output_capacitance": "extracted core",
+    "reset_residual": "integrator bench", "latch_offset": "latch bench", "preamp_tail_current": "bias bench",
     "model_agreement": "model against circuit", "model_statistics": "model", "model_drift": "model",
     "sequencer_bench": "model and RTL", "sequencer_reset": "RTL",
     "flow_slack_slow": "routed RTL", "flow_slack_fast": "routed RTL", "flow_violations": "routed RTL",

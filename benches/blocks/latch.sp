@@ -26,6 +26,9 @@ let decisions = 18
 let errors = 0
 let first = 0.5e-6
 stop when time = $&first
+* trtol 1, because the plate node otherwise stalls the time step after a decision (the series
+* resistance of the kit's cap_cmim)
+option trtol=1
 tran 1n 19.5u
 let k = 0
 while k lt decisions

@@ -6,8 +6,8 @@ ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (s
                chop_a/chop_b               demod                  int_reset       strobe
                     |                        |                        |              |
  INP/INN --> [chopper_in] --> [preamp] --> [gm] --> [demod] --> [integrator] --> [latch] --> DEC
-            |<------------ erdoc_core, drawn ------------->|
-                               x7.9      gm2 + CMFB               2 x 3 pF         StrongARM + SR
+            |<------------ erdoc_core ------------------->|
+                               x8.3      gm2 + CMFB               2 x 6 pF         StrongARM + SR
  IBIAS ---> [bias] ---> VBP, VCN, VCM
  CLK, RST_N, COUNT[2:0] ---> [erdoc_seq] ---> chop ---> [phases] ---> chop_a, chop_b
                                  |        ---> demod, int_reset, strobe (standard-cell buffers)
@@ -16,61 +16,78 @@ ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (s
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every row of the specification with its minimum, typical and maximum over the corners and mismatch samples, the block parameters of the model and the main curves.
 
-The analog blocks are hand-written SPICE on the PDK's devices, one block a file in `spice/`. The four blocks of the signal path up to the integrating capacitors form the drawn core, erdoc_core, whose layout is made by one klayout.db script in `layout/`. The sequencer is synthesisable SystemVerilog in `rtl/`. In the benches it runs inside ngspice through d_cosim and Icarus, and drives the analog blocks through the PDK's standard-cell buffers at transistor level.
+The analog blocks are hand-written SPICE on the PDK's devices, one block a file in `spice/`. Every analog block is drawn, one klayout.db script a block in `layout/`, and simulated from its extracted layout. The four blocks of the signal path up to the integrating capacitors are placed and wired as one cell, erdoc_core. The integrator, the latch and the bias are cells of their own. Only the kit's standard cells stay schematic. The sequencer is synthesisable SystemVerilog in `rtl/`. In the benches it runs inside ngspice through d_cosim and Icarus, and drives the analog blocks through the PDK's standard-cell buffers at transistor level.
 
 ## Results
 
-The figures are from `.ci/run` of commit 10b8a80 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on `signoff/core.toml` and `signoff/erdoc.toml`. The drawn core (input chopper, preamplifier, transconductor and demodulator) is simulated from its extracted netlist (Magic, capacitance only) in every row. The integrator, latch, bias and standard-cell drivers are simulated from their SPICE schematics with estimated wire loads. signoff's tables for `signoff/erdoc.toml` say "on the schematic" for these rows, while each run folder's `cells.spice` holds the core as Magic extracted it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
+The figures are from `.ci/run` of commit e1734d2 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on every configuration in `signoff/`. Every analog block (erdoc_core, integrator, latch and bias) is simulated from its netlist as Magic extracts it from the layout, with capacitance only, in every row. Only the kit's standard-cell drivers are schematics, with estimated wire loads on the nets between blocks in `spice/erdoc.sp`. signoff's tables for `signoff/erdoc.toml`, a configuration of kind models, say "on the schematic" for these rows, while each run folder's `cells.spice` holds the four blocks as Magic extracted them. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical, function (wrong or missing trips) | decide | 0 | 0 of 12 | 0 of 12 | 0 of 12 | met |
-| noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 14.5 | 11.8 | 17.6 | met |
-| offset, worst magnitude over 20 samples (1 uV resolution) | offset | 100 uV | 6.5 | 5.5 | 8.5 | met |
+| noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 11.9 | 9.5 | 14.5 | met |
+| offset, worst magnitude over 20 samples (1 uV resolution) | offset | 100 uV | 4.5 | 4.5 | 8.5 | met |
 | step latency, COUNT = 1, worst of eight steps | step | 12 us | 7.27 | 7.27 | 7.27 | met |
 | supply_shift, worst over 5 samples (1 uV resolution) | supply | 20 uV | 0 | 0 | 1 | met |
-| supply_current at 1.2 V and 27 C | idd | 90 uA | 43.1 | 42.8 | 43.2 | met |
-| cmfb_stability, phase margin | cmfb | 60 deg min | 88.1 | 88.3 | 87.8 | met |
+| supply_current at 1.2 V and 27 C | idd | 90 uA | 49.1 | 48.8 | 49.2 | met |
+| cmfb_stability, phase margin | cmfb | 60 deg min | 87.1 | 86.7 | 87.1 | met |
 | sequencer_reset, unknown outputs after reset | sequencer | 0 | 0 | | | met |
 | chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.33, 1.43 | 1.04, 1.11 | met |
-| core_noise, drawn core alone | core_noise | 30 nV/rtHz | 14.5 | 11.8 | 17.6 | met |
-| gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 31.4 | 31.5 | 32.0 | met |
-| offset_stretch | offset | 30 uV | 6.5 | 5.5 | 8.5 | met |
-| noise_stretch | noise | 15 nV/rtHz | 14.5 | 11.8 | 17.6 | missed at ff_hot |
-| model_agreement, worst of 5 samples (model against transistors) | model | 10 uV | 1.47 | | | met |
+| core_noise, drawn core alone | core_noise | 30 nV/rtHz | 11.9 | 9.5 | 14.5 | met |
+| gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 43.4 | 43.7 | 43.4 | met |
+| reset_residual (project row, drawn integrator) | integrator_reset | 600 uV | 0.22 | 0.19 | 0.25 | met |
+| latch_offset (project row, drawn latch) | latch_offset | 100 uV | 16.6 | 14.6 | 24.4 | met |
+| preamp_tail_current (project row, drawn bias) | bias_tail | 32.2 uA to 35.6 uA | 33.6 | 33.3 | 33.8 | met |
+| offset_stretch | offset | 30 uV | 4.5 | 4.5 | 8.5 | met |
+| noise_stretch | noise | 15 nV/rtHz | 11.9 | 9.5 | 14.5 | met |
+| model_agreement, worst of 5 samples (model against transistors) | model | 10 uV | 0.72 | | | met |
 | sequencer_bench, failed checks around the model | sequencer | 0 | 0 | | | met |
 | flow_slack_slow, flow_slack_fast (5% derate, worst setup or hold) | flow | 0 ns min | 0.335, 0.111 | | | met |
 | flow_violations (routing DRC and antenna) | flow | 0 | 0 | | | met |
 | model_statistics (stretch), model trip sigma | model | 33 uV | 1.95 | | | met |
-| model_drift (stretch), 2 mV input device shift | model | 20 uV | 3.94 | | | met |
+| model_drift (stretch), 2 mV input device shift | model | 20 uV | 5.27 | | | met |
 
-The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner, with switching activity set by hand in `flow/report.tcl`. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
+The noise row reads 14.55 nV/rtHz at ff_hot, so the stretch row is met at every corner. It was 17.64 before the preamplifier pair, the preamplifier current, the transconductor current and the chopper switches were resized (`doc/notes.rst`, Stretch noise row). The aim of 14 nV/rtHz at ff_hot, which would leave room for the auxiliary pair of the threshold DAC, is missed by 0.55 nV/rtHz: the preamplifier pair's channel and induced gate noise is 117 of the 212 nV2/Hz left, and only the pair's current lowers it, which the 50 uA supply budget does not allow.
 
-Each trip point comes from a bisection of five windows in 16 uV on each side of zero, so it is known to 1 uV and printed as the middle of its last 1 uV step, and a supply shift reads 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the five windows.
+The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.13 uA from DVDD at tt (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner, with switching activity set by hand in `flow/report.tcl`. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
+
+Each trip point comes from a bisection of five windows in 16 uV on each side of zero, so it is known to 1 uV and printed as the middle of its last 1 uV step, and a supply shift reads 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the five windows. The figures below were read from each sample's post.log of the same run.
 
 | figure (20 samples each) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain G to the end of the window | 247 to 272 | 358 to 397 | 185 to 201 |
-| preamplifier gain A1 | 7.8 to 8.2 | 10.5 to 11.1 | 6.0 to 6.3 |
-| gm2 from G, A1 and the nominal 3 pF | 21.7 to 22.9 uS | 23.1 to 24.6 uS | 21.1 to 22.0 uS |
-| chopped offset Vc, sigma | 0.32 mV | 0.30 mV | 0.34 mV |
-| peak ripple on the capacitors | 61.4 mV | 84.5 mV | 49.4 mV |
-| offset before the latch against Vc | -1.4 uV/mV | -2.2 uV/mV | -1.0 uV/mV |
-| latch term referred to the input, sigma | 2.0 uV | 1.4 uV | 3.3 uV |
+| gain G to the end of the window | 248 to 267 | 365 to 396 | 185 to 197 |
+| preamplifier gain A1 | 8.16 to 8.50 | 11.15 to 11.71 | 6.26 to 6.48 |
+| gm2 from G, A1 and the nominal 6 pF | 41.8 to 43.1 uS | 44.8 to 46.4 uS | 40.6 to 41.8 uS |
+| chopped offset Vc, sigma | 0.25 mV | 0.25 mV | 0.27 mV |
+| peak ripple on the capacitors | 41.9 mV | 61.0 mV | 31.8 mV |
+| offset before the latch against Vc | -1.6 uV/mV | -2.3 uV/mV | -1.3 uV/mV |
+| latch term referred to the input, sigma | 2.0 uV | 1.3 uV | 3.6 uV |
 
-The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With 0.3 pF a gate at 85 C, that is 181 uV rms, which adds about 0.25 nV/rtHz to the .noise estimate. The estimate above does not include it, because .noise sees no switching.
+The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With about 0.6 pF a gate at 85 C, that is 128 uV rms across the pair, which adds about 0.18 nV/rtHz to the .noise estimate (0.25 nV/rtHz with the earlier pair of half the area). The estimate above does not include it, because .noise sees no switching.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Both `signoff/core.toml` and `signoff/erdoc.toml` end SIGNOFF PASS in that run. `signoff/pending` still lists the stretch noise row and the transconductor output-resistance target of `make crossings`, which gate nothing there. The clean-clone `.ci/run` of commit 837c5ea gave the same figures; the datasheet's table is made from its values.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Every configuration in `signoff/` ends SIGNOFF PASS in that run. `signoff/pending` still lists two block targets of `make crossings` for the transconductor, which gate nothing there.
 
 ## Model
 
-`model/erdoc_model.sv` is a real-number model driven by the sequencer's outputs. It has the chopped preamplifier (A1 and its offset), the transconductor (gm2 and its offset), the integrating capacitors with the leak of the gm output resistance, the charge that the gm output nodes carry across each demodulator swap, the latch offset, and a seeded noise draw for each window from the .noise density. Its parameters come from the model bench (`scripts/erdoc_model_bench.py`). On each mismatch sample that bench runs `benches/model/blocks.sp`, the comparator with sources in place of the sequencer and the same kit devices in the same order, so it draws the same mismatch. The bench takes the preamplifier gain and offset from operating points in both phases, gm2, the chopped offset Vc, tau and Cp from two integrator ramps with a swap in a fixed phase, and the latch offset from a slow ramp under fast strobes. It never uses the integrator voltage at zero input or the trip search. It then bisects the model in Icarus and the transistor comparator with the offset search, and fails if the two decks' preamplifier outputs at zero input differ by more than 0.1 mV.
+`model/erdoc_model.sv` is a real-number model driven by the sequencer's outputs. It has the chopped preamplifier (A1 and its offset), the transconductor (gm2 and its offset), the integrating capacitors with the leak of the gm output resistance, the charge that the gm output nodes carry across each demodulator swap, the latch offset, the latch's sampling delay, and a seeded noise draw for each window from the .noise density. Its parameters come from the model bench (`scripts/erdoc_model_bench.py`). On each mismatch sample that bench runs `benches/model/blocks.sp`, the comparator with sources in place of the sequencer and the same kit devices in the same order, so it draws the same mismatch. The bench takes the preamplifier gain and offset from operating points in both phases, gm2, the chopped offset Vc, tau and Cp from two integrator ramps with a swap in a fixed phase, and the latch offset from a slow ramp under fast strobes. `benches/model/latch_delay.sp` measures the latch delay: plate ramps cross zero 0.5 ns later at each strobe, rising and falling, and the decision turns where the crossing passes the instant at which the latch samples its inputs. The bench never uses the integrator voltage at zero input or the trip search. It then bisects the model in Icarus and the transistor comparator with the offset search, and fails if the two decks' preamplifier outputs at zero input differ by more than 0.1 mV.
 
-| sample at tt (run of 10b8a80) | 1 | 2 | 3 | 4 | 5 |
+| sample at tt (run of e1734d2) | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| model against transistor trip error, uV | 0.02 | 1.05 | 0.88 | 1.47 | 0.30 |
+| model against transistor trip error, uV | 0.55 | 0.72 | 0.12 | 0.41 | 0.44 |
 
-The transistor trip points are known to 1 uV. Without mismatch the model bench prints the trip sigma from the input pairs' threshold matching (kit coefficient, pair areas from `spice/`), 1.95 uV, and the model's drift for a 2 mV shift of the INP-side preamplifier pair, 3.9 uV. The same shift on the transistors, drawn as a 2 mV source at the gates of the 24 units of that side in the extracted core, moves the trip point by 9 uV (1 uV resolution).
+The transistor trip points are known to 1 uV. Without mismatch the model bench prints the trip sigma from the input pairs' threshold matching (kit coefficient, pair areas from `spice/`), 1.95 uV.
+
+The model's drift for a 2 mV shift of the INP-side preamplifier pair and the transistors' drift for the same shift, a 2 mV source at the gates of the 24 units of that side in the extracted core, come from the same run and draw (the model bench without mismatch):
+
+| 2 mV shift, tt, run of e1734d2 | trip point moves by |
+|---|---|
+| transistors (1 uV resolution) | -8 uV |
+| of which the integrator voltage 3 ns before the strobe | -3.71 uV |
+| of which the rest, up to the latch's decision | -4.29 uV |
+| model | -5.27 uV |
+| model without the latch delay | -3.26 uV |
+
+The model used to hold the integrator voltage at the strobe's edge, and read 3.9 uV against the transistors' 9 uV in the run of 10b8a80. The term that it missed is the latch's sampling delay. The capacitors go on integrating after the strobe, and with a chopped offset the last A phase makes them slew, so the latch compares them 3.97 ns later (latch delay deck) at a different voltage. The model now samples them after that delay, which brings it from -3.26 uV to -5.27 uV. Of the 2.7 uV still between the two, about 2.0 uV lie before the strobe. There the transistors' integrator voltage 3 ns before the strobe moves -3.71 uV, in proportion to the shift, where the model's leak and charge sharing give about -1.7 uV at the same instant. Offset searches on the shifted netlist with 0.5 mV, 1 mV and 2 mV, with the core extracted and the other blocks as schematics, gave -0.95, -1.89 and -3.78 uV there (run outside the project's benches). The other 0.8 uV lie after it, as if the latch sampled about 1 ns later than the deck measures with its plates driven through 1 kOhm. The term behind the part before the strobe was not found. Design review D1 records the case.
 
 `make transfer` uses the model for a record too long for the transistors: its transfer curve over 1,000 noisy windows at each of 41 input levels, recorded in the datasheet. The model holds no latch noise, because ngspice gives no device noise in a transient; the datasheet gives a hand estimate of its size.
 
@@ -80,31 +97,46 @@ The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) che
 
 | fault | slip | caught by |
 |---|---|---|
-| gm_dummy_on_output (`signoff/core.toml`) | a transconductor pair dummy tied to OUTN | gm_output_capacitance, 63.3 fF |
-| preamp_load_length | preamplifier load segments drawn 3.85 um long, so A1 falls below 1 | noise, 61.6 to 108.9 nV/rtHz |
-| bias_diode_width | the VBP diode drawn 0.8 um wide | supply_current, 159.5 uA at tt |
+| gm_dummy_on_output (`signoff/core.toml`) | a transconductor pair dummy tied to OUTN | gm_output_capacitance, 89.1 fF to 91.5 fF |
+| preamp_load_length | preamplifier load segments drawn 3.41 um long, so A1 falls below 1 | noise, 70.5 nV/rtHz at ff_hot |
+| bias_diode_width | the VBP diode drawn 0.8 um wide, in the layout and the schematic | supply_current, 163.7 uA to 185.4 uA |
 | debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, 698 failed checks |
 
-The figures of the three new faults come from `signoff sim` on patched copies. The fault check of each CI run plants every patch and sees its row fail.
+The figures come from the fault check of the same run, which plants every patch in a copy of the project, draws the copy's layout again where the patch changes it, and sees the row fail.
 
-## Drawn core
+## Layout
 
-`layout/erdoc_core.py` draws the core, erdoc_core, from the kit's PCells with klayout.db (`make layout` writes `build/gds/erdoc_core.gds`). It is one script: a few drawing conventions, a function for each block and the wiring between them, all as straight segments and vias between named points. The core is 104.9 um by 86.6 um (erdoc_core.area_um2 = 9076 um2) and holds 418 fF of wiring. Its ports are labelled on Metal3 at the block pads and on Metal5 for the supply rails.
+Each analog block is drawn from the kit's PCells by a short klayout.db script in `layout/`, all of them through the drawing conventions of `layout/conventions.py` (layers, wires, vias, PCell calls, the strip and gate coordinates of a transistor, port labels). The wiring is straight segments and vias between named points. `make layout` writes each GDS under `build/gds/`. erdoc_core places and wires its four blocks, each drawn by its own script. The GDS of erdoc_core from the split scripts was shown equal to that of the single script before them, with an empty XOR on every layer and the same labels (`scripts/gds_compare.py`, commit 12c61d0 against b74100d), before the blocks were resized for noise.
 
-![drawn core](doc/erdoc_core_layout.png)
+| cell | size | area (signoff) | wiring | configuration and its row |
+|---|---|---|---|---|
+| erdoc_core | 104.9 um x 103.5 um | 10848 um2 | 510 fF | `signoff/core.toml`: core_noise, gm_output_capacitance |
+| integrator | 133.5 um x 74.3 um | 9923 um2 | 89 fF | `signoff/integrator.toml`: reset_residual |
+| latch | 21.0 um x 51.2 um | 1076 um2 | 75 fF | `signoff/latch.toml`: latch_offset |
+| bias | 45.5 um x 21.9 um | 997 um2 | 92 fF | `signoff/bias.toml`: preamp_tail_current |
 
-The picture is made from the GDS by `make picture` (`scripts/layout_png.py`).
+Each configuration is of kind analog and checks zero DRC errors in the kit's KLayout deck and an LVS match (Magic and Netgen: 50 devices and 14 ports for erdoc_core, 12 and 5 for the integrator, 35 and 6 for the latch, 30 and 6 for the bias), and judges its rows on the extracted netlist at the three corners. The integrator, latch and bias configurations include `signoff/blocks.limits.toml`, a copy of the locked kit and corners. Each block's row was chosen so that a slip in the drawing moves it: an RST line drawn over the CAPP strips moved the reset residual from 0.22 uV to 8.1 uV at tt, 2 um more of out_p wire moved the latch offset from 26 uV to 130 uV at ff_hot (with the bench's earlier 3 pF plates), and the VBP diode drawn 0.8 um wide moved the tail current from 33.6 uA to 268 uA at tt (runs of the block configurations on temporary copies of the scripts, not kept). The reset_residual row only fails on larger slips than the first, because its 600 uV limit comes from the offset budget.
 
 | block | size | matching |
 |---|---|---|
-| chopper_in | 12.4 um x 13.0 um | P and N halves are mirror images. The two phases share the output strips, and the input risers swap columns at the axis so that each input sees both clock trunks alike |
-| preamp | 31.8 um x 81.6 um | each pair device is 12 units of two 10 um fingers (l = 0.5 um) in two rows, ABBAABBAABBA over BAABBAABBAAB, with a dummy at each row end, in its own well tied to the tail. Each load is four straight rppd segments of 38.5 um in the order PNNPPNNP, with a dummy at each end, joined in metal |
-| gm | 37.3 um x 43.3 um | the pair is 12 fingers of 5 um by 2.5 um, ABBAAB over BAABBA, with end dummies. Each sense pair is ABBA with end dummies in its own well. The sinks and diodes share one row (dummy, CDDC, PNNP, dummy) |
-| demod | 12.0 um x 13.0 um | P and N halves are mirror images, each gm output sees one shared strip per row, and the outputs leave on twisted risers |
+| chopper_in | 12.3 um x 20.1 um | P and N halves are mirror images. The two phases share the output strips, and the input risers swap columns at the axis so that each input sees both clock trunks alike |
+| preamp | 31.8 um x 98.5 um | each pair device is 12 units of two 20 um fingers (l = 0.5 um) in two rows, ABBAABBAABBA over BAABBAABBAAB, with a dummy at each row end, in its own well tied to the tail. Each load is four straight rppd segments of 34.1 um in the order PNNPPNNP, with a dummy at each end, joined in metal |
+| gm | 36.4 um x 48.8 um | the pair is 12 fingers of 7.5 um by 2.5 um, ABBAAB over BAABBA, with end dummies and a well tie column at each end. Each sense pair is ABBA with end dummies in its own well. The sinks and diodes share one row (dummy, CDDC, PNNP, dummy), the sink fingers twice as wide as the diode's |
+| demod | 11.9 um x 12.8 um | P and N halves are mirror images, each gm output sees one shared strip per row, and the outputs leave on twisted risers |
+| integrator | 133.5 um x 74.3 um | eight cap_cmim units of 31.57 um, ABBA over BAAB, CAPP on A and CAPN on B, every unit on the array's edge so that no dummies are needed. The reset switch sits on the axis in the channel between the rows, and each plate's bus, drops and strap are the mirror of the other's |
+| latch | 21.0 um x 51.2 um | the input pair is a cross-quad of 10 um by 1 um fingers with a dummy at each row end in its own diffusion. The cross-coupled pairs, resets and output inverters are mirrored about the axis, and the nets that cross the axis cross twisted. The strobe chain, SR latch and output inverter sit in a band below |
+| bias | 45.5 um x 21.9 um | each mirror row is interdigitated with a dummy at each end: the PMOS VBP diode with the VCN and VCM copies (N D M M D N), the self-cascode tops (A B B A), the long bottoms, and the VCN cascode copies. The VCM resistor is 20 straight rppd segments of 19.2 um in series, with a dummy at each end |
 
-`signoff/core.toml` judges the core alone: zero DRC errors in the kit's KLayout deck, an LVS match (Magic and Netgen, 50 devices and 14 ports), and two rows on the extracted netlist. core_noise is the input-referred noise in phase A with the integrator, latch and bias from `spice/`. gm_output_capacitance holds each transconductor output node to the 50 fF that the offset budget allows for the charge it carries across a demodulator swap. The planted layout fault, `tests/faults/gm_dummy_on_output.patch`, ties a pair dummy to OUTN. LVS drops it as a shorted dummy and DRC finds nothing, but the gm_output_capacitance row reads 63.3 fF at tt (`signoff sim signoff/core.toml core_nodes` on a copy with the patch applied), and the fault check of every CI run plants it and sees the row fail.
+![erdoc_core](doc/erdoc_core_layout.png)
+![integrator](doc/integrator_layout.png)
+![latch](doc/latch_layout.png)
+![bias](doc/bias_layout.png)
 
-The blocks were also run at the crossings of the specification's ranges (`make crossings`, recorded in `doc/crossings.rst`). Every block works there and the whole comparator decides every window. The transconductor's output resistance, 6.3 MOhm to 8.6 MOhm, misses the plan's 10 MOhm at every corner and stands in `signoff/pending`. The offset runs show the terms that it feeds inside their budget.
+The pictures are made from the GDS by `make picture` (`scripts/layout_png.py`).
+
+The planted layout fault of `signoff/core.toml`, `tests/faults/gm_dummy_on_output.patch`, ties a pair dummy to OUTN. LVS drops it as a shorted dummy and DRC finds nothing, but the gm_output_capacitance row reads 89.1 fF to 91.5 fF, and the fault check of every CI run plants it and sees the row fail.
+
+The blocks were run at the crossings of the specification's ranges before they were resized (`make crossings`, recorded in `doc/crossings.rst`). Every block worked there and the whole comparator decided every window. The transconductor's block bench was run at the eight crossings again after the resize: its gm2 is 43.1 uS to 61.4 uS and its output resistance 3.09 MOhm to 4.15 MOhm, both outside the targets written for the earlier size, and both stand in `signoff/pending` with the reason. The time constant of the output resistance with the plates, which the offset budget depends on, is the same as before.
 
 ## Ports
 
@@ -132,6 +164,14 @@ The drawn core has these ports, labelled in its top cell.
 | CMO, SG | CMFB output and sink gates, joined outside the core in `spice/erdoc.sp` so that the cmfb bench can open the loop |
 | VDD, VSS | supply rails on Metal5 |
 
+The other drawn cells have the ports of their subcircuits in `spice/`, each labelled on Metal3 in its top cell.
+
+| cell | ports |
+|---|---|
+| integrator | CAPP, CAPN (plates), RST (reset, high shorts the plates), VDD, VSS |
+| latch | INP, INN (the plates), STROBE, DOUT (high when INP > INN at the strobe), VDD, VSS |
+| bias | IBIAS (2 uA into a diode-connected NMOS), VBP, VCN, VCM, VDD, VSS |
+
 ## Timing
 
 A period is 16 ticks of the 3.2 MHz clock (5 us). Half-tick events use the falling clock edge.
@@ -152,10 +192,12 @@ In reset the sequencer holds phase A with int_reset high, strobe low and TRIP an
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws the core, `make picture` renews its picture, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`, about 10 to 15 minutes on two cores). `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels (about 3 minutes). `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`).
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`, about 10 to 15 minutes on two cores). `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels (about 4 minutes). `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`), OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn core. `.ci/run` installs pytest and matplotlib and checks for the others.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`) and its Python module, OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn blocks. `.ci/run` installs pytest, matplotlib and klayout and checks for the others.
 
 ## Run time
 
-One period of the whole comparator with the core extracted costs about 12 s of CPU at tt. This is the difference between the decide deck of that CI run at tt run to 67 us and to 11 us (160 s and 27 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The `.ci/run` of commit 10b8a80 in a clean clone took 31.0 minutes of wall time on 8 cores, with nothing else running, against 22.8 minutes for commit e4cda40 before the model bench, the flow and the three new faults. The CI of the landing that followed took 39.2 minutes (2351 s). A clean-clone `.ci/run` of commit 837c5ea, whose circuits, benches and configurations are those of 10b8a80, took 18.0 minutes later the same day on this machine, with one model bench run beside it for part of the time; its `signoff/erdoc.toml` spec group took 964 s and its fault check 85 s. The runs were not timed per deck, so what made the machine faster that day is not known. The clean-clone `.ci/run` of commit 43968e2, which adds the datasheet, took 20.9 minutes (1253 s) with `../shared` beside it and 20.7 minutes (1244 s) without it, each with nothing else running, both with the same values as 837c5ea. Without `../shared`, signoff's lock check has nothing to compare and reads N/A. `signoff/core.toml` (DRC, LVS, extraction, its two rows and the planted fault) takes under half a minute of it, and the fault check of `signoff/erdoc.toml` 2.6 minutes. The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of it. Earlier runs took 50.6 and then 43.6 minutes, on a machine where one offset run cost 185 s of CPU against 305 s for the same deck on this one, before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
+One period of the whole comparator with every analog block extracted costs about 8.7 s of CPU at tt. This is the difference between the decide deck of the CI run of e1734d2 at tt run to 67 us and to 11 us (118.2 s and 20.6 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The clean-clone `.ci/run` of commit e1734d2 took 27.3 minutes of wall time (1637 s) on 8 cores, with nothing else running, and 175 CPU minutes. The run before it, of commit 2e110ac, took 21.9 minutes; it failed only its bias fault, whose build stopped at once (`doc/notes.rst`). The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of the time, and the fault check of `signoff/erdoc.toml` took 108 s. The block configurations (DRC, LVS, extraction and their rows) take under two minutes together.
+
+Earlier runs, recorded when they were made: 20.9 minutes for commit 43968e2 with the core alone drawn, 31.0 minutes for 10b8a80, and 50.6 and then 43.6 minutes before the trip-point search was cut to the five windows that its bracket needs and ngspice was kept from tightening its time-step control for the co-simulated sequencer (`doc/notes.rst`).
