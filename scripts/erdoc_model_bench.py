@@ -2,6 +2,7 @@
 """Model bench: the blocks' parameters on one mismatch draw, the model's trip point from them, and the
 trip point of the whole transistor comparator on the same draw."""
 
+import bisect
 import math
 import os
 import re
@@ -212,21 +213,33 @@ def ramps(rows):
             **latch(rows)}
 
 
-def latch(rows):
-    """The capacitor voltage at which the latch decision turns from 0 to 1 under the rising latch ramp."""
+def strobe_level(rows):
+    """The strobe's high level in rows of (time, capp, capn, strobe, dout)."""
     high = max(strobe for _, _, _, strobe, _ in rows)
     if high <= 0:
         raise BenchError("the strobe never rose")
+    return high
+
+
+def decision_after(rows, times, moment, high):
+    """The latch's decision, read DECIDED after a strobe edge at moment; times are the rows' times."""
+    index = bisect.bisect_left(times, moment + DECIDED)
+    if index == len(rows):
+        raise BenchError(f"no decision read after the strobe at {moment:.4g} s")
+    return rows[index][4] > high / 2
+
+
+def latch(rows):
+    """The capacitor voltage at which the latch decision turns from 0 to 1 under the rising latch ramp."""
+    high = strobe_level(rows)
+    times = [row[0] for row in rows]
     edges, decisions = [], []
     for (t1, p1, n1, s1, _), (t2, p2, n2, s2, _) in zip(rows, rows[1:]):
         if t1 >= LATCH_START and s1 < high / 2 <= s2 and t2 + DECIDED <= rows[-1][0]:
             share = (high / 2 - s1) / (s2 - s1)
             edges.append((t1 + share * (t2 - t1), (p1 - n1) + share * ((p2 - n2) - (p1 - n1))))
     for moment, _ in edges:
-        later = [row for row in rows if row[0] >= moment + DECIDED]
-        if not later:
-            raise BenchError(f"no decision read after the strobe at {moment:.4g} s")
-        decisions.append(later[0][4] > high / 2)
+        decisions.append(decision_after(rows, times, moment, high))
     # the ramp turns from the fast descent within a few strobes, and is read from its lowest point
     lowest = min(range(len(edges)), key=lambda index: edges[index][1]) if edges else 0
     if any(decisions[:lowest]):
@@ -251,16 +264,16 @@ def latch_delay(rows):
     strobe, dout). A rising ramp decides 1 while its crossing comes less than delay - vos/slope after
     the strobe, a falling ramp once it comes more than delay + vos/slope after it, so the mean of the
     two boundaries is the delay."""
-    high = max(strobe for _, _, _, strobe, _ in rows)
-    if high <= 0:
-        raise BenchError("the strobe never rose")
+    high = strobe_level(rows)
+    times = [row[0] for row in rows]
     edges = [t1 + (high / 2 - s1) / (s2 - s1) * (t2 - t1)
              for (t1, _, _, s1, _), (t2, _, _, s2, _) in zip(rows, rows[1:]) if s1 < high / 2 <= s2]
     found = {True: [], False: []}
     for edge in edges:
         # the ramp's zero crossing from a line through the 30 ns before the strobe, because the
         # latch's kickback disturbs the plates once the strobe arrives
-        before = [(t, p - n) for t, p, n, _, _ in rows if edge - RAMP_FIT <= t <= edge]
+        window = rows[bisect.bisect_left(times, edge - RAMP_FIT):bisect.bisect_right(times, edge)]
+        before = [(t, p - n) for t, p, n, _, _ in window]
         if len(before) < 5:
             raise BenchError(f"{len(before)} points in the ramp before the strobe at {edge:.4g} s")
         slope, level, _ = linear_fit([(t - edge, 1.0) for t, _ in before], [v for _, v in before])
@@ -269,10 +282,7 @@ def latch_delay(rows):
         moment = -level / slope
         if abs(moment) > 2 * RAMP_FIT:
             raise BenchError(f"the ramp before the strobe at {edge:.4g} s crosses zero {moment * 1e9:.3g} ns from it")
-        later = [row for row in rows if row[0] >= edge + DECIDED]
-        if not later:
-            raise BenchError(f"no decision read after the strobe at {edge:.4g} s")
-        found[slope > 0].append((moment, later[0][4] > high / 2))
+        found[slope > 0].append((moment, decision_after(rows, times, edge, high)))
 
     boundaries = {}
     for rising, expected_first in ((True, True), (False, False)):
