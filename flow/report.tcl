@@ -35,9 +35,9 @@ if {$step eq "timing"} {
     strobe [expr {2 / $window}] reset_hold [expr {2 / $window}] reset_start [expr {2 / $window}] \
     chop [expr {2 / $window}] demod [expr {2 / $window}] \
     decision [expr {1 / $window}] trip [expr {1 / $window}] agree [expr {1 / $window}] \
-    reset_sync 0.0]
+    reset_sync 0.0 dac_code 0.0]
   set_power_activity -input -activity [expr {1 / $window}]
-  set_power_activity -input_ports {count* rst_n} -activity 0
+  set_power_activity -input_ports {count* rst_n threshold_high*} -activity 0
   foreach register [all_registers -cells] {
     set name [get_full_name $register]
     if {![regexp {^([a-z_]+)(?:\[(\d+)\])?\$} $name -> base bit] || ![dict exists $activity $base]} {

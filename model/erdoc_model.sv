@@ -7,6 +7,7 @@ module erdoc_model (
   input  logic demod,
   input  logic int_reset,
   input  logic strobe,
+  input  logic [7:0] code,
   output logic dec
 );
 
@@ -22,6 +23,8 @@ module erdoc_model (
   real latch_delay = 0.0;    // strobe rising to the instant the latch samples the capacitors (s)
   real en = 14.5e-9;         // input noise density (V/rtHz)
   real latch_noise = 0.0;    // latch noise, at the capacitors, rms (V)
+  real vth_neg = -1.28e-3;   // trip point shift at code -128 (V)
+  real vth_pos = 1.27e-3;    // trip point shift at code +127 (V)
   integer seed = 1;
   real window = 14.0 * 312.5e-9;  // int_reset falling to strobe (s)
   logic noisy = 1'b0;
@@ -35,6 +38,8 @@ module erdoc_model (
   logic chop_held = 1'b0;
   logic demod_held = 1'b0;
   logic reset_held = 1'b1;
+  logic [7:0] code_held = 8'd0;
+  logic code_integrated_unknown = 1'b0;
 
   function automatic real sign(input logic bit_value);
     return bit_value ? -1.0 : 1.0;
@@ -44,10 +49,19 @@ module erdoc_model (
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
+  // threshold, a straight line from code 0 to each end code
+  function automatic real vth(input logic [7:0] value);
+    int signed_code;
+    signed_code = $signed(value);
+    if (signed_code < 0)
+      return vth_neg * signed_code / -128.0;
+    return vth_pos * signed_code / 127.0;
+  endfunction
+
   // chopped signal path, current into the capacitors (A)
   function automatic real current();
     real preamp;
-    preamp = a1 * (sign(chop_held) * (vin_held + window_noise) + vos_pre);
+    preamp = a1 * (sign(chop_held) * (vin_held - vth(code_held) + window_noise) + vos_pre);
     return sign(demod_held) * gm2 * (preamp + vos_gm);
   endfunction
 
@@ -59,13 +73,16 @@ module erdoc_model (
     last = $realtime;
     if (reset_held) begin
       v = 0.0;
+      code_integrated_unknown = 1'b0;
     end else if (span > 0.0) begin
+      if ($isunknown(code_held))
+        code_integrated_unknown = 1'b1;
       decay = $exp(-span / tau);
       v = v * decay + current() * tau / c * (1.0 - decay);
     end
   endtask
 
-  always @(vin or chop or demod or int_reset) begin
+  always @(vin or chop or demod or int_reset or code) begin
     advance();
 
     // charge on the gm output nodes crosses to the other capacitor at a swap
@@ -80,6 +97,7 @@ module erdoc_model (
     chop_held = chop;
     demod_held = demod;
     reset_held = int_reset;
+    code_held = code;
     if (reset_held)
       v = 0.0;
   end
@@ -91,6 +109,10 @@ module erdoc_model (
     advance();
     v_strobe = v;
     dec = (v + (noisy ? latch_noise * gauss() : 0.0)) > vos_latch;
+
+    // a window integrated with an unknown code has no decision
+    if (code_integrated_unknown)
+      dec = 1'bx;
   end
 
   initial dec = 1'b0;

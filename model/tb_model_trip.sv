@@ -3,21 +3,24 @@
 module tb_model_trip;
 
   localparam real TICK = 312.5;
+  localparam real LSB = 10e-6;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic chop, demod, int_reset, strobe, trip, decision, dec;
+  logic [7:0] threshold_high = 8'd0;
+  logic [7:0] dac_code;
   real  vin = 0.0;
 
   erdoc_seq sequencer (
-    .clk(clk), .rst_n(rst_n), .count(3'd1), .dec(dec),
+    .clk(clk), .rst_n(rst_n), .count(3'd1), .dec(dec), .threshold_high(threshold_high),
     .chop(chop), .demod(demod), .int_reset(int_reset), .strobe(strobe),
-    .trip(trip), .decision(decision)
+    .trip(trip), .decision(decision), .dac_code(dac_code)
   );
 
   erdoc_model model (
     .vin(vin), .chop(chop), .demod(demod), .int_reset(int_reset),
-    .strobe(strobe), .dec(dec)
+    .strobe(strobe), .code(dac_code), .dec(dec)
   );
 
   always #(TICK / 2.0) clk = ~clk;
@@ -32,13 +35,21 @@ module tb_model_trip;
     decided = decision;
   endtask
 
+  // icarus reads a garbled real plusarg as 0, so each one is read as text and
+  // must hold one number and nothing else
   task automatic load(input string name, inout real value);
+    string text;
+    string rest;
     real given;
-    if ($value$plusargs({name, "=%f"}, given))
+    if ($value$plusargs({name, "=%s"}, text)) begin
+      if ($sscanf(text, "%f%s", given, rest) != 1) begin
+        $fatal(1, "plusarg %s=%s is not a number", name, text);
+      end
       value = given;
+    end
   endtask
 
-  real low, high, span, level, trip_point, above, below, step;
+  real low, high, span, level, trip_point, above, below, step, centre, code_value;
   integer steps, windows, levels, index, count, highs;
   logic decided;
 
@@ -54,6 +65,16 @@ module tb_model_trip;
     load("latch_delay", model.latch_delay);
     load("en", model.en);
     load("latch_noise", model.latch_noise);
+    load("vth_neg", model.vth_neg);
+    load("vth_pos", model.vth_pos);
+
+    // the code may come as an integer or in the float format of the other plusargs
+    code_value = 0.0;
+    load("code", code_value);
+    if (code_value != $rtoi(code_value) || code_value < -128.0 || code_value > 127.0) begin
+      $fatal(1, "code %g is not an integer from -128 to 127", code_value);
+    end
+    threshold_high = $rtoi(code_value);
     if (!$value$plusargs("seed=%d", model.seed))
       model.seed = 1;
     span = 200e-6;
@@ -64,9 +85,10 @@ module tb_model_trip;
     #(3 * TICK) rst_n = 1'b1;
     window(0.0, decided);
 
-    // bisection with the noise off
-    low = -span;
-    high = span;
+    // bisection with the noise off, around the code's nominal threshold
+    centre = code_value * LSB;
+    low = centre - span;
+    high = centre + span;
     for (index = 0; index < steps; index = index + 1) begin
       level = (low + high) / 2.0;
       window(level, decided);
@@ -75,9 +97,8 @@ module tb_model_trip;
       else
         low = level;
     end
-    if (high - low > 1e-9 || high >= span || low <= -span) begin
-      $display("model trip point not bracketed: %g to %g V", low, high);
-      $finish(1);
+    if (high - low > 1e-9 || high >= centre + span || low <= centre - span) begin
+      $fatal(1, "model trip point not bracketed: %g to %g V", low, high);
     end
     trip_point = (low + high) / 2.0;
 

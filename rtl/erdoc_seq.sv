@@ -5,12 +5,14 @@ module erdoc_seq (
   input  logic       rst_n,
   input  logic [2:0] count,
   input  logic       dec,
+  input  logic [7:0] threshold_high,
   output logic       chop,
   output logic       demod,
   output logic       int_reset,
   output logic       strobe,
   output logic       trip,
-  output logic       decision
+  output logic       decision,
+  output logic [7:0] dac_code
 );
 
   localparam logic [3:0] TICK_STROBE  = 4'd0;
@@ -108,6 +110,15 @@ module erdoc_seq (
       demod <= 1'b1;
     else if (tick == TICK_PHASE_A)
       demod <= 1'b0;
+  end
+
+  // threshold code, loaded at each falling edge in reset and at tick 0.5, where
+  // int_reset rises. It has no asynchronous reset, since it must take the input's
+  // code. reset_n stays low over at least one falling edge after rst_n rises, so
+  // the first window has its code even if the clock stood still in reset.
+  always_ff @(negedge clk) begin
+    if (!reset_n || tick == TICK_STROBE)
+      dac_code <= threshold_high;
   end
 
   // reset_start (0.5 to 1.5) and reset_hold (1.0 to 2.0) overlap, so the

@@ -21,6 +21,8 @@ module tb_erdoc_seq;
   logic       strobe;
   logic       trip;
   logic       decision;
+  logic [7:0] threshold_high;
+  logic [7:0] dac_code;
 
   // icarus 13 reports a concatenation as unknown inside $isunknown, so the
   // outputs are gathered into a vector first
@@ -32,12 +34,14 @@ module tb_erdoc_seq;
     .rst_n     (rst_n),
     .count     (count),
     .dec       (dec),
+    .threshold_high (threshold_high),
     .chop      (chop),
     .demod     (demod),
     .int_reset (int_reset),
     .strobe    (strobe),
     .trip      (trip),
-    .decision  (decision)
+    .decision  (decision),
+    .dac_code  (dac_code)
   );
 
   integer passed = 0;
@@ -101,12 +105,60 @@ module tb_erdoc_seq;
     end
   end
 
-  // no X or Z once the first reset is applied
+  // threshold code reference, loaded at each falling edge in reset (rst_n low
+  // and the two rising edges of the synchroniser) and where int_reset rises
+  logic [7:0] code_expected = 8'hxx;
+  logic       clock_run = 1'b0;
+  integer     released_rises = 0;
+  real        code_load = -1.0;
+  integer     code_mismatches = 0;
+
+  always @(negedge rst_n) released_rises = 0;
+  always @(posedge clk) if (rst_n === 1'b1) released_rises = released_rises + 1;
+
+  always @(negedge clk) begin : code_reference
+    logic [7:0] sampled;
+    logic       in_reset;
+    logic       reset_before;
+    sampled = threshold_high;
+    in_reset = rst_n !== 1'b1 || released_rises < 2;
+    reset_before = int_reset;
+    code_load = $realtime;
+    #1;
+    if (in_reset || (reset_before === 1'b0 && int_reset === 1'b1))
+      code_expected = sampled;
+    clock_run = 1'b1;
+    if (dac_code !== code_expected) begin
+      code_mismatches = code_mismatches + 1;
+      $display("FAIL at %0.3f ns: dac_code %h, expected %h", $realtime, dac_code, code_expected);
+    end
+  end
+
+  always @(dac_code)
+    if (clock_run && $realtime != code_load) begin
+      code_mismatches = code_mismatches + 1;
+      $display("FAIL at %0.3f ns: dac_code moved away from a falling clock edge", $realtime);
+    end
+
+  // a code never changes inside a window
+  logic [7:0] window_code;
+  integer     windows_checked = 0;
+  always @(negedge int_reset) window_code = dac_code;
+  always @(posedge strobe) begin
+    windows_checked = windows_checked + 1;
+    if (dac_code !== window_code) begin
+      code_mismatches = code_mismatches + 1;
+      $display("FAIL at %0.3f ns: dac_code %h at the strobe, %h as the window opened", $realtime,
+               dac_code, window_code);
+    end
+  end
+
+  // no X or Z once the first reset is applied, for dac_code once the clock runs
   logic   reset_seen = 1'b0;
   integer unknown_outputs = 0;
   always @(clk or rst_n) begin
     #1;
-    if (reset_seen && $isunknown(outputs)) begin
+    if (reset_seen && ($isunknown(outputs) || (clock_run && $isunknown(dac_code)))) begin
       unknown_outputs = unknown_outputs + 1;
       $display("FAIL at %0.3f ns: output unknown", $realtime);
     end
@@ -119,6 +171,8 @@ module tb_erdoc_seq;
     check(int_reset === 1'b1, {where, ": int_reset high"});
     check(strobe === 1'b0, {where, ": strobe low"});
     check(trip === 1'b0 && decision === 1'b0, {where, ": trip and decision low"});
+    if (clock_run)
+      check(dac_code === code_expected, {where, ": dac_code holds the last code loaded"});
   endtask
 
   // release between clock edges, return the third rising edge after it
@@ -232,6 +286,55 @@ module tb_erdoc_seq;
     end
   endtask
 
+  // a code set in reset, even after rst_n rises but before the synchroniser's
+  // falling edge, reaches the first window
+  task automatic code_through_reset();
+    rst_n = 1'b0;
+    threshold_high = 8'd100;
+    repeat (3) @(negedge clk);
+    #10;
+    check(dac_code === 8'd100, "dac_code follows threshold_high in reset");
+    threshold_high = 8'h9c;
+    @(negedge clk);
+    #10;
+    check(dac_code === 8'h9c, "dac_code follows a change of threshold_high in reset");
+
+    @(posedge clk);
+    #50;
+    rst_n = 1'b1;
+    #50;
+    threshold_high = 8'd100;
+    @(negedge int_reset);
+    #1;
+    check(dac_code === 8'd100, "the first window after reset has the code set just after release");
+    @(posedge strobe);
+    check(dac_code === 8'd100, "the first window after reset ends with its code");
+  endtask
+
+  // a code set at a tick of the period (from the strobe's rise) takes effect
+  // at the next rise of int_reset, at tick 0.5
+  task automatic code_change(input real at, input logic [7:0] value);
+    logic [7:0] previous;
+    @(posedge strobe);
+    previous = dac_code;
+    check(previous !== value, $sformatf("code %h differs from the one in use", value));
+    #(at * TICK);
+    threshold_high = value;
+    if (at > 2.0) begin
+      @(posedge strobe);
+      check(dac_code === previous, $sformatf("code %h set at tick %0.2f stays out of its window", value, at));
+    end
+    @(negedge int_reset);
+    #1;
+    if (at > 0.5 && at < 2.0) begin
+      check(dac_code === previous,
+            $sformatf("code %h set at tick %0.2f, in int_reset, waits a period", value, at));
+      @(negedge int_reset);
+      #1;
+    end
+    check(dac_code === value, $sformatf("code %h set at tick %0.2f in use from the next window", value, at));
+  endtask
+
   initial begin : main
     real tick2;
     real first_strobe;
@@ -240,6 +343,7 @@ module tb_erdoc_seq;
     rst_n = 1'b0;
     count = 3'd1;
     dec = 1'b0;
+    threshold_high = 8'h3c;
 
     // reset state, before and after clock edges
     #1;
@@ -277,6 +381,16 @@ module tb_erdoc_seq;
     #1;
     check_reset_state("reset asserted in phase B");
 
+    // threshold code
+    code_through_reset();
+    code_change(0.25, 8'h01);
+    code_change(0.75, 8'h7f);
+    code_change(1.25, 8'h80);
+    code_change(1.75, 8'hff);
+    code_change(2.25, 8'h55);
+    code_change(9.25, 8'haa);
+    code_change(15.75, 8'h00);
+
     // debounce
     run_debounce(3'd0);
     run_debounce(3'd1);
@@ -292,6 +406,8 @@ module tb_erdoc_seq;
 
     check(late_updates == 0, "decision and trip move only at tick 1");
     check(unknown_outputs == 0, "no unknown output after reset");
+    check(code_mismatches == 0, "dac_code loads at each falling edge in reset and at tick 0.5 alone");
+    check(windows_checked > 40, $sformatf("%0d windows checked for a steady code", windows_checked));
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);

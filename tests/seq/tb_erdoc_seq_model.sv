@@ -6,6 +6,7 @@ module tb_erdoc_seq_model;
   localparam real HALF = TICK / 2.0;
   localparam real SMALL = 200e-6;
   localparam real LARGE = 1e-3;
+  localparam real LSB = 10e-6;
 
   // strobe at half tick 0, int_reset from 1 to 4, phase B from 11 to 25
   localparam int HALVES = 32;
@@ -27,6 +28,8 @@ module tb_erdoc_seq_model;
   logic       strobe;
   logic       trip;
   logic       decision;
+  logic [7:0] threshold_high = 8'd0;
+  logic [7:0] dac_code;
   real        vin = 0.0;
 
   // icarus 13 reports a concatenation as unknown inside $isunknown, so the
@@ -39,12 +42,14 @@ module tb_erdoc_seq_model;
     .rst_n     (rst_n),
     .count     (count),
     .dec       (dec),
+    .threshold_high (threshold_high),
     .chop      (chop),
     .demod     (demod),
     .int_reset (int_reset),
     .strobe    (strobe),
     .trip      (trip),
-    .decision  (decision)
+    .decision  (decision),
+    .dac_code  (dac_code)
   );
 
   erdoc_model model (
@@ -53,6 +58,7 @@ module tb_erdoc_seq_model;
     .demod     (demod),
     .int_reset (int_reset),
     .strobe    (strobe),
+    .code      (dac_code),
     .dec       (dec)
   );
 
@@ -117,6 +123,10 @@ module tb_erdoc_seq_model;
     pending = 1'b1;
   endtask
 
+  logic [7:0] code_expected = 8'hxx;
+  logic [7:0] window_code = 8'd0;
+  logic       clock_run = 1'b0;
+
   always @(posedge clk) begin
     edge_time = $realtime;
     if (rst_n === 1'b1) begin
@@ -131,14 +141,25 @@ module tb_erdoc_seq_model;
       end
       if (active && half == DECIDE_HALF)
         register_decision(dec);
+      if (active && half == OPEN_HALF)
+        window_code = code_expected;
     end
   end
 
+  // the code loads at each falling edge in reset, which lasts to the second
+  // rising edge after release, and at tick 0.5
   always @(negedge clk) begin
     edge_time = $realtime;
     if (active)
       half = (half + 1) % HALVES;
+    if (rst_n !== 1'b1 || released_edges < 2 || (active && half == 1))
+      code_expected = threshold_high;
+    clock_run = 1'b1;
   end
+
+  function automatic real threshold(input logic [7:0] code);
+    return $signed(code) * LSB;
+  endfunction
 
   // {chop, demod, int_reset, strobe}
   function automatic logic [3:0] timing_expected();
@@ -154,7 +175,7 @@ module tb_erdoc_seq_model;
     logic [3:0] expected;
     #1;
     if (reset_seen) begin
-      if ($isunknown(outputs)) begin
+      if ($isunknown(outputs) || (clock_run && $isunknown(dac_code))) begin
         unknown_outputs = unknown_outputs + 1;
         $display("FAIL at %0.3f ns: output unknown", $realtime);
       end
@@ -167,6 +188,9 @@ module tb_erdoc_seq_model;
         check({chop, demod, int_reset, strobe} === expected,
               $sformatf("chop, demod, int_reset, strobe are %b%b%b%b, expected %b in reset",
                         chop, demod, int_reset, strobe, expected));
+      if (clock_run)
+        check(dac_code === code_expected,
+              $sformatf("dac_code %h, expected %h", dac_code, code_expected));
       check(decision === decision_expected,
             $sformatf("decision %b, expected %b", decision, decision_expected));
       check(trip === trip_expected,
@@ -180,7 +204,7 @@ module tb_erdoc_seq_model;
   end
 
   // edges only on a clock edge or the reset, trip and decision only at tick 1
-  always @(chop or demod or int_reset or strobe)
+  always @(chop or demod or int_reset or strobe or dac_code)
     if (reset_seen)
       check($realtime == edge_time || $realtime == reset_time,
             "timing output moved between clock edges");
@@ -223,11 +247,14 @@ module tb_erdoc_seq_model;
 
   // one whole window at a level, called in reset or just after a decision
   task automatic window(input real level);
+    real trip_point;
     vin = level;
     @(decided);
-    if (level != 0.0)
-      check(decision_expected === (level > 0.0),
-            $sformatf("whole window at %0.0f uV decided %b", level * 1e6, decision_expected));
+    trip_point = threshold(window_code);
+    if (level != trip_point)
+      check(decision_expected === (level > trip_point),
+            $sformatf("whole window at %0.0f uV, code %0d, decided %b", level * 1e6,
+                      $signed(window_code), decision_expected));
   endtask
 
   // windows at one level, trip must change at window change_at alone (-1 never)
@@ -351,6 +378,50 @@ module tb_erdoc_seq_model;
     check(trip === 1'b0, $sformatf("count %0d: trip low after %0d windows below", setting, setting));
   endtask
 
+  // reset released with a code. The first window must already decide against
+  // the code's threshold, so an input between zero and the threshold never
+  // moves trip, and one beyond it moves trip at the first decision.
+  integer wrong_trips = 0;
+  logic   trip_watch = 1'b0;
+  logic   trip_watched = 1'b0;
+  always @(trip)
+    if (trip_watch && trip !== trip_watched) begin
+      wrong_trips = wrong_trips + 1;
+      $display("FAIL at %0.3f ns: trip moved to %b with the input inside the threshold", $realtime, trip);
+    end
+
+  task automatic code_at_release(input logic [7:0] code, input real level, input integer windows);
+    threshold_high = code;
+    restart(3'd1);
+    trip_watched = (level > threshold(code));
+    trip_watch = !trip_watched;
+    hold(level, windows, trip_watched ? 0 : -1);
+    trip_watch = 1'b0;
+  endtask
+
+  // code changed at a tick of the period, counted from the strobe's rise, at
+  // count 1, called just after a decision. The first window with the new code
+  // is the first to open after a rise of int_reset that follows the change.
+  task automatic code_step(input real at, input logic [7:0] code, input real level);
+    integer old_windows;
+    logic   previous;
+    window(level);
+    window(level);
+    check(trip === (level > threshold(dac_code)),
+          $sformatf("trip settled at %0.0f uV with code %0d", level * 1e6, $signed(dac_code)));
+
+    old_windows = (at > 0.5 && at < 1.0) ? 2 : 1;
+    #(((at >= 1.0) ? at - 1.0 : at + 15.0) * TICK - 1.0);
+    threshold_high = code;
+    for (int i = 0; i <= old_windows; i++) begin
+      previous = trip;
+      window(level);
+      check((trip !== previous) === (i == old_windows),
+            $sformatf("code %0d set at tick %0.2f: trip %b after window %0d, change expected after window %0d",
+                      $signed(code), at, trip, i + 1, old_windows + 1));
+    end
+  endtask
+
   // watchdog
   initial begin
     #20_000_000;
@@ -360,6 +431,7 @@ module tb_erdoc_seq_model;
 
   real levels [0:1];
   real ticks [0:5];
+  real changes [0:5];
 
   initial begin : main
     levels[0] = SMALL;
@@ -421,6 +493,34 @@ module tb_erdoc_seq_model;
     $display("step latency at count 1: worst %0.3f us (step at tick %0.2f), bound %0.3f us, %0d of 24 windows with the step decided the old side",
              worst_latency * 1e-3, worst_at, (STEP_DEADLINE - WINDOW_START) * TICK * 1e-3,
              late_windows);
+
+    // threshold codes at reset release, either side of zero
+    code_at_release(8'd100, 0.5e-3, 4);
+    code_at_release(8'd100, 1.5e-3, 3);
+    code_at_release(-8'sd100, -0.5e-3, 3);
+    code_at_release(-8'sd100, -1.5e-3, 4);
+    code_at_release(8'd127, 1.26e-3, 3);
+    code_at_release(-8'sd128, -1.27e-3, 3);
+    check(wrong_trips == 0, $sformatf("%0d trips with the input inside the threshold", wrong_trips));
+
+    // threshold code changes at points of the period
+    threshold_high = 8'd100;
+    restart(3'd1);
+    changes[0] = 0.25;
+    changes[1] = 0.75;
+    changes[2] = 1.50;
+    changes[3] = 3.00;
+    changes[4] = 9.25;
+    changes[5] = 15.90;
+    for (int i = 0; i < 6; i++) begin
+      code_step(changes[i], -8'sd100, 0.5e-3);
+      code_step(changes[i], 8'd100, 0.5e-3);
+    end
+    code_step(0.25, 8'd40, 0.5e-3);
+    code_step(0.75, 8'd60, 0.5e-3);
+    code_step(1.50, 8'd40, 0.5e-3);
+    threshold_high = 8'd0;
+    restart(3'd1);
 
     // window noise on, fixed seed
     noisy(3'd2, 48);
