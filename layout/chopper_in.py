@@ -7,23 +7,34 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from conventions import *
 
 # switch rows: pmos next to the horizontal axis in one well, nmos outside
-CHOPPER_SWITCH_W = 3.6
+CHOPPER_INPUT_SWITCH_W = 3.6
 CHOPPER_PMOS_ROW = 0.4
-CHOPPER_BAND = CHOPPER_PMOS_ROW + CHOPPER_SWITCH_W
-CHOPPER_NMOS_ROW = CHOPPER_BAND + 1.1
-CHOPPER_ROW_TOP = CHOPPER_NMOS_ROW + CHOPPER_SWITCH_W
-CHOPPER_GATE_CONTACT = CHOPPER_ROW_TOP + 0.36
-CHOPPER_TAP_ROW = CHOPPER_GATE_CONTACT + 0.25
-CHOPPER_PORT_ROW = CHOPPER_TAP_ROW + 0.49
-CHOPPER_SIDE = CHOPPER_PORT_ROW + 0.3
+
+
+def switch_rows(width):
+    # rows and tracks that follow the switch width, shared by the input and threshold choppers
+    global CHOPPER_SWITCH_W, CHOPPER_BAND, CHOPPER_NMOS_ROW, CHOPPER_ROW_TOP, CHOPPER_GATE_CONTACT
+    global CHOPPER_TAP_ROW, CHOPPER_PORT_ROW, CHOPPER_SIDE, CHOPPER_NEAR_TRACK, CHOPPER_FAR_TRACK
+    CHOPPER_SWITCH_W = width
+    CHOPPER_BAND = CHOPPER_PMOS_ROW + CHOPPER_SWITCH_W
+    CHOPPER_NMOS_ROW = CHOPPER_BAND + 1.1
+    CHOPPER_ROW_TOP = CHOPPER_NMOS_ROW + CHOPPER_SWITCH_W
+    CHOPPER_GATE_CONTACT = CHOPPER_ROW_TOP + 0.36
+    CHOPPER_TAP_ROW = CHOPPER_GATE_CONTACT + 0.25
+    CHOPPER_PORT_ROW = CHOPPER_TAP_ROW + 0.49
+    CHOPPER_SIDE = CHOPPER_PORT_ROW + 0.3
+
+    # band tracks between the pmos and nmos rows
+    CHOPPER_NEAR_TRACK = CHOPPER_BAND + 0.3
+    CHOPPER_FAR_TRACK = CHOPPER_BAND + 0.85
+    return CHOPPER_SIDE
+
+
+switch_rows(CHOPPER_INPUT_SWITCH_W)
 
 # strips of a two-finger switch pair, and its gate centres
 CHOPPER_STRIPS = (-0.51, 0.0, 0.51)
 CHOPPER_GATES = (-0.255, 0.255)
-
-# band tracks between the pmos and nmos rows
-CHOPPER_NEAR_TRACK = CHOPPER_BAND + 0.3
-CHOPPER_FAR_TRACK = CHOPPER_BAND + 0.85
 
 # columns left of the switches; the right side is their mirror image
 CHOPPER_INVERTER = -2.26
@@ -137,7 +148,8 @@ def draw_chopper_supplies(canvas):
     return {"VDD": vdd, "VSS": vss}
 
 
-def draw_chopper_in(cell):
+def draw_chopper(cell, switch_width):
+    switch_rows(switch_width)
     canvas = Canvas(cell, CHOPPER_LEFT_EDGE, -CHOPPER_SIDE)
     draw_chopper_switches(canvas)
     for s in (1, -1):
@@ -150,6 +162,10 @@ def draw_chopper_in(cell):
     ports.update(draw_chopper_outputs(canvas))
     ports.update(draw_chopper_supplies(canvas))
     return ports
+
+
+def draw_chopper_in(cell):
+    return draw_chopper(cell, CHOPPER_INPUT_SWITCH_W)
 
 
 if __name__ == "__main__":

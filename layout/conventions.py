@@ -100,11 +100,13 @@ class Mos:
     """Placed PCell transistor, unrotated, with the coordinates of its strips and gates.
     Fingers under 0.3 um get 0.3 um contact pads and another strip pitch, so not for those."""
 
-    def __init__(self, cell, kind, x, y, w, l, ng=1):
+    def __init__(self, cell, kind, x, y, w, l, ng=1, draw=True):
+        # draw=False gives the coordinates of a row of fingers that abutted PCells draw
         self.kind, self.x, self.y, self.w, self.l, self.ng = kind, x, y, w, l, ng
         self.finger = w / ng
         self.pitch = l + STRIP_GAP
-        pcell(cell, kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        if draw:
+            pcell(cell, kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         self.bottom, self.top = y, y + self.finger
 
     def strip(self, index):

@@ -7,15 +7,20 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from conventions import *
 from chopper_in import CHOPPER_SIDE, draw_chopper_in
+from chopper_aux import CHOPPER_AUX_SIDE, draw_chopper_aux
 from demod import draw_demod
 from gm import draw_gm
-from preamp import draw_preamp
+from preamp import CHANNEL, PAIR_FINGER, ROW0_Y, draw_preamp
 
-CHOPPER = (2.0, 28.0)
+# the input chopper is centred on the preamplifier's channel, the threshold chopper above it
 PREAMP = (18.0, 0.0)
-GM = (54.0, 0.0)
-DEMOD = (95.0, 7.5)
+CHOPPER = (2.0, ROW0_Y + PAIR_FINGER + CHANNEL / 2 - CHOPPER_SIDE)
+CHOPPER_AUX = (4.0, CHOPPER[1] + 2 * CHOPPER_SIDE + 1.5)
+GM = (66.0, 0.0)
+DEMOD = (107.0, 7.5)
 CHOPPER_HEIGHT = 2 * CHOPPER_SIDE
+# clock line round the left of both choppers
+CLOCK_X = 0.5
 VSS_Y, VDD_Y, VBP_Y = -1.5, -3.0, -4.5
 RAIL = 0.6
 
@@ -53,6 +58,7 @@ def drop(cell, point, rail_y):
 
 def draw_core(top):
     chopper = place(top, "chopper_in", draw_chopper_in, CHOPPER, mirror=True)
+    chopper_aux = place(top, "chopper_aux", draw_chopper_aux, CHOPPER_AUX)
     preamp = place(top, "preamp", draw_preamp, PREAMP)
     gm = place(top, "gm", draw_gm, GM)
     demod = place(top, "demod", draw_demod, DEMOD)
@@ -61,6 +67,19 @@ def draw_core(top):
     for out, into in (("OUTP", "INP"), ("OUTN", "INN")):
         (x1, y1), (x2, y2) = chopper[out][0], preamp[into][0]
         route(top, [(x1, y1), (x1, y2), (x2, y2)])
+
+    # threshold chopper to the preamplifier's threshold pair, OUTP turned aside to cross OUTN
+    (x1, y1), (x2, y2) = chopper_aux["OUTN"][0], preamp["AUXN"][0]
+    route(top, [(x1, y1), (x1, y2), (x2, y2)])
+    (x1, y1), (x2, y2) = chopper_aux["OUTP"][0], preamp["AUXP"][0]
+    route(top, [(x1, y1), (x1 + 1.0, y1), (x1 + 1.0, y2), (x2, y2)])
+
+    # clock phases of the threshold chopper from the input chopper's pads
+    (x1, y1), (x2, y2) = chopper_aux["CHB"][0], chopper["CHB"][0]
+    middle = (y1 + y2) / 2
+    route(top, [(x1, y1), (x1, middle), (x2, middle), (x2, y2)])
+    (x1, y1), (x2, y2) = chopper_aux["CHA"][0], chopper["CHA"][0]
+    route(top, [(x1, y1), (x1, y1 + 1.0), (CLOCK_X, y1 + 1.0), (CLOCK_X, y2 - 1.0), (x2, y2 - 1.0), (x2, y2)])
 
     # preamplifier to transconductor
     for out, into in (("OUTP", "INP"), ("OUTN", "INN")):
@@ -92,8 +111,8 @@ def draw_core(top):
     via(top, middle[0], VDD_Y, "metal4", "metal5", along="x")
 
     # supply rails
-    vdd = [chopper["VDD"][0], preamp["VDD"][0], preamp["VDD"][1], demod["VDD"][1]]
-    vss = [chopper["VSS"][2], preamp["VSS"][0], preamp["VSS"][1], demod["VSS"][0]] + gm["VSS"]
+    vdd = [chopper["VDD"][0], chopper_aux["VDD"][0], preamp["VDD"][0], preamp["VDD"][1], demod["VDD"][1]]
+    vss = [chopper["VSS"][2], chopper_aux["VSS"][2], preamp["VSS"][0], preamp["VSS"][1], demod["VSS"][0]] + gm["VSS"]
     for point in vdd:
         drop(top, point, VDD_Y)
     for point in vss:
@@ -103,7 +122,8 @@ def draw_core(top):
     wire(top, "metal5", [(min(xs), VSS_Y), (max(xs), VSS_Y)], RAIL)
 
     # ports of the core
-    for net, point in (("INP", chopper["INP"][0]), ("INN", chopper["INN"][0]), ("CHA", chopper["CHA"][0]),
+    for net, point in (("INP", chopper["INP"][0]), ("INN", chopper["INN"][0]), ("DACP", chopper_aux["INP"][0]),
+                       ("DACN", chopper_aux["INN"][0]), ("CHA", chopper["CHA"][0]),
                        ("CHB", chopper["CHB"][0]), ("DEM", demod["DEM"][0]), ("CAPP", demod["OUTP"][0]),
                        ("CAPN", demod["OUTN"][0]), ("VBP", preamp["VBP"][0]), ("VCN", gm["VCN"][0]),
                        ("VCM", gm["VCM"][0]), ("CMO", gm["CMO"][0]), ("SG", gm["SG"][0])):

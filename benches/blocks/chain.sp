@@ -1,6 +1,7 @@
 * signal chain of separate blocks held in phase A, the shared fixture of the block benches
 
 .include ../../spice/chopper_in.sp
+.include ../../spice/chopper_aux.sp
 .include ../../spice/preamp.sp
 .include ../../spice/gm.sp
 .include ../../spice/demod.sp
@@ -29,7 +30,15 @@ rinn common inn 1k
 
 xbias ibias vbp vcn vcm vdd 0 bias
 xchopper inp inn chopp chopn cha chb vdd 0 chopper_in
-xpreamp chopp chopn prep pren vbp vdd 0 preamp
+
+* threshold DAC at code 0 stood in by its two output resistors, returned to a 0.3 V source
+vdac dac_common 0 0.3
+vdac_step dac_step dac_common 0
+xrdacp dac_step dacp 0 rppd w=1u l=9.6u b=0
+xrdacn dac_common dacn 0 rppd w=1u l=9.6u b=0
+xchopper_aux dacp dacn auxp auxn cha chb vdd 0 chopper_aux
+
+xpreamp chopp chopn auxp auxn prep pren vbp vdd 0 preamp
 xgm prep pren gmp gmn capp capn cmfb cmfb vbp vcn vcm vdd 0 gm
 xdemod gmp gmn capp capn dem vdd 0 demod
 xintegrator capp capn rst vdd 0 integrator

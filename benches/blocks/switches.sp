@@ -1,6 +1,7 @@
 erdoc switch blocks: on-resistance of the input chopper and the demodulator in each phase
 
 .include ../../spice/chopper_in.sp
+.include ../../spice/chopper_aux.sp
 .include ../../spice/preamp.sp
 .include ../../spice/demod.sp
 
@@ -23,7 +24,14 @@ vinn inn 0 0.3
 itest_p chopp 0 1u
 itest_n chopn 0 1u
 xchopper inp inn chopp chopn cha chb vdd 0 chopper_in
-xpreamp chopp chopn prep pren vbp vdd 0 preamp
+
+* threshold chopper: the same test, from the DAC's 0.3 V common mode
+vdacp dacp 0 0.3
+vdacn dacn 0 0.3
+itest_auxp auxp 0 1u
+itest_auxn auxn 0 1u
+xchopper_aux dacp dacn auxp auxn cha chb vdd 0 chopper_aux
+xpreamp chopp chopn auxp auxn prep pren vbp vdd 0 preamp
 
 * demodulator: transconductor side held at a plate voltage, 100 nA drawn from each capacitor side
 vgmp gmp 0 0.4
@@ -37,6 +45,7 @@ vrst rst 0 0
 .control
 * vectors carried across analyses must exist before the first one
 let chopper_ron_kohm = 0
+let chopper_aux_ron_kohm = 0
 let demod_ron_kohm = 0
 let supply = 0
 let ron = 0
@@ -59,6 +68,14 @@ echo "rec chopper phase a side n ron_kohm $&ron"
 if ron gt chopper_ron_kohm
   let chopper_ron_kohm = ron
 end
+let ron = (0.3 - v(auxp))/1e-6/1e3
+echo "rec chopper_aux phase a side p ron_kohm $&ron"
+let chopper_aux_ron_kohm = ron
+let ron = (0.3 - v(auxn))/1e-6/1e3
+echo "rec chopper_aux phase a side n ron_kohm $&ron"
+if ron gt chopper_aux_ron_kohm
+  let chopper_aux_ron_kohm = ron
+end
 alter vcha_source dc = 0
 alter vchb_source dc = $&supply
 op
@@ -71,6 +88,16 @@ let ron = (0.3 - v(chopn))/1e-6/1e3
 echo "rec chopper phase b side n ron_kohm $&ron"
 if ron gt chopper_ron_kohm
   let chopper_ron_kohm = ron
+end
+let ron = (0.3 - v(auxp))/1e-6/1e3
+echo "rec chopper_aux phase b side p ron_kohm $&ron"
+if ron gt chopper_aux_ron_kohm
+  let chopper_aux_ron_kohm = ron
+end
+let ron = (0.3 - v(auxn))/1e-6/1e3
+echo "rec chopper_aux phase b side n ron_kohm $&ron"
+if ron gt chopper_aux_ron_kohm
+  let chopper_aux_ron_kohm = ron
 end
 
 * demodulator at the ends and middle of the plate range, both states
@@ -98,6 +125,6 @@ while phase lt 2
   end
   let phase = phase + 1
 end
-print chopper_ron_kohm demod_ron_kohm
+print chopper_ron_kohm chopper_aux_ron_kohm demod_ron_kohm
 .endc
 .end

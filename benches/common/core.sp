@@ -20,7 +20,12 @@ xreset_buffer rst intrst vdd 0 sg13g2_buf_2
 xstrobe_buffer stb strobe vdd 0 sg13g2_buf_4
 
 xbias ibias vbp vcn vcm vdd 0 bias
-xcore inp inn capp capn cha chb dem vbp vcn vcm cmfb cmfb vdd 0 erdoc_core
+* threshold DAC at code 0 stood in by its two output resistors, returned to a 0.3 V source
+vdac dac_common 0 0.3
+xrdacp dac_common dacp 0 rppd w=1u l=9.6u b=0
+xrdacn dac_common dacn 0 rppd w=1u l=9.6u b=0
+
+xcore inp inn dacp dacn capp capn cha chb dem vbp vcn vcm cmfb cmfb vdd 0 erdoc_core
 xintegrator capp capn rst vdd 0 integrator
 xlatch capp capn stb dout vdd 0 latch
 xdout_load decision dout vdd 0 sg13g2_buf_1
