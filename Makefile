@@ -6,10 +6,10 @@ BENCHES := decide noise offset step supply idd cmfb
 SEQUENCER := build/rtl/erdoc_seq.vvp
 DRAWN := erdoc_core integrator latch bias
 LAYOUT := $(DRAWN:%=build/gds/%.gds)
-CORE_BLOCKS := chopper_in preamp gm demod
+CORE_BLOCKS := chopper_in chopper_aux preamp gm demod
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer
+.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer codes
 
 all: $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) decide --corner $(CORNER)
@@ -77,11 +77,12 @@ clean:
 # datasheet curves, outside CI. The runs take about 15 minutes on two cores, and the plots are
 # generated files, committed in doc/ with scripts/datasheet_plots.py.
 DATASHEET := benches/datasheet/datasheet.toml
-DATASHEET_BENCHES := wave noise_density idd source
+DATASHEET_BENCHES := wave noise_density idd source code threshold_source
 
 datasheet-runs: $(SEQUENCER) $(LAYOUT)
 	status=0; for bench in $(DATASHEET_BENCHES); do \
-	  $(SIGNOFF) sim $(DATASHEET) $$bench -j 2 --out build/datasheet/$$bench || status=1; done; exit $$status
+	  $(SIGNOFF) sim $(DATASHEET) $$bench -j 2 --out build/datasheet/$$bench || status=1; done; \
+	$(SIGNOFF) sim signoff/dac.toml dac --corner tt --samples 5 -j 2 --out build/datasheet/dac || status=1; exit $$status
 
 # the model's transfer curve, outside CI: the model bench at tt without mismatch writes the block
 # parameters (about 3 minutes), then the model decides 1,000 noisy windows at each of 41 input levels
@@ -97,6 +98,13 @@ transfer: $(SEQUENCER) $(LAYOUT)
 	  --windows 1000 --levels 41 --step 1e-6 --seed 1 --out $(TRANSFER) > build/model/transfer.log
 	cat build/model/transfer.log
 
+# the model's trip point at every threshold code, outside CI, in the folder of make transfer's model run
+CODES ?= build/model/codes.csv
+
+codes:
+	test -f $(MODEL_FOLDER)/model.plusargs || $(MAKE) transfer
+	python3 scripts/model_codes.py --vvp $(MODEL_FOLDER)/model_trip.vvp --plusargs $(MODEL_FOLDER)/model.plusargs --out $(CODES)
+
 # the trip-point histogram and the datasheet's table of rows need a full signoff run of both
 # configurations (make signoff, or the build/signoff of a CI clone), named by RUN in the table
 SIGNOFF_RUN ?= build/signoff
@@ -104,11 +112,12 @@ OFFSETS ?= $(SIGNOFF_RUN)/erdoc/spec/values.csv
 RUN ?= signoff run in $(SIGNOFF_RUN)
 
 plots:
-	python3 scripts/datasheet_plots.py --runs build/datasheet --offsets $(OFFSETS) --transfer $(TRANSFER) --out doc
+	python3 scripts/datasheet_plots.py --runs build/datasheet --offsets $(OFFSETS) --transfer $(TRANSFER) --codes $(CODES) --out doc
 
 datasheet-table:
 	python3 scripts/datasheet_table.py --config signoff/erdoc.toml --values $(SIGNOFF_RUN)/erdoc/spec/values.csv \
 	  --config signoff/core.toml --values $(SIGNOFF_RUN)/core/spec/values.csv \
 	  --config signoff/integrator.toml --values $(SIGNOFF_RUN)/integrator/spec/values.csv \
 	  --config signoff/latch.toml --values $(SIGNOFF_RUN)/latch/spec/values.csv \
-	  --config signoff/bias.toml --values $(SIGNOFF_RUN)/bias/spec/values.csv --run "$(RUN)" --datasheet doc/datasheet.rst
+	  --config signoff/bias.toml --values $(SIGNOFF_RUN)/bias/spec/values.csv \
+	  --config signoff/dac.toml --values $(SIGNOFF_RUN)/dac/spec/values.csv --run "$(RUN)" --datasheet doc/datasheet.rst

@@ -17,8 +17,12 @@ rinp inp_source inp 1k
 vinn inn_source 0 dc 0.3
 rinn inn_source inn 1k
 
+* threshold code 0
+vcode code 0 0
+
 xbias ibias vbp vcn vcm vdd 0 bias
-xcore inp inn capp capn cha chb dem vbp vcn vcm cmo sg vdd 0 erdoc_core
+xdac ibias code code code code code code code code dacp dacn vdd 0 dac
+xcore inp inn dacp dacn capp capn cha chb dem vbp vcn vcm cmo sg vdd 0 erdoc_core
 xintegrator capp capn rst vdd 0 integrator
 xlatch capp capn stb dout vdd 0 latch
 xdout_load decision dout vdd 0 sg13g2_buf_1

@@ -13,6 +13,9 @@ vdemod demod 0 0
 vreset intrst 0 0
 vstrobe strobe 0 0
 
+* threshold code 0
+vcode code 0 0
+
 * noiseless source impedance, so the figure is the comparator's own
 vinp inp_source 0 dc 0.3 ac 1
 rinp inp_source inp 1k noisy=0
@@ -21,7 +24,7 @@ rinn inn_source inn 1k noisy=0
 xwire_inp inp 0 cparasitic c=50f
 xwire_inn inn 0 cparasitic c=50f
 
-xdut inp inn ibias chop demod intrst strobe dec vdd 0 dvdd erdoc
+xdut inp inn ibias chop demod intrst strobe code code code code code code code code dec vdd 0 dvdd erdoc
 xdec_load decision dec dvdd 0 sg13g2_buf_1
 
 .control

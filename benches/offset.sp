@@ -3,7 +3,8 @@ erdoc offset: gain, pre-latch offset, ripple and trip point of one mismatch samp
 .include common/rig.sp
 
 .control
-set supplies = ( corner )
+set labels = ( corner )
+compose centres values 0
 set searches = 1
 .endc
 

@@ -2,13 +2,14 @@ erdoc supply: trip point at 1.14 V and then at 1.26 V on one mismatch sample, in
 
 .include common/rig.sp
 
-* the supplies ramp in 1 us after the last decision of the first search (window 5, the five
-* steps of common/search.sp), inside the settling window between the searches, so the second
+* the supplies ramp in 1 us after the last decision of the first search (window 6, the six
+* windows of common/search.sp), inside the settling window between the searches, so the second
 * search sees 1.26 V from its first window on
-.param supply_start=1.14 supply_end=1.26 supply_switch={start+5*period+1.4*tick}
+.param supply_start=1.14 supply_end=1.26 supply_switch={start+6*period+1.4*tick}
 
 .control
-set supplies = ( 1.14 1.26 )
+set labels = ( 1.14 1.26 )
+compose centres values 0 0
 set searches = 2
 .endc
 

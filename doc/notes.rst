@@ -85,6 +85,10 @@ Icarus 13 reports any concatenation as unknown inside $isunknown.
 A cross-coupled break-before-make gate of standard cells left the operating point unsolved at ss_cold.
   The chopper phases now come from an open-loop delay chain of three dlygate4sd3 cells and two NOR gates. The gap is 1.0 ns to 1.4 ns over the corners.
 
+Icarus 13 reads a garbled real plusarg as 0 (a short probe of ``$value$plusargs``, not kept).
+  ``$value$plusargs`` with ``%f`` prints a warning and returns true with 0.0 for text that is no number, so the model's trip search would have run ``+code=abc`` at code 0 and printed a plausible trip point.
+  tb_model_trip now reads every real plusarg as text, which must scan as exactly one number, and stops with ``$fatal`` otherwise. The code is read the same way, so the float format of the model bench's other plusargs (``+code=1.270000000e+02``) is accepted, and it must be an integer from -128 to 127.
+
 Benches
 -------
 
@@ -108,6 +112,14 @@ The first whole run of ``signoff/erdoc.toml`` with the core extracted took 50.6 
 A clean-clone ``.ci/run`` of the drawn core that shared the 8 cores with a second one gave no step figure: ngspice had not finished the step bench after its 10 minutes (signoff run, step row at every corner).
   With the arrivals at ticks 9.25 and 9.75 the bench runs 28 periods, about 8 minutes alone, and twice that on shared cores.
   The step bench may now take 30 minutes, which leaves room on a machine with fewer cores.
+
+The trip-point search set each input as 0.3 V plus half the signal with ``alter``, which takes its value as text of six significant digits (threshold bench at tt, schematic: the last bisection step ran at the input of the one before).
+  Half a microvolt on 0.3 V needs seven digits, so an input differed from the one recorded by up to 0.5 uV a side, and the bracket of the search around zero was rounded the same way.
+  Each input is now the common mode plus a series source of its own half of the signal, whose value alone is altered.
+
+The threshold row needs a search centred on code * 10 uV, and the offset row one that can find a trip point anywhere inside its 100 uV limit, where a fixed bracket of 16 uV would hold only today's offsets.
+  The search now runs its first window at the centre and a second 32 uV towards the trip point, and the line through the two integrator voltages predicts where the integrator crosses zero. Four bisection steps in 8 uV on each side of that point hold the latch's share of the trip point, which stayed under 5 uV over the 60 offset samples of the run of e1734d2, and give 1 uV resolution in six windows.
+  The measurement fails when the four bisection steps all decide alike, whatever the first two windows decided.
 
 Drawn blocks
 ------------
@@ -207,3 +219,35 @@ The first latch ramp of the model bench failed on two of five samples at tt ("th
 The clean-clone .ci/run of 31251ad failed the model rows ("erdoc_seq.vvp: Unable to open", model bench, every run), and the spec check then waited 24 minutes for the bench's 30-minute time-out.
   The bench wrote the project's absolute path into the d_cosim arguments, and ngspice lowercases them, so a clone under a path with capitals could not find the sequencer.
   The bench now reaches the project through a lowercase link in its run folder, as signoff does for the deck benches. It was then run under a path with capitals (signoff sim, two samples and the nominal run at tt).
+
+Threshold pair
+--------------
+
+The threshold enters through a second PMOS pair of the preamplifier, an eighth of the input pair at the same current density and length (60 um by 0.5 um a device on a 16.95 um tail gated by VBP), with a chopper of its own on CHA and CHB between DACP, DACN and its gates.
+Its drains are crossed against the input pair, so the preamplifier output follows (INP - INN) - (AUXP - AUXN)/8. The ratio of the two gains is 7.9998 at tt, ss_cold and ff_hot (preamp block bench, schematic).
+
+The stretch noise row rose to 15.89 nV/rtHz at ff_hot with the pair added as planned (core_noise bench, schematic core with the DAC stood in by two 2.5 kOhm rppd resistors, loads of 30.3 um a segment for a 0.3 V output common mode, pair bodies on their own tails). tt and ss_cold read 12.92 and 10.23.
+  The threshold pair adds an eighth of the input pair's noise power, and the shorter loads lowered A1 by 11 %, which raised the transconductor's share. At ff_hot the input pair devices gave 8.5 nV/rtHz each, the threshold pair devices 3.0, the transconductor pair devices 4.0, its sinks 2.8, the input chopper's NMOS switches 2.4 and the load segments 1.4 (``noise`` with one point a summary on the bench's run deck, run outside the project's benches).
+  Attempt 1: the loads keep the 34.1 um segments of the input pair alone, so the output common mode rises to about 0.32 V and A1 is held. The bench read 12.70, 10.13 and 15.52 nV/rtHz at tt, ss_cold and ff_hot (schematic core). The gain to the plates at ff_hot was still 4.7 % below the design without the threshold pair, because the pair's drains then sat only 0.21 V below its sources and its output resistance loaded the rppd loads.
+  Attempt 2: the wells of both pairs are tied to VDD in place of the input pair's tail. The body effect lifts the sources by about 90 mV, which gives the drains 0.32 V at ff_hot, and the tail keeps 0.38 V of headroom at ss_cold against the 0.2 V needed. The bench read 12.40, 10.00 and 14.89 nV/rtHz (schematic core).
+  Attempt 3: the load segments are 36.5 um, which puts the output common mode at 0.342, 0.363 and 0.316 V at tt, ss_cold and ff_hot and A1 at 8.78, 11.83 and 6.86 (preamp block bench, schematic). The transconductor tail then keeps 0.287 V source to drain at ss_cold, against a saturation voltage of 0.12 V (chain fixture, schematic). The extracted core reads 12.30, 9.96 and 14.70 nV/rtHz (``signoff run signoff/core.toml``), and the whole comparator's noise bench 12.31, 9.97 and 14.71 nV/rtHz with the core, integrator, latch and bias extracted and the DAC's schematic (``signoff sim`` of the noise bench at each corner). The row is met at every corner.
+  The gain to the plates at 200 kHz is now 5.4 %, 3.4 % and 7.7 % above the design without the threshold pair at tt, ss_cold and ff_hot (core_noise bench, schematic), so the ripple of the chopped offset at ss_cold grows by the same ratio.
+
+The supply current of the drawn core is 42.8 uA at tt, of which the threshold tail carries 4.0 uA (operating point of the extracted core in the core fixture, run outside the project's benches).
+
+The threshold tail's current sets the threshold's gain, and its own mismatch is not divided down. With gm/Id of 15 /V and 33.9 um2 of gate, the kit's PMOS matching gives a sigma of about 0.56 % for the ratio of the two tails, 1.7 % at 3 sigma. This is an estimate from the operating point at tt and has not been simulated with mismatch.
+
+Drawn threshold pair
+--------------------
+
+The threshold pair sits in the middle of both rows of the input pair's common-centroid array, as a diffusion of its own with a 0.3 um gap on each side, because its sources are on tail_aux. Both pairs were refingered to 15 um (32 fingers a device for the input pair, four for the threshold pair) so that each threshold device is two units of the input pair's. Both tails stand in one row of 16.95 um fingers, with the threshold tail's finger abutted on the left of the eight of the input pair's tail.
+
+The preamplifier failed LVS with two tail nets once its wells went to VDD (block LVS).
+  The well tie columns had carried the tail between the two pair rows, and they now join VDD.
+  A Metal3 strap at each end of the rows joins the two tail tracks.
+
+The core failed M4.b beside the threshold pair's ports (core DRC).
+  The ports stood 1 um right of the input pair's, under the Metal4 drop of the preamplifier's VSS pad.
+  The threshold ports stand 1 um left of the block's edge, where the tracks from the threshold chopper arrive.
+
+The transconductor, the demodulator and the input chopper keep their geometry in the core: every drawn layer of their cells in the new GDS equals the blocks drawn from the scripts before the threshold pair (``scripts/gds_compare.py``, which differs only in the pin shapes and labels that a block drawn alone carries). The transconductor and demodulator are placed 12 um further right to make room for the wider preamplifier.

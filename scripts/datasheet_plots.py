@@ -10,6 +10,7 @@ from pathlib import Path
 
 TICK_NS = 312.5
 RESOLUTION_UV = 1
+LSB_UV = 10
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 4.0)
@@ -159,6 +160,26 @@ def read_transfer(path):
     return sorted(points)
 
 
+def read_codes(path):
+    """(code, model trip point in uV) from the model's codes.csv, by code; every code from -128 to 127."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        table = list(csv.DictReader(stream))
+    if not table or not {"code", "trip_uv"} <= set(table[0]):
+        raise PlotError(f"{path} must have the columns code and trip_uv")
+    points = {}
+    for line, entry in enumerate(table, start=2):
+        code = number(entry["code"], f"{path}:{line}")
+        if code != int(code) or int(code) in points:
+            raise PlotError(f"{path}:{line}: code {entry['code']} is no integer or comes twice")
+        points[int(code)] = number(entry["trip_uv"], f"{path}:{line}")
+    if sorted(points) != list(range(-128, 128)):
+        raise PlotError(f"{path} does not hold every code from -128 to 127")
+    return sorted(points.items())
+
+
 def by_corner(found):
     corners = {}
     for corner, conditions, _, value in found:
@@ -291,6 +312,47 @@ def plot_source(runs, out):
     return save(shape, out, "datasheet_source.png")
 
 
+def plot_codes(runs, codes, out):
+    """Trip point less code * 10 uV: the model at every code and the transistors at a few."""
+    rows = read_values(Path(runs) / "code" / "spec" / "values.csv")
+    circuit = swept([(conditions, value) for _, conditions, _, value in pick(rows, "code_trip_point")], "code")
+    model = read_codes(codes)
+    shape, axes = figure()
+    axes.plot([code for code, _ in model], [trip - code * LSB_UV for code, trip in model], "-", color="tab:blue",
+              label="model, every code")
+    axes.errorbar([code for code, _ in circuit], [trip - code * LSB_UV for code, trip in circuit], yerr=RESOLUTION_UV / 2,
+                  fmt="o", capsize=3, color="tab:red", label="transistors, extracted")
+    axes.set_xlabel("THRESHOLD_HIGH code")
+    axes.set_ylabel("trip point - code x 10 uV (uV)")
+    axes.set_title("Threshold error against the code at tt, no mismatch")
+    axes.legend()
+    axes.grid(alpha=0.3)
+    return save(shape, out, "datasheet_threshold.png")
+
+
+def plot_threshold_source(runs, out):
+    """The threshold's gain and the input's gain against the source resistance, each relative to 1 kOhm."""
+    thresholds = swept([(conditions, value) for _, conditions, _, value in
+                        pick(read_values(Path(runs) / "threshold_source" / "spec" / "values.csv"), "threshold_gain")], "rsource")
+    gains = swept([(conditions, value) for _, conditions, _, value in
+                   pick(read_values(Path(runs) / "source" / "spec" / "values.csv"), "gain")], "rsource")
+    if [ohms for ohms, _ in thresholds][:1] != [1000] or [ohms for ohms, _ in gains][:1] != [1000]:
+        raise PlotError("both sweeps must start at 1 kOhm")
+    shape, axes = figure()
+    axes.plot([ohms / 1e3 for ohms, _ in thresholds], [gain for _, gain in thresholds], "o-", color="tab:blue",
+              label="threshold gain, (trip(+127) - trip(-128)) / 2.55 mV")
+    axes.plot([ohms / 1e3 for ohms, _ in gains], [gain / gains[0][1] for _, gain in gains], "s--", color="tab:red",
+              label="gain from the input, relative to 1 kOhm")
+    axes.set_xscale("log")
+    axes.set_xticks([ohms / 1e3 for ohms, _ in thresholds], [f"{ohms / 1e3:g}" for ohms, _ in thresholds])
+    axes.set_xlabel("source resistance on each input (kOhm)")
+    axes.set_ylabel("ratio")
+    axes.set_title("Threshold gain against source resistance, tt")
+    axes.legend()
+    axes.grid(alpha=0.3, which="both")
+    return save(shape, out, "datasheet_threshold_source.png")
+
+
 def plot_transfer(path, out):
     points = read_transfer(path)
     shape, axes = figure()
@@ -309,11 +371,14 @@ def main(argv=None):
     parser.add_argument("--runs", help="folder of the datasheet runs, one --out folder a bench")
     parser.add_argument("--offsets", help="values.csv of a signoff run with the offset row")
     parser.add_argument("--transfer", help="transfer.csv of the model")
+    parser.add_argument("--codes", help="codes.csv of the model, drawn with the --runs code sweep")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     jobs = []
     if args.runs:
-        jobs += [(draw, args.runs) for draw in (plot_wave, plot_noise, plot_idd, plot_source)]
+        jobs += [(draw, args.runs) for draw in (plot_wave, plot_noise, plot_idd, plot_source, plot_threshold_source)]
+        if args.codes:
+            jobs.append((lambda runs, out: plot_codes(runs, args.codes, out), args.runs))
     if args.offsets:
         jobs.append((plot_offsets, args.offsets))
     if args.transfer:

@@ -27,10 +27,11 @@ NETLIST = {
     "function_typical": CIRCUIT, "function": CIRCUIT, "noise": CIRCUIT, "noise_stretch": CIRCUIT,
     "offset": CIRCUIT, "offset_stretch": CIRCUIT, "step": CIRCUIT, "supply_shift": CIRCUIT,
     "supply_current": CIRCUIT, "cmfb_stability": CIRCUIT, "chopper_gap_into_a": CIRCUIT,
-    "chopper_gap_into_b": CIRCUIT,
+    "chopper_gap_into_b": CIRCUIT, "threshold_gain": CIRCUIT,
     "core_noise": "core bench", "gm_output_capacitance": "extracted core",
     "reset_residual": "integrator bench", "latch_offset": "latch bench", "preamp_tail_current": "bias bench",
-    "model_agreement": "model against circuit", "model_statistics": "model", "model_drift": "model",
+    "dac_dnl": "dac bench", "dac_common_mode": "dac bench",
+    "model_agreement": "model against circuit", "model_threshold_agreement": "model against circuit", "model_statistics": "model", "model_drift": "model",
     "sequencer_bench": "model and RTL", "sequencer_reset": "RTL",
     "flow_slack_slow": "routed RTL", "flow_slack_fast": "routed RTL", "flow_violations": "routed RTL",
 }

@@ -9,7 +9,9 @@ import re
 import sys
 from pathlib import Path
 
-MIN_STEPS = 4  # fewer bisection windows than this cannot bracket a trip point at 1 uV in 16 uV
+MIN_STEPS = 3  # fewer bisection windows than this cannot bracket a trip point at 2 uV in 16 uV
+LSB = 10e-6       # threshold code step at the input
+END_CODES = (-128, 127)
 CAPACITANCE = 6e-12
 WINDOW = 14 * 312.5e-9
 
@@ -56,32 +58,34 @@ def slope(points):
     return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
 
 
-def search(windows):
-    """Gain, offsets and trip point from the windows of one trip-point search.
+def search(windows, center=0.0):
+    """Gain, offsets and trip point from the windows of one trip-point search around center.
 
-    Window 1 runs at zero input and every window is a bisection step; the gain is the slope of the
-    integrator voltage at the window's end against the input over all of them.
+    Window 1 runs at the centre, window 2 is a probe step, and the later windows are bisection steps
+    around the trip point that the first two predict; the gain is the slope of the integrator voltage
+    at the window's end against the input over all of them.
     """
     by_number = {int(need(window, "window")[0]): window for window in windows}
-    if sorted(by_number) != list(range(1, len(by_number) + 1)) or len(by_number) < MIN_STEPS:
-        raise MeasureError(f"the search has windows {sorted(by_number)}, and needs 1 to {MIN_STEPS} at least, in a row")
+    if sorted(by_number) != list(range(1, len(by_number) + 1)) or len(by_number) < 2 + MIN_STEPS:
+        raise MeasureError(f"the search has windows {sorted(by_number)}, and needs 1 to {2 + MIN_STEPS} at least, in a row")
     zero, swap_b, swap_a, first = need(by_number[1], "closed", "swap_b", "swap_a", "input")
-    if first != 0:
-        raise MeasureError(f"window 1 must run at zero input, and ran at {first:g} V")
-    rows = [need(window, "input", "closed", "preamp", "decision") for window in by_number.values()]
+    if not math.isclose(first, center, rel_tol=1e-9, abs_tol=1e-12):
+        raise MeasureError(f"window 1 must run at the centre, {center:g} V, and ran at {first:g} V")
+    rows = [need(by_number[number], "input", "closed", "preamp", "decision") for number in sorted(by_number)]
     gain = slope([(level, closed) for level, closed, _, _ in rows])
     if gain <= 0:
         raise MeasureError(f"the gain is {gain:.4g}: the integrator moved the wrong way for a positive input")
     preamp_gain = slope([(level, preamp) for level, _, preamp, _ in rows])
 
+    steps = rows[2:]
+    if all(decided > 0.5 for *_, decided in steps) or all(decided <= 0.5 for *_, decided in steps):
+        raise MeasureError("every bisection step decided the same way, so the trip point lies outside the bracket")
     above = [level for level, _, _, decided in rows if decided > 0.5]
     below = [level for level, _, _, decided in rows if decided <= 0.5]
-    if not above or not below:
-        raise MeasureError("every bisection step decided the same way, so the trip point lies outside the bracket")
     if min(above) <= max(below):
         raise MeasureError(f"decisions are not monotonic in the input: 1 at {min(above):.4g} V, 0 at {max(below):.4g} V")
     trip = (min(above) + max(below)) / 2
-    prelatch = -zero / gain
+    prelatch = center - zero / gain
     return {
         "gain": gain,
         "a1": preamp_gain,
@@ -97,45 +101,84 @@ def search(windows):
     }
 
 
-def split_supplies(text):
-    """{supply: windows}, in the order that the log ran them."""
+def split_searches(text):
+    """{label: (centre, windows)}, in the order that the log ran them."""
     groups, current = {}, None
     for line in text.splitlines():
         words = line.split()
-        if words[:2] == ["rec", "supply"] and len(words) >= 3:
-            current = words[2]
+        if words[:2] == ["rec", "search"]:
+            if len(words) < 3 or len(words) % 2 == 0:
+                raise MeasureError(f"unreadable search record: {line.strip()}")
+            entry, current = records(line, "search")[0], words[2]
             if current in groups:
-                raise MeasureError(f"supply {current} was searched twice")
-            groups[current] = []
+                raise MeasureError(f"search {current} ran twice")
+            groups[current] = (need(entry, "center")[0], [])
         elif words[:2] == ["rec", "window"]:
             if current is None:
-                raise MeasureError("a window record comes before any supply record")
-            groups[current] += records(line, "window")
+                raise MeasureError("a window record comes before any search record")
+            groups[current][1].extend(records(line, "window"))
     if not groups:
         raise MeasureError("the log holds no search")
     return groups
 
 
 def offset(text):
-    groups = split_supplies(text)
+    groups = split_searches(text)
     if len(groups) != 1:
         raise MeasureError(f"the offset bench searches once, and the log holds {len(groups)} searches")
-    return search(next(iter(groups.values())))
+    center, windows = next(iter(groups.values()))
+    if center != 0:
+        raise MeasureError(f"the offset search is centred on {center:g} V, not on zero")
+    return search(windows)
 
 
 def supply(text):
-    groups = split_supplies(text)
+    groups = split_searches(text)
     if set(groups) != {"1.14", "1.26"}:
         raise MeasureError(f"the supply bench searches at 1.14 V and 1.26 V, and the log holds {sorted(groups)}")
-    for label, windows in groups.items():
+    for label, (center, windows) in groups.items():
+        if center != 0:
+            raise MeasureError(f"the {label} V search is centred on {center:g} V, not on zero")
         for window in windows:
             if abs(need(window, "supply")[0] - float(label)) > 5e-3:
                 raise MeasureError(f"window {window.get('window')} of the {label} V search ran at {window['supply']:g} V")
-    low, high = search(groups["1.14"]), search(groups["1.26"])
+    low, high = search(groups["1.14"][1]), search(groups["1.26"][1])
     return {"trip_low_uv": low["offset_uv"], "trip_high_uv": high["offset_uv"],
             "trip_shift_uv": abs(high["offset_uv"] - low["offset_uv"]),
             "gain_low": low["gain"], "gain_high": high["gain"],
             "resolution_uv": max(low["resolution_uv"], high["resolution_uv"])}
+
+
+def trip(text):
+    """One search at any centre, as the datasheet's code and source sweeps run it."""
+    groups = split_searches(text)
+    if len(groups) != 1:
+        raise MeasureError(f"the bench searches once, and the log holds {len(groups)} searches")
+    center, windows = next(iter(groups.values()))
+    figures = search(windows, center)
+    return figures | {"centre_uv": center * 1e6, "error_uv": figures["offset_uv"] - center * 1e6}
+
+
+def threshold(text):
+    """Trip points at the end codes and the threshold's gain between them."""
+    groups = split_searches(text)
+    labels = [str(code) for code in END_CODES]
+    if sorted(groups) != sorted(labels):
+        raise MeasureError(f"the threshold bench searches at codes {', '.join(labels)}, and the log holds {sorted(groups)}")
+    trips = {}
+    for code in END_CODES:
+        center, windows = groups[str(code)]
+        if not math.isclose(center, code * LSB, rel_tol=1e-6):
+            raise MeasureError(f"the search at code {code} is centred on {center:g} V, not on {code * LSB:g} V")
+        trips[code] = search(windows, center)
+    low, high = (trips[code]["offset_uv"] * 1e-6 for code in END_CODES)
+    figures = {"gain": (high - low) / ((END_CODES[1] - END_CODES[0]) * LSB)}
+    for code, name in zip(END_CODES, ("low", "high")):
+        figures[f"trip_{name}_uv"] = trips[code]["offset_uv"]
+        figures[f"error_{name}_uv"] = trips[code]["offset_uv"] - code * LSB * 1e6
+        figures[f"resolution_{name}_uv"] = trips[code]["resolution_uv"]
+    figures["gain_error_pct"] = (figures["gain"] - 1) * 100
+    return figures
 
 
 # decide and step
@@ -224,7 +267,7 @@ def cmfb(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["offset", "supply", "decide", "step", "cmfb"])
+    parser.add_argument("bench", choices=["offset", "supply", "threshold", "trip", "decide", "step", "cmfb"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.folder:
@@ -236,7 +279,7 @@ def main(argv=None):
             log = Path(args.folder) / "run.log"
             if not log.is_file():
                 raise MeasureError(f"{log} is missing")
-            figures = {"offset": offset, "supply": supply, "decide": decide, "step": step}[args.bench](log.read_text(errors="replace"))
+            figures = {"offset": offset, "supply": supply, "threshold": threshold, "trip": trip, "decide": decide, "step": step}[args.bench](log.read_text(errors="replace"))
     except (MeasureError, ValueError) as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

@@ -112,7 +112,24 @@ def preamp(text):
         raise BenchError(f"preamplifier gain {gain_a:.4g} in phase A and {gain_b:.4g} in phase B: the chopper must swap its sign")
     offset_a, offset_b = outputs[0, 0] / gain_a, outputs[1, 0] / -gain_b
     return {"a1": (gain_a - gain_b) / 2, "a1_phase_a": gain_a, "a1_phase_b": -gain_b,
-            "vos_pre": (offset_a + offset_b) / 2, "zero_out": outputs[0, 0]}
+            "vos_pre": (offset_a + offset_b) / 2, "zero_out": outputs[0, 0], "zero_out_b": outputs[1, 0]}
+
+
+def threshold_term(text, blocks):
+    """The trip point's shift at the end codes, from the preamplifier output at zero input in both
+    phases, each phase referred to the input by its own gain at code 0."""
+    outputs = {}
+    for entry in meas.records(text, "threshold"):
+        phase, code, out = meas.need(entry, "phase", "code", "out")
+        outputs[int(phase), int(code)] = out
+    if set(outputs) != {(phase, code) for phase in (0, 1) for code in meas.END_CODES}:
+        raise BenchError(f"threshold records for {sorted(outputs)}, where phases 0 and 1 at codes "
+                         f"{meas.END_CODES[0]} and {meas.END_CODES[1]} are needed")
+    gains = {0: blocks["a1_phase_a"], 1: -blocks["a1_phase_b"]}
+    zero = {0: blocks["zero_out"], 1: blocks["zero_out_b"]}
+    shift = {code: sum(-(outputs[phase, code] - zero[phase]) / gains[phase] for phase in (0, 1)) / 2
+             for code in meas.END_CODES}
+    return {"vth_neg": shift[meas.END_CODES[0]], "vth_pos": shift[meas.END_CODES[1]]}
 
 
 def read_wrdata(path, columns):
@@ -339,7 +356,8 @@ def model_parameters(blocks):
             "vos_gm": (blocks["vc"] - blocks["vos_pre"]) * a1, "c": CAPACITANCE,
             "tau": blocks["tau"] if math.isfinite(blocks["tau"]) else 1.0,
             "cp": blocks["cp_ratio"] * CAPACITANCE, "vos_latch": blocks["vos_latch"],
-            "latch_delay": blocks["latch_delay"], "en": blocks["en"]}
+            "latch_delay": blocks["latch_delay"], "en": blocks["en"],
+            "vth_neg": blocks["vth_neg"], "vth_pos": blocks["vth_pos"]}
 
 
 # mismatch statistics from the pair areas and the kit's coefficient
@@ -367,7 +385,7 @@ def shifted_netlist(netlist, target):
         words = line.split()
         if words[:2] == [".subckt", "erdoc_core"]:
             inside = True
-        if inside and len(words) > 5 and words[2] == "chopp" and words[5] == "sg13_lv_pmos" and words[4] == "xpreamp_tail":
+        if inside and len(words) > 5 and words[2] == "chopp" and words[5] == "sg13_lv_pmos" and "xpreamp_tail" in (words[1], words[3]):
             words[2] = "chopp_shifted"
             line = " ".join(words)
             count += 1
@@ -389,14 +407,17 @@ def main():
     blocks_log = simulate(folder, write_deck(folder, "blocks", "benches/model/blocks.sp", header, netlist))
     simulate(folder, write_deck(folder, "latch_delay", "benches/model/latch_delay.sp", header, netlist))
     search_log = simulate(folder, write_deck(folder, "search", "benches/offset.sp", header, netlist))
+    threshold_log = simulate(folder, write_deck(folder, "threshold", "benches/threshold.sp", header, netlist))
 
     blocks = preamp(blocks_log)
     blocks |= ramps(read_wrdata(folder / "ramps.txt", 4))
     blocks |= latch_delay(read_wrdata(folder / "latch_delay.txt", 4))
+    blocks |= threshold_term(blocks_log, blocks)
 
     # the transconductor is balanced at zero input only without mismatch, so a sample takes no noise
     blocks["en"] = noise(blocks_log) if not sampled else 0.0
     transistors = meas.offset(search_log)
+    transistor_ends = meas.threshold(threshold_log)
     windows = {int(entry["window"]): entry for entry in meas.records(search_log, "window")}
     drawn = abs(meas.need(windows[1], "preamp")[0] - blocks["zero_out"])
     if drawn > SAME_DRAW:
@@ -415,7 +436,19 @@ def main():
         "gain": gain, "trip_uv": trip, "transistor_gain": transistors["gain"],
         "transistor_trip_uv": transistors["offset_uv"], "transistor_resolution_uv": transistors["resolution_uv"],
         "trip_error_uv": abs(trip - transistors["offset_uv"]),
+        "vth_neg_uv": parameters["vth_neg"] * 1e6, "vth_pos_uv": parameters["vth_pos"] * 1e6,
     }
+
+    # end codes, each against the transistors' search at that code
+    errors = []
+    for code, name in zip(meas.END_CODES, ("low", "high")):
+        model = model_trip(binary, parameters, (f"+code={code}",))[0]
+        figures |= {f"trip_{name}_uv": model, f"transistor_trip_{name}_uv": transistor_ends[f"trip_{name}_uv"],
+                    f"trip_error_{name}_uv": model - transistor_ends[f"trip_{name}_uv"]}
+        errors.append(abs(model - transistor_ends[f"trip_{name}_uv"]))
+    figures |= {"end_code_error_uv": max(errors), "threshold_gain": transistor_ends["gain"],
+                "model_threshold_gain": (figures["trip_high_uv"] - figures["trip_low_uv"]) * 1e-6
+                / ((meas.END_CODES[1] - meas.END_CODES[0]) * meas.LSB)}
 
     if not sampled:
         figures["en_nv"] = blocks["en"] * 1e9

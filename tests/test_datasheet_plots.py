@@ -111,3 +111,44 @@ def test_draw(tmp_path):
     for name in ("datasheet_offset.png", "datasheet_transfer.png"):
         assert 0 < (tmp_path / name).stat().st_size < 80_000
     assert plots.main(["--runs", str(tmp_path / "absent"), "--out", str(tmp_path)]) == 1
+
+
+# threshold curves
+
+def write_codes(path, error=lambda code: 0.0, skip=None):
+    path.write_text("code,trip_uv\n" + "".join(f"{code},{code * 10 + error(code)}\n" for code in range(-128, 128) if code != skip))
+    return path
+
+
+def test_codes_known_answer(tmp_path):
+    points = plots.read_codes(write_codes(tmp_path / "codes.csv", error=lambda code: 0.01 * code))
+    assert points[0] == (-128, pytest.approx(-1281.28)) and points[-1] == (127, pytest.approx(1271.27))
+    assert len(points) == 256
+
+
+def test_codes_missing_or_doubled_fail(tmp_path):
+    with pytest.raises(plots.PlotError, match="every code"):
+        plots.read_codes(write_codes(tmp_path / "codes.csv", skip=5))
+    path = tmp_path / "twice.csv"
+    path.write_text("code,trip_uv\n0,0\n0,1\n")
+    with pytest.raises(plots.PlotError, match="twice"):
+        plots.read_codes(path)
+
+
+def write_values(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},u,schematic\n" for row, where, value in rows))
+
+
+def test_draw_threshold_curves(tmp_path):
+    pytest.importorskip("matplotlib")
+    runs = tmp_path / "runs"
+    write_values(runs / "code" / "spec" / "values.csv", [("code_trip_point", f"tt code={code}", code * 10 + 1.5) for code in (-128, 0, 127)])
+    write_values(runs / "threshold_source" / "spec" / "values.csv",
+                 [("threshold_gain", f"tt rsource={ohms}", 1.0 + ohms * 1e-6) for ohms in (1000, 10000, 100000)])
+    write_values(runs / "source" / "spec" / "values.csv", [("gain", f"tt rsource={ohms}", 260 - ohms * 1e-4) for ohms in (1000, 10000, 100000)])
+    assert plots.plot_codes(runs, write_codes(tmp_path / "codes.csv"), tmp_path).stat().st_size > 0
+    assert plots.plot_threshold_source(runs, tmp_path).stat().st_size > 0
+    write_values(runs / "source" / "spec" / "values.csv", [("gain", f"tt rsource={ohms}", 260.0) for ohms in (3000, 10000)])
+    with pytest.raises(plots.PlotError, match="1 kOhm"):
+        plots.plot_threshold_source(runs, tmp_path)

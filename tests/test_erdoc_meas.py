@@ -11,25 +11,33 @@ import erdoc_meas as meas  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-SPAN, STEPS = 16e-6, 5  # as in benches/common/search.sp
+PROBE, SPAN, STEPS = 32e-6, 8e-6, 4  # as in benches/common/search.sp
 
 
-def search_log(trip, gain=300.0, prelatch=3e-6, supply="corner", swap=1.5e-3, flip=False, volts=None, a1=7.5):
+def search_log(trip, gain=300.0, prelatch=3e-6, supply="corner", swap=1.5e-3, flip=False, volts=None, a1=7.5,
+               center=0.0):
     """The records of one search, as the deck writes them, for a comparator with these figures."""
-    zero = -gain * prelatch
     volts = volts or (1.2 if supply == "corner" else float(supply))
-    lines = [f"rec supply {supply} start 6.25e-06"]
-    low, high, level = -SPAN, SPAN, 0.0
-    for window in range(1, STEPS + 1):
+    lines = [f"rec search {supply} start 6.25e-06 center {center}"]
+    level = center
+    for window in range(1, STEPS + 3):
         decided = (level > trip) != flip
+        closed = gain * (level - prelatch)
         ripple = f"swap_b {swap} swap_a {-swap}" if window == 1 else "swap_b 0 swap_a 0"
-        lines.append(f"rec window {window} input {level} closed {zero + gain * level} {ripple} "
+        lines.append(f"rec window {window} input {level} closed {closed} {ripple} "
                      f"preamp {a1 * level} supply {volts} decision {int(decided)}")
-        if decided:
-            high = level
+        if window == 1:
+            centre_closed = closed
+            level = center - PROBE if closed > 0 else center + PROBE
+        elif window == 2:
+            level = center - centre_closed * (level - center) / (closed - centre_closed)
+            low, high = level - SPAN, level + SPAN
         else:
-            low = level
-        level = (low + high) / 2
+            if decided:
+                high = level
+            else:
+                low = level
+            level = (low + high) / 2
     return "\n".join(lines) + "\n"
 
 
@@ -49,7 +57,7 @@ def test_offset_known_trip_and_gain():
 
 
 def test_offset_negative_trip_keeps_its_sign():
-    figures = meas.offset(search_log(trip=-11.2e-6, prelatch=-4e-6, gain=180.0))
+    figures = meas.offset(search_log(trip=-11.2e-6, prelatch=-8e-6, gain=180.0))
     assert figures["offset_uv"] == pytest.approx(-11.2, abs=0.6)
     assert figures["offset_abs_uv"] == pytest.approx(11.2, abs=0.6)
     assert figures["gain"] == pytest.approx(180, rel=1e-6)
@@ -60,10 +68,17 @@ def test_offset_swapped_decisions_fail():
         meas.offset(search_log(trip=7.3e-6, flip=True))
 
 
-@pytest.mark.parametrize("trip", [40e-6, -40e-6])
-def test_offset_trip_outside_bracket_fails(trip):
+@pytest.mark.parametrize("trip", [95e-6, -95e-6])
+def test_offset_far_from_zero_is_found(trip):
+    figures = meas.offset(search_log(trip=trip, prelatch=trip - 3e-6))
+    assert figures["offset_uv"] == pytest.approx(trip * 1e6, abs=0.6)
+    assert figures["resolution_uv"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("latch", [12e-6, -12e-6])
+def test_offset_latch_term_outside_bracket_fails(latch):
     with pytest.raises(meas.MeasureError, match="outside the bracket"):
-        meas.offset(search_log(trip=trip))
+        meas.offset(search_log(trip=3e-6 + latch))
 
 
 def test_offset_missing_window_fails():
@@ -74,7 +89,7 @@ def test_offset_missing_window_fails():
 
 def test_offset_first_window_off_zero_fails():
     text = search_log(trip=2e-6).replace("rec window 1 input 0.0 ", "rec window 1 input 1e-06 ", 1)
-    with pytest.raises(meas.MeasureError, match="zero input"):
+    with pytest.raises(meas.MeasureError, match="centre"):
         meas.offset(text)
 
 
@@ -102,7 +117,7 @@ def test_offset_case_file():
 
 @pytest.mark.parametrize("low, high", [(3e-6, 12e-6), (12e-6, 3e-6)])
 def test_supply_shift_is_a_magnitude_in_both_orders(low, high):
-    text = search_log(trip=low, supply="1.14") + search_log(trip=high, supply="1.26")
+    text = search_log(trip=low, prelatch=low - 2e-6, supply="1.14") + search_log(trip=high, prelatch=high - 2e-6, supply="1.26")
     figures = meas.supply(text)
     assert figures["trip_shift_uv"] == pytest.approx(9, abs=1.2)
     assert figures["trip_low_uv"] == pytest.approx(low * 1e6, abs=0.6)
@@ -118,6 +133,54 @@ def test_supply_window_at_the_wrong_supply_fails():
 def test_supply_needs_both_ends():
     with pytest.raises(meas.MeasureError):
         meas.supply(search_log(trip=0, supply="1.14"))
+
+
+# threshold
+
+def threshold_log(low, high, gain=260.0, order=(-128, 127)):
+    trips = {-128: low, 127: high}
+    return "".join(search_log(trip=trips[code], prelatch=trips[code] + 2e-6, gain=gain, supply=str(code), center=code * 10e-6)
+                   for code in order)
+
+
+@pytest.mark.parametrize("order", [(-128, 127), (127, -128)])
+def test_threshold_gain_known_answer_in_both_orders(order):
+    figures = meas.threshold(threshold_log(-1.3056e-3, 1.2954e-3, order=order))
+    assert figures["gain"] == pytest.approx((1.2954e-3 + 1.3056e-3) / 2.55e-3, abs=0.001)
+    assert figures["trip_low_uv"] == pytest.approx(-1305.6, abs=0.6)
+    assert figures["error_high_uv"] == pytest.approx(25.4, abs=0.6)
+    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_threshold_search_under_the_wrong_code_fails():
+    text = threshold_log(-1.28e-3, 1.27e-3)
+    swapped = text.replace("rec search -128 ", "rec search A ").replace("rec search 127 ", "rec search -128 ")
+    with pytest.raises(meas.MeasureError, match="centred"):
+        meas.threshold(swapped.replace("rec search A ", "rec search 127 "))
+
+
+def test_threshold_needs_both_end_codes():
+    with pytest.raises(meas.MeasureError, match="codes"):
+        meas.threshold(search_log(trip=-1.28e-3, prelatch=-1.278e-3, supply="-128", center=-1.28e-3))
+
+
+def test_trip_at_a_code_known_answer():
+    figures = meas.trip(search_log(trip=0.6431e-3, prelatch=0.6415e-3, supply="code", volts=1.2, center=0.64e-3))
+    assert figures["offset_uv"] == pytest.approx(643.1, abs=0.6)
+    assert figures["error_uv"] == pytest.approx(3.1, abs=0.6)
+    assert figures["centre_uv"] == pytest.approx(640, rel=1e-9)
+
+
+def test_trip_with_two_searches_fails():
+    with pytest.raises(meas.MeasureError, match="once"):
+        meas.trip(threshold_log(-1.28e-3, 1.27e-3))
+
+
+def test_threshold_trip_outside_bracket_fails():
+    bad = "".join(search_log(trip=trip, prelatch=prelatch, supply=str(code), center=code * 10e-6)
+                  for code, trip, prelatch in ((-128, -1.28e-3, -1.28e-3), (127, 1.27e-3, 1.25e-3)))
+    with pytest.raises(meas.MeasureError, match="outside the bracket"):
+        meas.threshold(bad)
 
 
 # decide

@@ -78,6 +78,26 @@ def test_preamp_missing_record_fails():
         bench.preamp(text)
 
 
+def threshold_log(gain_a, gain_b, offset, shifts):
+    """Preamplifier records at zero input for trip-point shifts {code: V}, each phase with its own gain."""
+    return "\n".join(f"rec threshold phase {phase} code {code} out {-gain * shift + abs(gain) * offset}"
+                     for phase, gain in ((0, gain_a), (1, gain_b)) for code, shift in shifts.items())
+
+
+@pytest.mark.parametrize("shifts", [{-128: -1.30e-3, 127: 1.25e-3}, {127: 1.25e-3, -128: -1.30e-3}])
+def test_threshold_term_known_answer_in_both_orders(shifts):
+    text = preamp_log(8.0, -7.0, 0.2e-3) + "\n" + threshold_log(8.0, -7.0, 0.2e-3, shifts)
+    found = bench.threshold_term(text, bench.preamp(text))
+    assert found["vth_neg"] == pytest.approx(-1.30e-3, rel=1e-6)
+    assert found["vth_pos"] == pytest.approx(1.25e-3, rel=1e-6)
+
+
+def test_threshold_term_missing_phase_fails():
+    text = preamp_log(8.0, -7.0, 0) + "\n" + "\n".join(threshold_log(8.0, -7.0, 0, {-128: -1.28e-3, 127: 1.27e-3}).splitlines()[:3])
+    with pytest.raises(bench.BenchError, match="threshold records"):
+        bench.threshold_term(text, bench.preamp(text))
+
+
 def test_wrdata_garbled_fails(tmp_path):
     path = tmp_path / "ramps.txt"
     path.write_text("0 1 0 2 0 3\n" * 20)

@@ -1,26 +1,33 @@
-* trip-point search shared by the offset and supply benches
-* each search bisects the input in a bracket of 2*span around zero, where the chopper puts the
-* trip point, from the first window after the settling time on. the bracket only has to hold the
-* offset, under 9 uV over the 60 offset samples of the extracted core, so 16 uV on each side
-* and five steps give 1 uV resolution. a trip point outside the bracket makes every step decide
-* the same way, and the measurement then fails. the first window runs at zero input and gives the
-* integrator voltage at zero, and every window gives a point of the gain line.
+* trip-point search shared by the offset, supply and threshold benches
+* a search is centred on the trip point that its code sets (code * 10 uV, zero for the offset and
+* supply benches). window 1 runs at the centre and gives the integrator voltage there, window 2 runs
+* a probe step towards the trip point, and the line through the two predicts the integrator's zero
+* crossing, wherever the offset puts it. the bisection steps then split a bracket of 2*span around
+* that prediction, which only has to hold the latch's share of the trip point (under 5 uV over the
+* 60 offset samples of the extracted comparator), so 8 uV on each side and four steps give 1 uV
+* resolution. a trip point outside the bracket makes every step decide the same way, and the
+* measurement then fails. every window gives a point of the gain line.
 * searches follow each other in one transient, with one settling window between them.
+* set before the include: labels (one a search), centres (V, one a search) and searches.
 
 * source resistance of each input, moved only by the datasheet's source sweep
+* Each input is the common mode plus a source of its own half of the signal. alter takes the value
+* as text with six digits, which would round 0.3 V plus a microvolt to the nearest microvolt.
 .param rsource=1k
-vinp inp_source 0 dc {vcm}
+vinp inp_common 0 dc {vcm}
+vinp_signal inp_source inp_common dc 0
 rinp inp_source inp {rsource}
-vinn inn_source 0 dc {vcm}
+vinn inn_common 0 dc {vcm}
+vinn_signal inn_source inn_common dc 0
 rinn inn_source inn {rsource}
 
 .control
 let tick = 312.5e-9
 let period = 16*tick
-let common = 0.3
-let span = 16e-6
-let steps = 5
-let windows = steps
+let probe = 32e-6
+let span = 8e-6
+let steps = 4
+let windows = steps + 2
 let first = 6.4e-6
 let finish = first + ($searches*(windows + 1) - 1)*period + tick
 
@@ -28,14 +35,21 @@ stop when time = $&first
 tran 10n $&finish
 meas tran start when v(strobe)=0.5 rise=1
 let base = 0
+let index = 0
 
-foreach label $supplies
-  echo "rec supply $label start $&start"
-  let low = -span
-  let high = span
-  let input = 0
-  alter vinp dc = common
-  alter vinn dc = common
+foreach label $labels
+  * a vector of one is a scalar, which ngspice does not index
+  if length(centres) gt 1
+    let center = centres[index]
+  else
+    let center = centres
+  end
+  echo "rec search $label start $&start center $&center"
+  let input = center
+  let level = input/2
+  alter vinp_signal dc = $&level
+  let level = -input/2
+  alter vinn_signal dc = $&level
 
   let k = 1
   while k le windows
@@ -71,18 +85,34 @@ foreach label $supplies
     echo "rec window $&k input $&input closed $&closed swap_b $&swap_b swap_a $&swap_a preamp $&preamp supply $&supply decision $&decided"
 
     * next input
-    if decided
-      let high = input
+    if k eq 1
+      let centre_closed = closed
+      if closed gt 0
+        let input = center - probe
+      else
+        let input = center + probe
+      end
     else
-      let low = input
+      if k eq 2
+        let input = center - centre_closed*(input - center)/(closed - centre_closed)
+        let low = input - span
+        let high = input + span
+      else
+        if decided
+          let high = input
+        else
+          let low = input
+        end
+        let input = (low + high)/2
+      end
     end
-    let input = (low + high)/2
-    let level = common + input/2
-    alter vinp dc = level
-    let level = common - input/2
-    alter vinn dc = level
+    let level = input/2
+    alter vinp_signal dc = $&level
+    let level = -input/2
+    alter vinn_signal dc = $&level
     let k = k + 1
   end
   let base = base + windows + 1
+  let index = index + 1
 end
 .endc

@@ -3,7 +3,8 @@ erdoc source: trip point and gain with the source resistance rsource on each inp
 .include ../common/rig.sp
 
 .control
-set supplies = ( corner )
+set labels = ( corner )
+compose centres values 0
 set searches = 1
 .endc
 

@@ -18,7 +18,17 @@ rinp inp_source inp 1k
 vinn inn_source 0 dc {vcm}
 rinn inn_source inn 1k
 
-xdut inp inn ibias chop demod intrst strobe dec vdd 0 dvdd erdoc
+* threshold code bits, set from the control block
+vcode7 code7 0 dc 0
+vcode6 code6 0 dc 0
+vcode5 code5 0 dc 0
+vcode4 code4 0 dc 0
+vcode3 code3 0 dc 0
+vcode2 code2 0 dc 0
+vcode1 code1 0 dc 0
+vcode0 code0 0 dc 0
+
+xdut inp inn ibias chop demod intrst strobe code7 code6 code5 code4 code3 code2 code1 code0 dec vdd 0 dvdd erdoc
 
 .control
 let common = 0.3
@@ -38,6 +48,39 @@ foreach phase 0 1
     let preamp = v(xdut.xcore.prep) - v(xdut.xcore.pren)
     echo "rec preamp phase $phase input $input out $&preamp"
     destroy
+  end
+end
+
+* threshold at zero input: codes -128 (bit 7 alone) and +127 (bits 6 to 0) in phase A, then B
+alter vinp dc = common
+alter vinn dc = common
+foreach phase 0 1
+  let level = $phase*1.2
+  alter vchop dc = $&level
+  foreach code -128 127
+    if $code lt 0
+      alter vcode7 dc = 1.2
+    else
+      alter vcode6 dc = 1.2
+      alter vcode5 dc = 1.2
+      alter vcode4 dc = 1.2
+      alter vcode3 dc = 1.2
+      alter vcode2 dc = 1.2
+      alter vcode1 dc = 1.2
+      alter vcode0 dc = 1.2
+    end
+    op
+    let preamp = v(xdut.xcore.prep) - v(xdut.xcore.pren)
+    echo "rec threshold phase $phase code $code out $&preamp"
+    destroy
+    alter vcode7 dc = 0
+    alter vcode6 dc = 0
+    alter vcode5 dc = 0
+    alter vcode4 dc = 0
+    alter vcode3 dc = 0
+    alter vcode2 dc = 0
+    alter vcode1 dc = 0
+    alter vcode0 dc = 0
   end
 end
 alter vchop dc = 0
