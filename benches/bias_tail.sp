@@ -40,6 +40,7 @@ xsinkn sinkn cmo 0 0 sg13_lv_nmos w=12u l=3u ng=2
 tran 20n 40u
 meas tran pre_tail_current avg i(vpre_tail) from=35u to=40u
 meas tran bias_current avg i(vdd_bias) from=35u to=40u
+meas tran ibias_v avg v(ibias) from=35u to=40u
 meas tran vbp_v avg v(vbp) from=35u to=40u
 meas tran vcn_v avg v(vcn) from=35u to=40u
 meas tran vcm_v avg v(vcm) from=35u to=40u
@@ -47,6 +48,6 @@ meas tran sink_v avg v(sinkp) from=35u to=40u
 let pre_tail_ua = -pre_tail_current*1e6
 let bias_idd_ua = -bias_current*1e6
 let vdd_minus_vbp = v(vdd)[0] - vbp_v
-print pre_tail_ua bias_idd_ua vdd_minus_vbp vcn_v vcm_v sink_v
+print pre_tail_ua bias_idd_ua ibias_v vdd_minus_vbp vcn_v vcm_v sink_v
 .endc
 .end

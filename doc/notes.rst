@@ -251,3 +251,15 @@ The core failed M4.b beside the threshold pair's ports (core DRC).
   The threshold ports stand 1 um left of the block's edge, where the tracks from the threshold chopper arrive.
 
 The transconductor, the demodulator and the input chopper keep their geometry in the core: every drawn layer of their cells in the new GDS equals the blocks drawn from the scripts before the threshold pair (``scripts/gds_compare.py``, which differs only in the pin shapes and labels that a block drawn alone carries). The transconductor and demodulator are placed 12 um further right to make room for the wider preamplifier.
+
+Bias reference sink
+-------------------
+
+The threshold gain reached -3.4% and +2.4% against 2% (threshold bench, 5 samples at each corner), and the DAC's full scale spread 1.54% sigma (dac bench, tt, 5 samples, schematic).
+  The DAC copies IBIAS through a copy of the reference sink, whose halves were 16 um2 (xmref_c, 8 um by 1 um) and 8 um2 (xmref, 2 um by 4 um). At a gm/Id of about 12 /V each sink gave about 1.7% sigma of current, against a mismatch budget of 1.2% at 3 sigma for the whole threshold.
+  Both halves of the reference sink and of its copy for the VBP diode are now 8 times wider and 8 times longer (64 um by 8 um over 16 um by 32 um, 512 um2 each), which brings the threshold sigma of each half from 0.98 mV and 1.38 mV to 0.17 mV. The DAC's copy must take the same geometry for the gain spread to fall.
+
+V(IBIAS) fell by 48 mV to 77 mV with the larger sink (bias_tail bench, schematic): 0.374 V to 0.312 V at tt, 0.433 V to 0.356 V at ss_cold and 0.318 V to 0.270 V at ff_hot.
+  The short channels of the former sink have a higher threshold than the long ones at the same W/L. Each half alone, diode-connected at 2 uA, needs 45 mV to 76 mV less gate voltage at l = 8 um and l = 32 um than at l = 1 um and l = 4 um (schematic, tt, ss_cold and ff_hot).
+  The bias needs no change, because IBIAS is driven by a current. VBP and VCN move by 0.5% or less. Every current gated by VBP falls by 0.3% to 1.4% (preamplifier tail 33.60 uA to 33.28 uA at tt, 33.75 uA to 33.30 uA at ff_hot), and VCM with it (0.415 V to 0.411 V at tt), because the VBP copy's drain sits 0.3 V to 0.6 V above the reference's, which raised the current of the l = 1 um top half and barely moves that of the l = 8 um one.
+  Every circuit that holds a node at V(IBIAS) must be built from the new geometry, for example the DAC's replica of the reference sink.

@@ -5,12 +5,14 @@
 * l = 2 um and stay above 0.25 V source to drain to copy that density.
 
 * reference sink
-xmref_c IBIAS IBIAS nref VSS sg13_lv_nmos w=8u l=1u ng=2 ; wide top half of the self-cascode
-xmref nref IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ; long bottom half sets the cascode drop
+* The threshold DAC copies this sink, so each half is 512 um2 (0.17 mV threshold sigma) in 8 um
+* fingers. Long channels have a lower threshold than short ones, and V(IBIAS) sits near 0.31 V at 27 C.
+xmref_c IBIAS IBIAS nref VSS sg13_lv_nmos w=64u l=8u ng=8 ; wide top half of the self-cascode
+xmref nref IBIAS VSS VSS sg13_lv_nmos w=16u l=32u ng=2 ; long bottom half sets the cascode drop
 
 * vbp diode
-xmvbp_c VBP IBIAS nvbp VSS sg13_lv_nmos w=8u l=1u ng=2 ; copy of the reference sink
-xmvbp nvbp IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ; copy of the reference sink
+xmvbp_c VBP IBIAS nvbp VSS sg13_lv_nmos w=64u l=8u ng=8 ; copy of the reference sink
+xmvbp nvbp IBIAS VSS VSS sg13_lv_nmos w=16u l=32u ng=2 ; copy of the reference sink
 xmvbp_d VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ; 2 uA at the unit density
 
 * cascode gate
