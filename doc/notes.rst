@@ -267,35 +267,17 @@ V(IBIAS) fell by 48 mV to 77 mV with the larger sink (bias_tail bench, schematic
 Threshold DAC
 -------------
 
-Reference sink copy at the mirror's voltage
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first DAC's full scale was 2.2% high at tt and 4.3% high at ff_hot before any mismatch (operating points of the DAC with the bias block and a fixed 2 uA, schematic).
+  Its copy of the bias block's reference sink had its drain on the PMOS mirror's cascode gate, 0.23 V above V(IBIAS) at tt, 0.02 V at ss_cold and 0.45 V at ff_hot, and the copy carried about 9.6% per volt more than the reference.
+  An NMOS cascode now holds the copy's drain, its gate one gate voltage above an eighth-size diode replica of the reference sink, so the drain stays within 25 mV of V(IBIAS) at every corner with the 512 um2 halves. The full scale moves 0.035% from 1.14 V to 1.26 V at tt.
 
-The first DAC copied IBIAS with an exact copy of the bias block's self-cascode sink, then 8 um2 a
-half, whose drain was the PMOS mirror's cascode gate. That drain sat 0.23 V above V(IBIAS) at tt,
-0.02 V at ss_cold and 0.45 V at ff_hot, and the copy carried about 9.6% per volt more than the
-reference sink, so the full scale was 2.2% high at tt and 4.3% high at ff_hot before any mismatch
-(operating points of the DAC with the bias block and a fixed 2 uA, schematic). The copy now has an
-NMOS cascode whose gate is one gate voltage above an eighth-size diode replica of the reference sink, which holds the copy's drain
-within 25 mV of V(IBIAS) at every corner with the present 512 um2 halves. The full scale then moves
-0.035% from 1.14 V to 1.26 V at tt.
+The NMOS cascode had too little headroom at ss_cold (operating points, schematic).
+  The self-biased PMOS mirror's resistor lies in the same branch, and with a 0.2 V drop the stack of the PMOS gate voltage, the resistor drop and V(IBIAS) (0.43 V with the earlier sink) left too little.
+  The mirror's cascodes are wide, so their gate voltage lies only 30 mV to 60 mV under that of the long mirror devices, and the resistor now drops 70 mV. That leaves 0.11 V to 0.17 V across the mirror devices and 0.21 V across the NMOS cascode at ss_cold.
 
-Mirror resistor and the sink's headroom
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+An operating point for every code needed gmin stepping each time and took 0.4 s a code (dac bench).
+  A transient whose maximum step followed its 2 ns print step took as long.
+  The bench counts through the codes in one transient at 1 us a code with a 50 ns print step, about a minute a run.
 
-With the cascode added, the self-biased PMOS mirror's resistor lies in the same branch as the NMOS
-cascode, and at ss_cold the stack of the PMOS gate voltage, the resistor drop and V(IBIAS) (0.43 V with the
-earlier sink) left the NMOS cascode too little headroom with a 0.2 V drop. The cascodes of the PMOS mirror are
-wide, so their gate voltage lies only 30 mV to 60 mV under that of the long mirror devices, and the
-resistor now drops 70 mV. That leaves 0.11 V to 0.17 V across the mirror devices and 0.14 V across
-the NMOS cascode at ss_cold (0.21 V with the present sink).
-
-Bench run time and the fixed reference
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-An operating point for every code needed gmin stepping each time and took 0.4 s a code, and a
-transient whose maximum step followed its 2 ns print step took as long. The bench now counts
-through the codes in one transient at 1 us a code with a 50 ns print step, which takes about a
-minute. A second transient at a fixed 2 uA stopped with a time step too small at node ibias on a
-code edge, on one mismatch sample of the fault run, so the fixed reference is now read at one
-operating point at code 0. The common mode does not move with the code, because every unit
-always flows into one of the two Rd.
+A second transient at a fixed 2 uA stopped with a time step too small at node ibias on a code edge, on one mismatch sample of the fault run (dac bench).
+  The fixed reference is read at one operating point at code 0 instead, which is enough because the common mode does not move with the code: every unit always flows into one of the two Rd.

@@ -1,22 +1,24 @@
 # ERDOC
 
-ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (sg13_lv devices). It is the trip detector of a thermopile or bridge readout: it decides every 5 us whether the differential input is above zero, with a residual offset of 100 uV or less without trim and an input noise of 30 nV/rtHz or less, from 1.14 V to 1.26 V and -40 C to 85 C. The input chopper and the output demodulator move the offset and 1/f noise of the preamplifier and the transconductor to 200 kHz, where they cancel over each integration window. Only the latch sits outside the chopper, and its offset is divided by the gain to the end of the window.
+ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (sg13_lv devices). It is the trip detector of a thermopile or bridge readout: it decides every 5 us whether the differential input is above a threshold set by an 8-bit code in 10 uV steps (zero at code 0), with a residual offset of 100 uV or less without trim and an input noise of 30 nV/rtHz or less, from 1.14 V to 1.26 V and -40 C to 85 C. The input chopper and the output demodulator move the offset and 1/f noise of the preamplifier and the transconductor to 200 kHz, where they cancel over each integration window. Only the latch sits outside the chopper, and its offset is divided by the gain to the end of the window.
 
 ```
                chop_a/chop_b               demod                  int_reset       strobe
                     |                        |                        |              |
  INP/INN --> [chopper_in] --> [preamp] --> [gm] --> [demod] --> [integrator] --> [latch] --> DEC
+                                 ^ (1/8)
+ code -> [dac] -> [chopper_aux] -+
             |<------------ erdoc_core ------------------->|
-                               x8.3      gm2 + CMFB               2 x 6 pF         StrongARM + SR
- IBIAS ---> [bias] ---> VBP, VCN, VCM
- CLK, RST_N, COUNT[2:0] ---> [erdoc_seq] ---> chop ---> [phases] ---> chop_a, chop_b
-                                 |        ---> demod, int_reset, strobe (standard-cell buffers)
+                               x8.8      gm2 + CMFB               2 x 6 pF         StrongARM + SR
+ IBIAS ---> [bias] ---> VBP, VCN, VCM          IBIAS ---> [dac]
+ CLK, RST_N, COUNT[2:0], THRESHOLD_HIGH[7:0] ---> [erdoc_seq] ---> chop ---> [phases] ---> chop_a, chop_b
+                                 |        ---> demod, int_reset, strobe, dac_code[7:0] (standard-cell buffers)
                                  +--> TRIP, DECISION
 ```
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every row of the specification with its minimum, typical and maximum over the corners and mismatch samples, the block parameters of the model and the main curves.
 
-The analog blocks are hand-written SPICE on the PDK's devices, one block a file in `spice/`. Every analog block is drawn, one klayout.db script a block in `layout/`, and simulated from its extracted layout. The four blocks of the signal path up to the integrating capacitors are placed and wired as one cell, erdoc_core. The integrator, the latch and the bias are cells of their own. Only the kit's standard cells stay schematic. The sequencer is synthesisable SystemVerilog in `rtl/`. In the benches it runs inside ngspice through d_cosim and Icarus, and drives the analog blocks through the PDK's standard-cell buffers at transistor level.
+The analog blocks are hand-written SPICE on the PDK's devices, one block a file in `spice/`. Every analog block is drawn, one klayout.db script a block in `layout/`, and simulated from its extracted layout. The blocks of the signal path up to the integrating capacitors and the threshold chopper are placed and wired as one cell, erdoc_core. The integrator, the latch, the bias and the threshold DAC are cells of their own. The threshold enters through a second input pair of the preamplifier, an eighth of the first, whose gates the DAC drives through a chopper of their own, so that the threshold is chopped exactly as the input is. Only the kit's standard cells stay schematic. The sequencer is synthesisable SystemVerilog in `rtl/`. In the benches it runs inside ngspice through d_cosim and Icarus, and drives the analog blocks through the PDK's standard-cell buffers at transistor level.
 
 ## Results
 
@@ -145,11 +147,12 @@ The blocks were run at the crossings of the specification's ranges before they w
 | VDD, VSS | supply | analog supply, 1.14 V to 1.26 V, and ground |
 | DVDD | supply | sequencer and driver supply, at the same voltage as VDD |
 | INP, INN | input | sensor input, common mode 0.3 V |
+| THRESHOLD_HIGH[7:0] | input | two's complement threshold code: TRIP compares V(INP) - V(INN) with code * 10 uV, -1.28 mV to +1.27 mV |
 | IBIAS | input | 2 uA reference current from the bench, sunk by a diode-connected NMOS |
 | CLK | input | 3.2 MHz clock |
 | RST_N | input | asynchronous sequencer reset, active low |
 | COUNT[2:0] | input | debounce count; TRIP changes after COUNT agreeing decisions in a row (0 acts as 1) |
-| TRIP | output | 1 once enough decisions say INP > INN, 0 once enough say the opposite |
+| TRIP | output | 1 once enough decisions say V(INP) - V(INN) is above the threshold, 0 once enough say the opposite |
 | DECISION | output | the latest registered decision |
 
 The drawn core has these ports, labelled in its top cell.
@@ -157,6 +160,7 @@ The drawn core has these ports, labelled in its top cell.
 | port | description |
 |---|---|
 | INP, INN | input, to the input chopper |
+| DACP, DACN | threshold DAC outputs, to the threshold chopper |
 | CAPP, CAPN | integrating capacitor nodes, the demodulator outputs and the CMFB sense inputs |
 | CHA, CHB | input chopper phases from `spice/phases.sp` |
 | DEM | demodulator phase |
@@ -171,6 +175,7 @@ The other drawn cells have the ports of their subcircuits in `spice/`, each labe
 | integrator | CAPP, CAPN (plates), RST (reset, high shorts the plates), VDD, VSS |
 | latch | INP, INN (the plates), STROBE, DOUT (high when INP > INN at the strobe), VDD, VSS |
 | bias | IBIAS (2 uA into a diode-connected NMOS), VBP, VCN, VCM, VDD, VSS |
+| dac | IBIAS (gate of the bias block's reference sink), D7 to D0 (code, D7 the MSB), OUTP, OUTN, VDD, VSS |
 
 ## Timing
 
@@ -187,6 +192,21 @@ A period is 16 ticks of the 3.2 MHz clock (5 us). Half-tick events use the falli
 | 16.0 | the window closes |
 
 The chopper phases chop_a and chop_b are made from chop by a break-before-make gate of standard cells (`spice/phases.sp`), so the preamplifier inputs float for about 1 ns at each swap.
+
+The sequencer loads THRESHOLD_HIGH into dac_code at every falling clock edge while it is in reset (RST_N low, and up to the second rising edge after RST_N rises) and again at tick 0.5 of every period, where int_reset rises. A new code therefore takes effect from the next rise of int_reset and never changes inside a window, and the first window after reset already uses the code present at the last falling edge of the reset, 1.5 ticks (469 ns) before the window opens. The DAC settles within that time. dac_code is unknown from power-up until the first falling clock edge, so the clock must run during reset for it to be defined while RST_N is low.
+
+| bit | drives | threshold weight at the input |
+|---|---|---|
+| dac_code[7] | DAC D7, MSB and sign of the two's complement code | -1.28 mV |
+| dac_code[6] | D6 | +640 uV |
+| dac_code[5] | D5 | +320 uV |
+| dac_code[4] | D4 | +160 uV |
+| dac_code[3] | D3 | +80 uV |
+| dac_code[2] | D2 | +40 uV |
+| dac_code[1] | D1 | +20 uV |
+| dac_code[0] | D0, LSB | +10 uV |
+
+Each bit reaches the DAC through an sg13g2_buf_1 in `spice/erdoc.sp`. At the DAC outputs each weight is eight times larger (80 uV a code), because the threshold pair has an eighth of the input pair's gain.
 
 In reset the sequencer holds phase A with int_reset high, strobe low and TRIP and DECISION at 0. The first active clock edge after the release opens a window, so the first registered decision always follows a complete window.
 
