@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/erdoc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := decide noise offset step supply idd cmfb
+BENCHES := decide noise offset step supply idd cmfb threshold
 SEQUENCER := build/rtl/erdoc_seq.vvp
-DRAWN := erdoc_core integrator latch bias
+DRAWN := erdoc_core integrator latch bias dac
 LAYOUT := $(DRAWN:%=build/gds/%.gds)
 CORE_BLOCKS := chopper_in chopper_aux preamp gm demod
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

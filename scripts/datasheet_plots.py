@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
 TICK_NS = 312.5
 RESOLUTION_UV = 1
 LSB_UV = 10
@@ -353,6 +355,34 @@ def plot_threshold_source(runs, out):
     return save(shape, out, "datasheet_threshold_source.png")
 
 
+def plot_dnl(runs, out):
+    """DNL against the code of every mismatch sample of the DAC bench at tt."""
+    import dac_meas
+
+    folders = sorted((Path(runs) / "dac" / "spec" / "dac").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise PlotError(f"no tt sample of the DAC bench under {runs}/dac")
+    shape, axes = figure()
+    for folder in folders:
+        log = folder / "run.log"
+        if not log.is_file():
+            raise PlotError(f"{log} is missing")
+        try:
+            rows = dac_meas.sweep(dac_meas.records(log.read_text(errors="replace"), "code"), "code")
+            _, dnl, _ = dac_meas.linearity([differential for _, differential, _, _ in rows])
+        except dac_meas.MeasureError as error:
+            raise PlotError(f"{log}: {error}") from None
+        axes.plot(dac_meas.CODES[1:], dnl, linewidth=0.8, label=f"sample {folder.name.rsplit('_', 1)[1]}")
+    axes.axhline(0.5, color="0.5", linestyle="--", linewidth=0.8)
+    axes.axhline(-0.5, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("DNL (LSB of the end-point line)")
+    axes.set_title(f"DAC DNL at tt, {len(folders)} mismatch samples")
+    axes.legend(fontsize="small")
+    axes.grid(alpha=0.3)
+    return save(shape, out, "datasheet_dnl.png")
+
+
 def plot_transfer(path, out):
     points = read_transfer(path)
     shape, axes = figure()
@@ -376,7 +406,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     jobs = []
     if args.runs:
-        jobs += [(draw, args.runs) for draw in (plot_wave, plot_noise, plot_idd, plot_source, plot_threshold_source)]
+        jobs += [(draw, args.runs) for draw in (plot_wave, plot_noise, plot_idd, plot_source, plot_threshold_source, plot_dnl)]
         if args.codes:
             jobs.append((lambda runs, out: plot_codes(runs, args.codes, out), args.runs))
     if args.offsets:

@@ -152,3 +152,16 @@ def test_draw_threshold_curves(tmp_path):
     write_values(runs / "source" / "spec" / "values.csv", [("gain", f"tt rsource={ohms}", 260.0) for ohms in (3000, 10000)])
     with pytest.raises(plots.PlotError, match="1 kOhm"):
         plots.plot_threshold_source(runs, tmp_path)
+
+
+def test_draw_dnl(tmp_path):
+    pytest.importorskip("matplotlib")
+    folder = tmp_path / "runs" / "dac" / "spec" / "dac"
+    for sample, bump in ((1, 0.3), (2, -0.2)):
+        (folder / f"tt_sample_{sample}").mkdir(parents=True)
+        lines = [f"rec code {code} differential {(code + (bump if code >= 0 else 0)) * 80e-6} common 0.3 idd 6e-6" for code in range(-128, 128)]
+        (folder / f"tt_sample_{sample}" / "run.log").write_text("\n".join(lines) + "\n")
+    assert plots.plot_dnl(tmp_path / "runs", tmp_path).stat().st_size > 0
+    (folder / "tt_sample_2" / "run.log").write_text("rec code -128 differential 0 common 0.3 idd 6e-6\n")
+    with pytest.raises(plots.PlotError, match="codes"):
+        plots.plot_dnl(tmp_path / "runs", tmp_path)

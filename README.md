@@ -100,9 +100,10 @@ The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) che
 | fault | slip | caught by |
 |---|---|---|
 | gm_dummy_on_output (`signoff/core.toml`) | a transconductor pair dummy tied to OUTN | gm_output_capacitance, 89.1 fF to 91.5 fF |
-| preamp_load_length | preamplifier load segments drawn 3.41 um long, so A1 falls below 1 | noise, 70.5 nV/rtHz at ff_hot |
+| preamp_load_length | preamplifier load segments drawn 3.65 um long, so A1 falls below 1 | noise, {PLL} nV/rtHz at ff_hot |
 | bias_diode_width | the VBP diode drawn 0.8 um wide, in the layout and the schematic | supply_current, 163.7 uA to 185.4 uA |
-| debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, 698 failed checks |
+| debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, {DCL} failed checks |
+| dac_msb_unit (`signoff/dac.toml`) | bit 7 of the DAC one unit short, in the layout and the schematic | dac_dnl, {DMU} LSB |
 
 The figures come from the fault check of the same run, which plants every patch in a copy of the project, draws the copy's layout again where the patch changes it, and sees the row fail.
 
@@ -112,22 +113,23 @@ Each analog block is drawn from the kit's PCells by a short klayout.db script in
 
 | cell | size | area (signoff) | wiring | configuration and its row |
 |---|---|---|---|---|
-| erdoc_core | 104.9 um x 103.5 um | 10848 um2 | 510 fF | `signoff/core.toml`: core_noise, gm_output_capacitance |
+| erdoc_core | 118.7 um x 102.7 um | 12189 um2 | 625 fF | `signoff/core.toml`: core_noise, gm_output_capacitance |
 | integrator | 133.5 um x 74.3 um | 9923 um2 | 89 fF | `signoff/integrator.toml`: reset_residual |
 | latch | 21.0 um x 51.2 um | 1076 um2 | 75 fF | `signoff/latch.toml`: latch_offset |
-| bias | 45.5 um x 21.9 um | 997 um2 | 92 fF | `signoff/bias.toml`: preamp_tail_current |
+| bias | 78.5 um x 62.9 um | 4938 um2 | 359 fF | `signoff/bias.toml`: preamp_tail_current |
 
 Each configuration is of kind analog and checks zero DRC errors in the kit's KLayout deck and an LVS match (Magic and Netgen: 50 devices and 14 ports for erdoc_core, 12 and 5 for the integrator, 35 and 6 for the latch, 30 and 6 for the bias), and judges its rows on the extracted netlist at the three corners. The integrator, latch and bias configurations include `signoff/blocks.limits.toml`, a copy of the locked kit and corners. Each block's row was chosen so that a slip in the drawing moves it: an RST line drawn over the CAPP strips moved the reset residual from 0.22 uV to 8.1 uV at tt, 2 um more of out_p wire moved the latch offset from 26 uV to 130 uV at ff_hot (with the bench's earlier 3 pF plates), and the VBP diode drawn 0.8 um wide moved the tail current from 33.6 uA to 268 uA at tt (runs of the block configurations on temporary copies of the scripts, not kept). The reset_residual row only fails on larger slips than the first, because its 600 uV limit comes from the offset budget.
 
 | block | size | matching |
 |---|---|---|
 | chopper_in | 12.3 um x 20.1 um | P and N halves are mirror images. The two phases share the output strips, and the input risers swap columns at the axis so that each input sees both clock trunks alike |
-| preamp | 31.8 um x 98.5 um | each pair device is 12 units of two 20 um fingers (l = 0.5 um) in two rows, ABBAABBAABBA over BAABBAABBAAB, with a dummy at each row end, in its own well tied to the tail. Each load is four straight rppd segments of 34.1 um in the order PNNPPNNP, with a dummy at each end, joined in metal |
+| preamp | 44.5 um x 97.8 um | each input pair device is 32 fingers of 15 um (l = 0.5 um) in two rows of a common-centroid array, with a dummy at each row end. The threshold pair, four 15 um fingers a device, sits in the middle of both rows in a diffusion of its own, so that the ratio of the two pairs is set by matching. Both pairs share one well on VDD. The tails are one row of 16.95 um fingers (l = 2 um), eight for the input pair and one for the threshold pair. Each load is four straight rppd segments of 36.5 um in the order PNNPPNNP, with a dummy at each end, joined in metal |
+| chopper_aux | 12.3 um x 9.3 um | the input chopper's arrangement with 0.9 um switches, beside the input chopper |
 | gm | 36.4 um x 48.8 um | the pair is 12 fingers of 7.5 um by 2.5 um, ABBAAB over BAABBA, with end dummies and a well tie column at each end. Each sense pair is ABBA with end dummies in its own well. The sinks and diodes share one row (dummy, CDDC, PNNP, dummy), the sink fingers twice as wide as the diode's |
 | demod | 11.9 um x 12.8 um | P and N halves are mirror images, each gm output sees one shared strip per row, and the outputs leave on twisted risers |
 | integrator | 133.5 um x 74.3 um | eight cap_cmim units of 31.57 um, ABBA over BAAB, CAPP on A and CAPN on B, every unit on the array's edge so that no dummies are needed. The reset switch sits on the axis in the channel between the rows, and each plate's bus, drops and strap are the mirror of the other's |
 | latch | 21.0 um x 51.2 um | the input pair is a cross-quad of 10 um by 1 um fingers with a dummy at each row end in its own diffusion. The cross-coupled pairs, resets and output inverters are mirrored about the axis, and the nets that cross the axis cross twisted. The strobe chain, SR latch and output inverter sit in a band below |
-| bias | 45.5 um x 21.9 um | each mirror row is interdigitated with a dummy at each end: the PMOS VBP diode with the VCN and VCM copies (N D M M D N), the self-cascode tops (A B B A), the long bottoms, and the VCN cascode copies. The VCM resistor is 20 straight rppd segments of 19.2 um in series, with a dummy at each end |
+| bias | 78.5 um x 62.9 um | the reference sink and its VBP copy are eight times the size of the other mirror devices, so that the DAC's copy of IBIAS matches it: their 8 um by 8 um top fingers stand in two common-centroid rows, ABBAABBA over BAABBAAB, and their 8 um by 32 um bottoms cross-coupled, RV over VR. The PMOS mirror row is interdigitated with a dummy at each end (N D M M D N), the VCN leg stands in one row, and the VCM resistor is 20 straight rppd segments of 19.2 um in series, with a dummy at each end |
 
 ![erdoc_core](doc/erdoc_core_layout.png)
 ![integrator](doc/integrator_layout.png)
@@ -212,7 +214,7 @@ In reset the sequencer holds phase A with int_reset high, strobe low and TRIP an
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, core_noise) at `CORNER` (default tt). `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`, about 10 to 15 minutes on two cores). `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels (about 4 minutes). `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, threshold, core_noise) at `CORNER` (default tt). `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`: waveform, noise density, supply current, the source-resistance sweeps of the trip point and of the threshold's gain, and the trip point at nine codes) and the DAC bench on 5 samples for the DNL curve. `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels, and `make codes` the model's trip point at all 256 threshold codes from the same run's parameters. `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`) and its Python module, OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn blocks. `.ci/run` installs pytest, matplotlib and klayout and checks for the others.
 
