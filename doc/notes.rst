@@ -121,6 +121,10 @@ The threshold row needs a search centred on code * 10 uV, and the offset row one
   The search now runs its first window at the centre and a second 32 uV towards the trip point, and the line through the two integrator voltages predicts where the integrator crosses zero. Four bisection steps in 8 uV on each side of that point hold the latch's share of the trip point, which stayed under 5 uV over the 60 offset samples of the run of e1734d2, and give 1 uV resolution in six windows.
   The measurement fails when the four bisection steps all decide alike, whatever the first two windows decided.
 
+The model bench's shifted search stopped at 26 us with a time step too small and "trouble with node ibias" (model bench without mismatch, extracted core, integrator, latch and bias, DAC schematic).
+  The bench's ideal 2 uA source drove the pin with nothing on it but the gates of the reference sink and of the DAC's copy, which had grown eightfold. The same deck with 50 fF on ibias ran through.
+  The fixture puts a 50 fF pad capacitance on ibias, as on the inputs.
+
 Drawn blocks
 ------------
 

@@ -71,3 +71,7 @@ xthreshold0_receiver threshold0 threshold_pad0 dvdd 0 sg13g2_buf_1
 xwire_inp inp 0 cparasitic c=50f
 xwire_inn inn 0 cparasitic c=50f
 
+* reference pad. Without it the transient could stall at ibias, which an ideal current source drives
+* into the gates of the large reference sink and its DAC copy alone.
+xwire_ibias ibias 0 cparasitic c=50f
+
