@@ -285,3 +285,28 @@ An operating point for every code needed gmin stepping each time and took 0.4 s 
 
 A second transient at a fixed 2 uA stopped with a time step too small at node ibias on a code edge, on one mismatch sample of the fault run (dac bench).
   The fixed reference is read at one operating point at code 0 instead, which is enough because the common mode does not move with the code: every unit always flows into one of the two Rd.
+
+Drawn DAC
+---------
+
+The first layout had 517 pSD.b errors (KLayout deck, signoff drc).
+  The kit's PMOS PCell draws pSD 0.18 um past its Activ. Units 0.4 um apart and row devices 0.6 um apart left pSD gaps of 0.04 um and 0.24 um, under the 0.31 um rule.
+  Units and row devices now stand 0.3 um apart, so their pSD merges.
+
+The same run reported M2.b in the cascode channel.
+  Via pads 0.29 um tall sat on 0.24 um tracks, and two pads of one net less than 0.21 um apart left a notch between them.
+  Every via pad is now as wide as the wire it sits on. Metal2 pads run along the horizontal tracks and Metal1 and Metal3 pads along the vertical wires.
+
+LVS of the first layout counted three rppd against four in the schematic, after series and parallel ones were merged, and the net common was split (signoff lvs).
+  Common joins the tops of the last Rd segments to the bottom of the first Rcm segment, so it sits in two channels of one row. Buses were given to nets counted once per row, so common got no bus and the Rcm end stayed open.
+  Nets are now counted per channel.
+
+The first extraction coupled 3.3 fF from D0 into OUTP (signoff extract, build/extracted/dac.spice).
+  The Metal3 buses stood in port order, so the D0 bus ran beside the OUTP bus for most of the block's height.
+  The buses nearest the rows now carry IBIAS, VSS, OUTP, OUTN, VDD and the two mirror gates, and the code lines run furthest out. The coupling from any code line into OUTP or OUTN is now below 0.02 fF.
+
+The first signoff run on the extracted netlist gave 0.143 LSB of DNL at tt without mismatch (dac bench), where the schematic gives 0.006 LSB.
+  The error changed sign between odd and even codes, and its size grew with the output, as if the whole scale moved at every step of bit 0. The d0_b track ran beside the gate_a track in the gate channel of the PMOS inverters, which also held the gate of xmlevel_p, and coupled 2.9 fF into gate_a. Each step kicked gate_a, which carries the gate capacitance of every unit and had not settled when the bench read the code 980 ns later.
+  xmlevel_p now stands at the end of the cascode row, so gate_a shares no channel with a code line. No code line now couples more than 0.2 fF into gate_a, gate_b, IBIAS or the sink nodes, and the DNL at tt without mismatch is 0.006 LSB (dac bench, extracted netlist).
+
+The bit 7 fault in tests/faults/dac_msb_unit.patch removes one unit from the schematic and from the drawing. The unit's cell is then a dummy inside a row, which breaks that row's gate line. The gate_a line is therefore joined to Metal3 columns at both sides of the array, so the units on either side of such a dummy stay connected.
