@@ -185,3 +185,28 @@ def test_latch_delay_without_flip_or_strobes_fails():
         bench.latch_delay([(t, p, n, 0.0, d) for t, p, n, _, d in delay_rows(4e-9, 0.0)])
     with pytest.raises(bench.BenchError):
         bench.latch_delay(delay_rows(4e-9, 0.0)[:-150])
+
+
+def test_shifted_netlist_moves_only_the_inp_side_pair(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("\n".join([
+        ".subckt erdoc_core INP INN",
+        "X1 pren chopp xpreamp_tail VDD sg13_lv_pmos w=15u l=0.5u",
+        "X2 xpreamp_tail chopp pren VDD sg13_lv_pmos w=15u l=0.5u",
+        "X3 prep chopn xpreamp_tail VDD sg13_lv_pmos w=15u l=0.5u",
+        "X4 prep auxp xpreamp_tail_aux VDD sg13_lv_pmos w=15u l=0.5u",
+        "X5 chopp cha INP VSS sg13_lv_nmos w=3.6u l=0.13u",
+        ".ends erdoc_core", ""]))
+    target = tmp_path / "shifted.spice"
+    assert bench.shifted_netlist(netlist, target) == 2
+    text = target.read_text()
+    assert "X1 pren chopp_shifted xpreamp_tail" in text and "X2 xpreamp_tail chopp_shifted pren" in text
+    assert "X3 prep chopn xpreamp_tail" in text and "X5 chopp cha INP" in text
+    assert f"vshift chopp_shifted chopp dc {bench.SHIFT}" in text
+
+
+def test_shifted_netlist_without_pair_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt erdoc_core INP INN\nX5 chopp cha INP VSS sg13_lv_nmos w=3.6u l=0.13u\n.ends erdoc_core\n")
+    with pytest.raises(bench.BenchError, match="no preamplifier pair"):
+        bench.shifted_netlist(netlist, tmp_path / "shifted.spice")
