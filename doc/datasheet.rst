@@ -1,7 +1,7 @@
 ERDOC datasheet
 ===============
 
-ERDOC is a chopper-stabilized threshold comparator on IHP SG13G2 (sg13_lv devices). It decides every 5 us whether its differential input is above zero, and it is meant as the trip detector of a thermopile or bridge readout. The specification asks for a residual offset of 100 uV or less without trim and an input noise of 30 nV/rtHz or less, from 1.14 V to 1.26 V and -40 C to 85 C. This datasheet collects the figures of the project's runs. Each figure names its run and the netlist that it was simulated on. Only ``SIGNOFF PASS`` on the last line of ``signoff run`` is signed off. This file holds no verdict of its own.
+ERDOC is a chopper-stabilized threshold comparator on IHP SG13G2 (sg13_lv devices). It decides every 5 us whether its differential input is above a threshold that an 8-bit code sets in 10 uV steps (zero at code 0), and it is meant as the trip detector of a thermopile or bridge readout. The specification asks for a residual offset of 100 uV or less without trim and an input noise of 30 nV/rtHz or less, from 1.14 V to 1.26 V and -40 C to 85 C. This datasheet collects the figures of the project's runs. Each figure names its run and the netlist that it was simulated on. Only ``SIGNOFF PASS`` on the last line of ``signoff run`` is signed off. This file holds no verdict of its own.
 
 Netlists
 --------
@@ -11,8 +11,8 @@ The tables and curves name their netlist with these short names.
 ============================  ==========================================================================================
 name                          what was simulated
 ============================  ==========================================================================================
-circuit                       the whole comparator in ngspice: every analog block (erdoc_core, integrator, latch and
-                              bias) extracted from its layout by Magic with capacitance only; the kit's standard-cell
+circuit                       the whole comparator in ngspice: every analog block (erdoc_core, integrator, latch, bias
+                              and dac) extracted from its layout by Magic with capacitance only; the kit's standard-cell
                               drivers from their SPICE schematics; the sequencer (``rtl/erdoc_seq.sv``) co-simulated in
                               Icarus through d_cosim
 core bench                    the extracted erdoc_core with the integrator, latch and bias from their schematics
@@ -21,6 +21,8 @@ integrator bench              the extracted integrator, its reset driven through
                               latch's schematic
 latch bench                   the extracted latch on two 6 pF kit capacitors, strobed through the comparator's buffer
 bias bench                    the extracted bias, loaded by copies of the tails, cascodes and CMFB pairs that it drives
+dac bench                     the extracted dac with the bias block's schematic, code bits through the comparator's
+                              drivers, loaded by a threshold chopper and pair, reference current from a voltage over rppd
 model                         ``model/erdoc_model.sv`` in Icarus, with parameters from block simulations of the circuit
 model against circuit         the model's trip point against the circuit's trip point, on the same mismatch draw
 model and RTL                 the model driven by ``rtl/erdoc_seq.sv`` in Icarus
@@ -39,11 +41,13 @@ port        direction   description
 VDD, VSS    supply      analog supply, 1.14 V to 1.26 V, and ground
 DVDD        supply      sequencer and driver supply, at the same voltage as VDD
 INP, INN    input       sensor input, common mode 0.3 V
+THRESHOLD   input       THRESHOLD_HIGH[7:0], two's complement threshold code: TRIP compares V(INP) - V(INN) with
+                        code x 10 uV, -1.28 mV to +1.27 mV
 IBIAS       input       2 uA reference current, sunk by a diode-connected NMOS
 CLK         input       3.2 MHz clock
 RST_N       input       asynchronous sequencer reset, active low
 COUNT[2:0]  input       debounce count: TRIP changes after COUNT agreeing decisions in a row (0 acts as 1)
-TRIP        output      1 once enough decisions say INP > INN, 0 once enough say the opposite
+TRIP        output      1 once enough decisions say the input is above the threshold, 0 once enough say the opposite
 DECISION    output      the latest registered decision
 ==========  ==========  =========================================================================================
 
@@ -65,6 +69,28 @@ tick    event
 ======  ==============================================================================
 
 The integration window is 14 ticks, 4.375 us, in the order A, B, A (3.5, 7 and 3.5 ticks). The chopper phases chop_a and chop_b are made from chop by a break-before-make gate of standard cells, with gaps of 1.04 ns to 1.43 ns over the corners (the chopper_gap rows below). In reset the sequencer holds phase A with int_reset high, strobe low, and TRIP and DECISION at 0. The first registered decision after the release follows a complete window. With COUNT = 1, an input step is decided within 7.27 us at every corner (the step row). A step that arrives just after mid-window leaves that window on the old side and trips one period later.
+
+Threshold
+---------
+
+The threshold enters through a second input pair of the preamplifier, an eighth of the first at the same current density and length, whose output current subtracts from the first's in the shared loads. A current-steering DAC drives its gates through a chopper of its own on the same phases as the input chopper, so the threshold is chopped exactly as the input is and the DAC's own offset and 1/f noise are chopped away with the preamplifier's. The DAC steers binary-weighted copies of IBIAS/128 into one of two 2.56 kOhm rppd resistors, every unit always into one side, so the outputs' common mode stays at 0.3 V at every code. A code step moves the DAC output by 80 uV and the trip point by 10 uV.
+
+The sequencer loads THRESHOLD_HIGH into dac_code at every falling clock edge while it is in reset, and again at tick 0.5 of every period, where int_reset rises. A new code therefore takes effect from the next rise of int_reset and never changes inside a window, and the first window after reset already uses the code. The DAC settles within the 1.5 ticks (469 ns) before the window opens. dac_code is unknown from power-up until the first falling clock edge, so the clock must run during reset.
+
+=============  ===========================================  ======================
+bit            drives                                       weight at the input
+=============  ===========================================  ======================
+dac_code[7]    DAC D7, MSB and sign                         -1.28 mV
+dac_code[6]    D6                                           +640 uV
+dac_code[5]    D5                                           +320 uV
+dac_code[4]    D4                                           +160 uV
+dac_code[3]    D3                                           +80 uV
+dac_code[2]    D2                                           +40 uV
+dac_code[1]    D1                                           +20 uV
+dac_code[0]    D0, LSB                                      +10 uV
+=============  ===========================================  ======================
+
+The threshold's gain follows the DAC's unit current times the rppd sheet resistance of its resistors. A readout chip makes IBIAS as a bandgap voltage over an rppd resistor, where both cancel, so the threshold rows draw the reference current from a fixed voltage over a kit rppd resistor at the corner, 2 uA at tt. With a fixed 2 uA the threshold and the DAC's common mode move with the sheet resistance, by up to 10 % at the resistor corners. The threshold is judged with 1 kOhm on each input. A larger source resistance lowers the gain from the input but not that from the DAC, so the threshold referred to the input rises with it (Curves).
 
 Rows of the specification
 -------------------------
@@ -114,7 +140,7 @@ The noise row is the .noise estimate of the static path in phase A at 200 kHz, t
 Curves
 ------
 
-The curves come from ``make datasheet-runs`` (``benches/datasheet/datasheet.toml``) on the circuits, benches and layouts of commit e1734d2, drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve, which comes from the model.
+The curves of the threshold (DNL and trip point against the code) come from ``make datasheet-runs`` on the circuits and layouts of commit 3115e8e, with the DAC extracted. The other curves come from the same runs on commit e1734d2, before the threshold pair and the DAC were added, and were not run again on this design. All are drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve and the model's threshold curve.
 
 Integrator voltage over one period
     At +200 uV and -200 uV, tt, nominal (no mismatch), through 1 kOhm on each input. The differential capacitor voltage is 52.01 mV at the window's end at +200 uV and -52.01 mV at -200 uV, so the gain to the window's end is 260.0.
@@ -145,6 +171,19 @@ Transfer curve of the model
     The share of windows decided high at 41 input levels, 1 uV apart, around the model's trip point, 1,000 windows a level with the model's noise on. ``make transfer`` runs the model bench at tt without mismatch for the parameters (``signoff sim signoff/erdoc.toml model --corner tt --samples 0``), then the model in Icarus with seed 1. The curve is too long a record for the circuit. Half the windows decide high at -0.30 uV, against the model's noise-free trip point of 0.03 uV. Half the span from 15.9 % to 84.1 % high is 4.43 uV. The per-window noise that the model draws is 13.2 nV/rtHz / sqrt(2 x 4.375 us) = 4.47 uV. Its density is the comparator's 11.9 nV/rtHz and the 5.76 nV/rtHz of the two 1 kOhm source resistors of the model bench, in quadrature. The latch noise is not in the model (see Model). Run of ``make transfer`` and ``make plots`` on commit e1734d2.
 
     .. image:: datasheet_transfer.png
+
+DNL of the DAC
+    The DAC bench on its five mismatch samples at tt (``signoff sim signoff/dac.toml dac --corner tt --samples 5``), dac bench, against the end-point line of each sample. The worst steps lie at the carry into the top bits: 0.09 to 0.28 LSB over the samples, 0.006 LSB without mismatch. The end-point LSB is 80.02 uV at the DAC outputs without mismatch, 0.02 % above the nominal 80 uV.
+
+    .. image:: datasheet_dnl.png
+
+Trip point against the code
+    Not drawn yet: the transistor runs at five codes (``code`` bench) and the model at every code (``make codes``) were started and had not finished.
+
+    .. image:: datasheet_threshold.png
+
+Threshold gain against source resistance
+    Not run yet. The bench (``threshold_source`` in ``benches/datasheet/datasheet.toml``) searches the end codes with 1 kOhm to 100 kOhm on each input and prints the threshold's gain and the gain from the input of the same runs, and ``signoff/pending`` lists the curve. The gain from the input fell by 26 % from 1 kOhm to 100 kOhm on commit e1734d2 (the source-resistance curve above), and a threshold referred to the input is expected to rise by about as much, because the DAC drives its pair through its own 2.56 kOhm alone.
 
 Layouts of the drawn blocks
     erdoc_core (104.9 um by 103.5 um, 10848 um2), the integrator (133.5 um by 74.3 um, 9923 um2), the latch (21.0 um by 51.2 um, 1076 um2) and the bias (45.5 um by 21.9 um, 997 um2), each drawn by its script in ``layout/`` and pictured by ``make picture``. The areas are signoff's, from the clean-clone ``.ci/run`` of e1734d2. The README's Layout section gives the matching of each block.

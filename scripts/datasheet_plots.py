@@ -334,10 +334,9 @@ def plot_codes(runs, codes, out):
 
 def plot_threshold_source(runs, out):
     """The threshold's gain and the input's gain against the source resistance, each relative to 1 kOhm."""
-    thresholds = swept([(conditions, value) for _, conditions, _, value in
-                        pick(read_values(Path(runs) / "threshold_source" / "spec" / "values.csv"), "threshold_gain")], "rsource")
-    gains = swept([(conditions, value) for _, conditions, _, value in
-                   pick(read_values(Path(runs) / "source" / "spec" / "values.csv"), "gain")], "rsource")
+    rows = read_values(Path(runs) / "threshold_source" / "spec" / "values.csv")
+    thresholds = swept([(conditions, value) for _, conditions, _, value in pick(rows, "threshold_gain")], "rsource")
+    gains = swept([(conditions, value) for _, conditions, _, value in pick(rows, "threshold_input_gain")], "rsource")
     if [ohms for ohms, _ in thresholds][:1] != [1000] or [ohms for ohms, _ in gains][:1] != [1000]:
         raise PlotError("both sweeps must start at 1 kOhm")
     shape, axes = figure()

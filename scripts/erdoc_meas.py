@@ -178,6 +178,7 @@ def threshold(text):
         figures[f"error_{name}_uv"] = trips[code]["offset_uv"] - code * LSB * 1e6
         figures[f"resolution_{name}_uv"] = trips[code]["resolution_uv"]
     figures["gain_error_pct"] = (figures["gain"] - 1) * 100
+    figures["input_gain"] = (trips[END_CODES[0]]["gain"] + trips[END_CODES[1]]["gain"]) / 2
     return figures
 
 

@@ -145,11 +145,12 @@ def test_draw_threshold_curves(tmp_path):
     runs = tmp_path / "runs"
     write_values(runs / "code" / "spec" / "values.csv", [("code_trip_point", f"tt code={code}", code * 10 + 1.5) for code in (-128, 0, 127)])
     write_values(runs / "threshold_source" / "spec" / "values.csv",
-                 [("threshold_gain", f"tt rsource={ohms}", 1.0 + ohms * 1e-6) for ohms in (1000, 10000, 100000)])
-    write_values(runs / "source" / "spec" / "values.csv", [("gain", f"tt rsource={ohms}", 260 - ohms * 1e-4) for ohms in (1000, 10000, 100000)])
+                 [("threshold_gain", f"tt rsource={ohms}", 1.0 + ohms * 1e-6) for ohms in (1000, 10000, 100000)]
+                 + [("threshold_input_gain", f"tt rsource={ohms}", 260 - ohms * 1e-4) for ohms in (1000, 10000, 100000)])
     assert plots.plot_codes(runs, write_codes(tmp_path / "codes.csv"), tmp_path).stat().st_size > 0
     assert plots.plot_threshold_source(runs, tmp_path).stat().st_size > 0
-    write_values(runs / "source" / "spec" / "values.csv", [("gain", f"tt rsource={ohms}", 260.0) for ohms in (3000, 10000)])
+    write_values(runs / "threshold_source" / "spec" / "values.csv", [(row, f"tt rsource={ohms}", 1.0) for ohms in (3000, 10000)
+                                                                     for row in ("threshold_gain", "threshold_input_gain")])
     with pytest.raises(plots.PlotError, match="1 kOhm"):
         plots.plot_threshold_source(runs, tmp_path)
 

@@ -150,6 +150,7 @@ def test_threshold_gain_known_answer_in_both_orders(order):
     assert figures["trip_low_uv"] == pytest.approx(-1305.6, abs=0.6)
     assert figures["error_high_uv"] == pytest.approx(25.4, abs=0.6)
     assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.1)
+    assert figures["input_gain"] == pytest.approx(260, rel=1e-6)
 
 
 def test_threshold_search_under_the_wrong_code_fails():

@@ -100,10 +100,10 @@ The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) che
 | fault | slip | caught by |
 |---|---|---|
 | gm_dummy_on_output (`signoff/core.toml`) | a transconductor pair dummy tied to OUTN | gm_output_capacitance, 89.1 fF to 91.5 fF |
-| preamp_load_length | preamplifier load segments drawn 3.65 um long, so A1 falls below 1 | noise, {PLL} nV/rtHz at ff_hot |
+| preamp_load_length | preamplifier load segments drawn 3.65 um long, so A1 falls below 1 | noise, 64.9 nV/rtHz at ff_hot (DAC schematic, before the DAC was drawn) |
 | bias_diode_width | the VBP diode drawn 0.8 um wide, in the layout and the schematic | supply_current, 163.7 uA to 185.4 uA |
-| debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, {DCL} failed checks |
-| dac_msb_unit (`signoff/dac.toml`) | bit 7 of the DAC one unit short, in the layout and the schematic | dac_dnl, {DMU} LSB |
+| debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, 698 failed checks |
+| dac_msb_unit (`signoff/dac.toml`) | bit 7 of the DAC one unit short, in the layout and the schematic | dac_dnl, 0.90 to 1.29 LSB over the 5 samples (signoff run of signoff/dac.toml on the drawn DAC) |
 
 The figures come from the fault check of the same run, which plants every patch in a copy of the project, draws the copy's layout again where the patch changes it, and sees the row fail.
 
