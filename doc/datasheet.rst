@@ -180,8 +180,6 @@ DNL of the DAC
 Trip point against the code
     Not drawn yet: the transistor runs at five codes (``code`` bench) and the model at every code (``make codes``) were started and had not finished.
 
-    .. image:: datasheet_threshold.png
-
 Threshold gain against source resistance
     Not run yet. The bench (``threshold_source`` in ``benches/datasheet/datasheet.toml``) searches the end codes with 1 kOhm to 100 kOhm on each input and prints the threshold's gain and the gain from the input of the same runs, and ``signoff/pending`` lists the curve. The gain from the input fell by 26 % from 1 kOhm to 100 kOhm on commit e1734d2 (the source-resistance curve above), and a threshold referred to the input is expected to rise by about as much, because the DAC drives its pair through its own 2.56 kOhm alone.
 
