@@ -73,7 +73,7 @@ The integration window is 14 ticks, 4.375 us, in the order A, B, A (3.5, 7 and 3
 Threshold
 ---------
 
-The threshold enters through a second input pair of the preamplifier, an eighth of the first at the same current density and length, whose output current subtracts from the first's in the shared loads. A current-steering DAC drives its gates through a chopper of its own on the same phases as the input chopper, so the threshold is chopped exactly as the input is and the DAC's own offset and 1/f noise are chopped away with the preamplifier's. The DAC steers binary-weighted copies of IBIAS/128 into one of two 2.56 kOhm rppd resistors, every unit always into one side, so the outputs' common mode stays at 0.3 V at every code. A code step moves the DAC output by 80 uV and the trip point by 10 uV.
+The threshold enters through a second input pair of the preamplifier, an eighth of the first at the same current density and length, whose output current subtracts from the first's in the shared loads. A current-steering DAC drives its gates through a chopper of its own on the same phases as the input chopper, so the threshold is chopped exactly as the input is and the DAC's own offset and 1/f noise are chopped away with the preamplifier's. The DAC steers groups of eight copies of IBIAS/128 into one of two 2.55 kOhm rppd resistors, every group always into one side, so the outputs' common mode stays at 0.3 V at every code. Bits 7 to 3 are 16 to 1 groups at the top of the resistors, and bits 2 to 0 are one group each on taps at 1/2, 1/4 and 1/8 of them. A code step moves the DAC output by 80 uV and the trip point by 10 uV.
 
 The sequencer loads THRESHOLD_HIGH into dac_code at every falling clock edge while it is in reset, and again at tick 0.5 of every period, where int_reset rises. A new code therefore takes effect from the next rise of int_reset and never changes inside a window, and the first window after reset already uses the code. The DAC settles within the 1.5 ticks (469 ns) before the window opens. dac_code is unknown from power-up until the first falling clock edge, so the clock must run during reset.
 

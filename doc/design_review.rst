@@ -172,7 +172,7 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
    * - T1
      - A plain l = 2 um PMOS copy of VBP with its drain near 0.3 V carries 4 % to 6 % more current than its diode, and a bench reference scaled by the sheet resistance alone leaves out the rppd's temperature coefficient, so the threshold gain was off by 4 % to 6 % before mismatch. The IBIAS copies added about 1.7 % sigma.
      - high
-     - The DAC's units are cascoded and fed from IBIAS through a mirror of their own, and the NMOS copy of the reference sink has its drain held at V(IBIAS) by a cascode biased from a replica of the sink. The reference sink and its copy are 512 um2 a half (T10). The threshold bench draws its reference current from a fixed voltage over a kit rppd resistor at the corner, 2 uA at tt, and the gain is judged between the end codes with the offset row holding code 0.
+     - The DAC's current groups are cascoded and fed from IBIAS through a mirror of their own, and the NMOS copy of the reference sink has its drain held at V(IBIAS) by a cascode biased from a replica of the sink. The reference sink and its copy are 512 um2 a half (T10). The threshold bench draws its reference current from a fixed voltage over a kit rppd resistor at the corner, 2 uA at tt, and the gain is judged between the end codes with the offset row holding code 0.
      - threshold_gain row at codes -128 and +127, every corner, 5 samples: 0.985 to 1.005 over the 15 samples (signoff sim of the threshold bench on the netlists of 3115e8e, every block extracted; the clean-clone run of 3115e8e had not finished when this was written).
    * - T2
      - A threshold term measured in a DAC deck of its own would draw other mismatch than the transistors, about 31 uV sigma at code -128 against the 10 uV agreement.
@@ -192,8 +192,8 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
    * - T5
      - The DAC resistors' return node must sink about 4 uA at 0.3 V, and no node of the comparator can.
      - low
-     - Every unit always flows into one of the two Rd, so the 4 uA through the return resistor (73.7 kOhm) is constant and holds the common mode at 0.3 V at every code, from the units' own current. The common mode follows IBIAS times the rppd sheet, like every level of the comparator: with a fixed 2 uA it is 25 mV and 28 mV off at ss_cold and ff_hot (DAC bench, schematic).
-     - dac_common_mode row at every code and corner, with the bench reference from a voltage over rppd: 1.35, 1.24 and 1.49 mV at tt, ss_cold and ff_hot, limit 20 mV.
+     - Every group always flows into one of the two Rd, so the 4.375 uA through the return resistor (66.8 kOhm) is constant and holds the common mode at 0.3 V at every code, from the groups' own current. The common mode follows IBIAS times the rppd sheet, like every level of the comparator: with a fixed 2 uA it was 25 mV and 28 mV off at ss_cold and ff_hot (DAC bench, schematic of the unit design, which had the same resistor and current ratios).
+     - dac_common_mode row at every code and corner, with the bench reference from a voltage over rppd: 1.03 to 1.27 mV over tt, ss_cold and ff_hot, limit 20 mV (signoff run of signoff/dac.toml on the drawn group design).
    * - T6
      - The input recharges the pair's gate capacitance through the source resistance at each swap, while the DAC drives its pair through Rd alone, so a threshold referred to the input rises with the source resistance.
      - medium

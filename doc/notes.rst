@@ -309,4 +309,10 @@ The first signoff run on the extracted netlist gave 0.143 LSB of DNL at tt witho
   The error changed sign between odd and even codes, and its size grew with the output, as if the whole scale moved at every step of bit 0. The d0_b track ran beside the gate_a track in the gate channel of the PMOS inverters, which also held the gate of xmlevel_p, and coupled 2.9 fF into gate_a. Each step kicked gate_a, which carries the gate capacitance of every unit and had not settled when the bench read the code 980 ns later.
   xmlevel_p now stands at the end of the cascode row, so gate_a shares no channel with a code line. No code line now couples more than 0.2 fF into gate_a, gate_b, IBIAS or the sink nodes, and the DNL at tt without mismatch is 0.006 LSB (dac bench, extracted netlist).
 
-The bit 7 fault in tests/faults/dac_msb_unit.patch removes one unit from the schematic and from the drawing. The unit's cell is then a dummy inside a row, which breaks that row's gate line. The gate_a line is therefore joined to Metal3 columns at both sides of the array, so the units on either side of such a dummy stay connected.
+The bit 7 fault of the unit design removed one unit from the schematic and from the drawing. The unit's cell was then a dummy inside a row, which broke that row's gate line, so the gate_a line was joined to Metal3 columns at both sides of the array. The group array below has dummies inside rows by design, and every array column now has its own gate_a column.
+
+The clean-clone ``.ci/run`` of 3115e8e did not finish within its 7200 s: the configuration signoff/erdoc.toml alone ran past 91 minutes without reaching the threshold bench.
+  The DAC was drawn as 384 separate w = 1 um units and 116 dummies, 623 transistors in the extracted netlist against about 300 in the rest of the comparator, and every period of the whole comparator cost about twice as much.
+  Narrower or wider current devices beside the units were no way out: at 15.6 nA a w = 1 um PMOS at l = 20 um carries 18% more current per width than a w = 8 um one (operating points of single devices at tt), which would put a systematic error of the size of an LSB into the steps of mixed widths.
+  The DAC now has one w = 8 um, l = 20 um device for each group of eight units, the same area as the eight units and so the same mismatch, and every current device has that one width. Bits 7 to 3 are 16, 8, 4, 2 and 1 groups at the top of Rd. Bits 2, 1 and 0 are one group each on taps of Rd at 1/2, 1/4 and 1/8 of its resistance, and the extra group that brings code 0 to 0 V sits on OUTN's 1/8 tap. Each Rd is eight equal segments. The groups draw 4.375 uA instead of 4 uA, and Rcm is 66.8 kOhm instead of 73.7 kOhm so the common mode stays at 0.3 V.
+  The extracted DAC has 196 transistors and 1489 capacitors. signoff run of signoff/dac.toml on the drawn DAC: dac_dnl 0.058 to 0.351 LSB over the 5 samples at tt (0.003 to 0.010 LSB at the three corners without mismatch), dac_common_mode 1.03 to 1.27 mV, area 45,667 um2, both planted faults caught. The decide deck at tt took 302 s in signoff sim against 118 s for e1734d2 before the threshold pair and the DAC.

@@ -6,32 +6,34 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from conventions import *
 
-# unit array: drain net of each w = 1 um, l = 20 um unit, and how many units it has
-UNITS = {"gate_a_ref": 128, "cas7": 128, "cas6": 64, "cas5": 32, "cas4": 16, "cas3": 8, "cas2": 4,
-         "cas1": 2, "cas0": 1, "casx": 1}
-UNIT_W, UNIT_L = 1.0, 20.0
-COLUMNS, ROWS = 8, 48
-# units 0.3 um apart, so that their pSD merges
+# group array: drain net of each w = 8 um, l = 20 um group, and how many groups it has
+UNITS = {"gate_a_ref": 16, "cas7": 16, "cas6": 8, "cas5": 4, "cas4": 2, "cas3": 1, "cas2": 1,
+         "cas1": 1, "cas0": 1, "casx": 1}
+UNIT_W, UNIT_L = 8.0, 20.0
+# 56 cells for 51 groups: the cell that the fifth single group leaves opposite itself and two
+# mirrored pairs at the end of the fill are dummies
+COLUMNS, ROWS = 4, 14
+# groups 0.3 um apart, so that their pSD merges
 UNIT_PITCH = UNIT_L + STRIP_GAP + 0.3 + 0.3
 
 # Rows come in mirrored pairs around a shared well tie, gate lines outside. A dummy row runs
 # along the bottom and the top and a dummy column down each side.
-PAIR_PITCH = 5.4
 LOWER_ROW = 0.54
-PAIR_TIE = 2.04
-UPPER_ROW = 3.54
+PAIR_TIE = LOWER_ROW + UNIT_W + 0.5
+UPPER_ROW = PAIR_TIE + 1.5
+PAIR_PITCH = UPPER_ROW + UNIT_W + 0.86
 ARRAY_HEIGHT = (ROWS + 2) // 2 * PAIR_PITCH
 ARRAY_GAP = 3.0
 
-# metal3 columns over each unit column: gate_a at the left, then one per drain net
+# metal3 columns over each group column: gate_a at the left, then one per drain net
 GATE_TRACK = 0.9
 DRAIN_TRACK = 2.0
 DRAIN_TRACK_PITCH = 1.0
 
-# cascode fingers, 4 um each; the smaller ones sit at the row's centre
-CASCODE_W, CASCODE_L = 4.0, 0.5
-CASCODE_FINGERS = {"gate_a_ref": 16, "cas7": 16, "cas6": 8, "cas5": 4, "cas4": 2}
-CASCODE_CENTRE = [("cas3", 4.0), ("cas2", 2.0), ("cas1", 1.0), ("cas0", 0.5), ("casx", 0.5)]
+# cascode fingers, 8 um each, 4 um a group; the smaller ones sit at the row's centre
+CASCODE_W, CASCODE_L = 8.0, 0.5
+CASCODE_FINGERS = {"gate_a_ref": 8, "cas7": 8, "cas6": 4, "cas5": 2}
+CASCODE_CENTRE = [("cas4", 8.0), ("cas3", 4.0), ("cas2", 4.0), ("cas1", 4.0), ("cas0", 4.0), ("casx", 4.0)]
 CASCODE_DRAIN = {"gate_a_ref": "gate_a", **{f"cas{bit}": f"sw{bit}" for bit in range(8)}, "casx": "swx"}
 
 # reference sink as in the bias block: 8 um fingers, 1 um long dummies at the row ends
@@ -39,9 +41,9 @@ SINK_W, SINK_TOP_L, SINK_LONG_L = 8.0, 8.0, 32.0
 DUMMY_L = 1.0
 
 # output resistors: P and N are the segments of the two Rd, one dummy at each end
-RD_PATTERN = "PNNPPNNP"
-RD_W, RD_L = 4.0, 9.56
-RCM_SEGMENTS, RCM_W, RCM_L = 8, 0.5, 17.7
+RD_PATTERN = "PNNPPNNPPNNPPNNP"
+RD_W, RD_L = 4.0, 4.645
+RCM_SEGMENTS, RCM_W, RCM_L = 8, 0.5, 16.16
 RB_W, RB_L = 0.5, 16.8
 # Segments stand 0.3 um apart so that their salicide, implant and extraction blocks merge.
 SEGMENT_GAP = 0.3
@@ -104,7 +106,9 @@ def string(w, l, nodes):
 
 
 def resistor_row():
-    rd = {"P": ["OUTP", "rdp1", "rdp2", "rdp3", "common"], "N": ["OUTN", "rdn1", "rdn2", "rdn3", "common"]}
+    # each Rd from its output down to the common node; rdpK stands K/8 of Rd above it
+    rd = {"P": ["OUTP"] + [f"rdp{k}" for k in range(7, 0, -1)] + ["common"],
+          "N": ["OUTN"] + [f"rdn{k}" for k in range(7, 0, -1)] + ["common"]}
     taken = {"P": 0, "N": 0}
     devices = [segment(RD_W, RD_L, "VSS", "VSS")]
     for side in RD_PATTERN:
@@ -163,15 +167,23 @@ def inverter_row(kind):
     return {"kind": kind, "devices": devices, "gap": DEVICE_GAP}
 
 
+# where each bit's switches land: bits 7 to 3 at the top of Rd, bits 2 to 0 and the extra group on taps
+LANDING = {7: ("OUTP", "OUTN"), 6: ("OUTP", "OUTN"), 5: ("OUTP", "OUTN"), 4: ("OUTP", "OUTN"),
+           3: ("OUTP", "OUTN"), 2: ("rdp4", "rdn4"), 1: ("rdp2", "rdn2"), 0: ("rdp1", "rdn1"),
+           "x": ("rdp1", "rdn1")}
+
+
 def switch_row():
     # bit 7 steers to OUTP while D7 is low
     devices = []
     for bit in range(7, -1, -1):
         positive, negative = (f"d{bit}_b", f"d{bit}_t") if bit == 7 else (f"d{bit}_t", f"d{bit}_b")
-        devices.append(mos("nmos", 0.5, 0.13, positive, ["OUTP", f"sw{bit}"]))
-        devices.append(mos("nmos", 0.5, 0.13, negative, [f"sw{bit}", "OUTN"]))
-    devices.append(mos("nmos", 0.5, 0.13, "VSS", ["OUTP", "swx"]))
-    devices.append(mos("nmos", 0.5, 0.13, "VDD", ["swx", "OUTN"]))
+        plus, minus = LANDING[bit]
+        devices.append(mos("nmos", 0.5, 0.13, positive, [plus, f"sw{bit}"]))
+        devices.append(mos("nmos", 0.5, 0.13, negative, [f"sw{bit}", minus]))
+    plus, minus = LANDING["x"]
+    devices.append(mos("nmos", 0.5, 0.13, "VSS", [plus, "swx"]))
+    devices.append(mos("nmos", 0.5, 0.13, "VDD", ["swx", minus]))
     return {"kind": "nmos", "devices": devices, "gap": DEVICE_GAP}
 
 
@@ -195,27 +207,30 @@ def cascode_row():
 
 
 def unit_map(units=UNITS):
-    """Net of every unit, (row, column) -> net, point-symmetric about the array's centre. Odd
-    units take the cells at the centre first; cells left over are dummies."""
+    """Net of every group, (row, column) -> net, point-symmetric about the array's centre. Groups
+    of odd count take the cells nearest the centre first, two opposite each other; cells left over
+    are dummies."""
     def mirror(cell):
         return ROWS - 1 - cell[0], COLUMNS - 1 - cell[1]
 
-    middle_row, middle_column = ROWS // 2 - 1, COLUMNS // 2 - 1
-    central = [(middle_row, middle_column), (middle_row, middle_column + 1)]
+    def distance(cell):
+        return (2 * cell[0] - ROWS + 1) ** 2 + (2 * cell[1] - COLUMNS + 1) ** 2
+
     half = []
     for row in range(ROWS // 2):
         columns = range(COLUMNS) if row % 2 == 0 else range(COLUMNS - 1, -1, -1)
-        half += [(row, column) for column in columns if (row, column) not in central]
+        half += [(row, column) for column in columns]
+    singles = [net for net, count in units.items() if count % 2]
+    central = sorted(half, key=distance)[:(len(singles) + 1) // 2]
 
     nets = {}
-    singles = [net for net, count in units.items() if count % 2]
     for index, net in enumerate(singles):
         cell = central[index // 2]
         nets[cell if index % 2 == 0 else mirror(cell)] = net
-    free = central[(len(singles) + 1) // 2:] + half
+    free = [cell for cell in half if cell not in central]
     order = spread({net: count // 2 for net, count in units.items() if count // 2})
     if len(order) > len(free):
-        raise ValueError("more units than cells")
+        raise ValueError("more groups than cells")
     for cell, net in zip(free, order):
         nets[cell] = net
         nets[mirror(cell)] = net
@@ -326,7 +341,7 @@ def draw_array(cell, x0, y0, channel):
     order = list(UNITS)
     columns = [x0 + column * UNIT_PITCH for column in range(COLUMNS + 2)]
     reach = {}
-    gate_ys = []
+    gates = {}
     ties = []
 
     for pair in range((ROWS + 2) // 2):
@@ -360,19 +375,20 @@ def draw_array(cell, x0, y0, channel):
                 key = (cell_net, track)
                 reach[key] = min(reach.get(key, middle), middle)
 
-            # gate line joins neighbouring units only, so a dummy in a row breaks it
+                # gate up to the gate_a column over its own array column
+                via(cell, x + GATE_TRACK, line, "metal1", "metal3", along="x")
+                gates[x + GATE_TRACK] = min(gates.get(x + GATE_TRACK, line), line)
+
+            # gate line joins neighbouring groups only, so a dummy in a row breaks it
             for left, right in zip(real, real[1:]):
                 if right.x - left.x < UNIT_PITCH + 0.01:
                     hline(cell, "metal1", centre(left, 0), centre(right, 0), line, 0.26)
-            if real:
-                gate_ys.append(line)
 
-    # gate_a columns at both sides, vdd columns over the dummy columns
-    for x in (columns[1] + GATE_TRACK, columns[COLUMNS] + GATE_TRACK):
-        for y in gate_ys:
-            via(cell, x, y, "metal1", "metal3", along="x")
+    # a gate_a column over every array column, which joins groups on either side of a dummy,
+    # vdd columns over the dummy columns
+    for x, bottom in gates.items():
         channel.add("gate_a", x, None, "metal3")
-        vline(cell, "metal3", x, min(gate_ys), channel.tracks["gate_a"])
+        vline(cell, "metal3", x, bottom, channel.tracks["gate_a"])
     for x in (columns[0] + UNIT_L / 2, columns[-1] + UNIT_L / 2):
         for y in ties:
             via(cell, x, y, "metal1", "metal3", along="x")

@@ -103,7 +103,8 @@ The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) che
 | preamp_load_length | preamplifier load segments drawn 3.65 um long, so A1 falls below 1 | noise, 64.9 nV/rtHz at ff_hot (DAC schematic, before the DAC was drawn) |
 | bias_diode_width | the VBP diode drawn 0.8 um wide, in the layout and the schematic | supply_current, 163.7 uA to 185.4 uA |
 | debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, 698 failed checks |
-| dac_msb_unit (`signoff/dac.toml`) | bit 7 of the DAC one unit short, in the layout and the schematic | dac_dnl, 0.90 to 1.29 LSB over the 5 samples (signoff run of signoff/dac.toml on the drawn DAC) |
+| dac_msb_group (`signoff/dac.toml`) | bit 7 of the DAC one group of eight units short, in the layout and the schematic | dac_dnl, 8.16 to 8.45 LSB over the 5 samples (signoff run of signoff/dac.toml on the drawn DAC) |
+| dac_tap_slip (`signoff/dac.toml`) | bit 0 of the DAC on the 1/4 taps of Rd, the taps of bit 1, in the layout and the schematic | dac_dnl, 1.06 to 1.35 LSB over the 5 samples (same run) |
 
 The figures come from the fault check of the same run, which plants every patch in a copy of the project, draws the copy's layout again where the patch changes it, and sees the row fail.
 
@@ -117,7 +118,7 @@ Each analog block is drawn from the kit's PCells by a short klayout.db script in
 | integrator | 133.5 um x 74.3 um | 9923 um2 | 89 fF | `signoff/integrator.toml`: reset_residual |
 | latch | 21.0 um x 51.2 um | 1076 um2 | 75 fF | `signoff/latch.toml`: latch_offset |
 | bias | 78.5 um x 62.9 um | 4938 um2 | 359 fF | `signoff/bias.toml`: preamp_tail_current |
-| dac | 345.4 um x 160.8 um | 55535 um2 | 4556 fF | `signoff/dac.toml`: dac_dnl, dac_common_mode |
+| dac | 265.0 um x 172.3 um | 45667 um2 | 2914 fF | `signoff/dac.toml`: dac_dnl, dac_common_mode |
 
 Each configuration is of kind analog and checks zero DRC errors in the kit's KLayout deck and an LVS match (Magic and Netgen: 50 devices and 14 ports for erdoc_core, 12 and 5 for the integrator, 35 and 6 for the latch, 30 and 6 for the bias), and judges its rows on the extracted netlist at the three corners. The integrator, latch and bias configurations include `signoff/blocks.limits.toml`, a copy of the locked kit and corners. Each block's row was chosen so that a slip in the drawing moves it: an RST line drawn over the CAPP strips moved the reset residual from 0.22 uV to 8.1 uV at tt, 2 um more of out_p wire moved the latch offset from 26 uV to 130 uV at ff_hot (with the bench's earlier 3 pF plates), and the VBP diode drawn 0.8 um wide moved the tail current from 33.6 uA to 268 uA at tt (runs of the block configurations on temporary copies of the scripts, not kept). The reset_residual row only fails on larger slips than the first, because its 600 uV limit comes from the offset budget.
 
@@ -131,7 +132,7 @@ Each configuration is of kind analog and checks zero DRC errors in the kit's KLa
 | integrator | 133.5 um x 74.3 um | eight cap_cmim units of 31.57 um, ABBA over BAAB, CAPP on A and CAPN on B, every unit on the array's edge so that no dummies are needed. The reset switch sits on the axis in the channel between the rows, and each plate's bus, drops and strap are the mirror of the other's |
 | latch | 21.0 um x 51.2 um | the input pair is a cross-quad of 10 um by 1 um fingers with a dummy at each row end in its own diffusion. The cross-coupled pairs, resets and output inverters are mirrored about the axis, and the nets that cross the axis cross twisted. The strobe chain, SR latch and output inverter sit in a band below |
 | bias | 78.5 um x 62.9 um | the reference sink and its VBP copy are eight times the size of the other mirror devices, so that the DAC's copy of IBIAS matches it: their 8 um by 8 um top fingers stand in two common-centroid rows, ABBAABBA over BAABBAAB, and their 8 um by 32 um bottoms cross-coupled, RV over VR. The PMOS mirror row is interdigitated with a dummy at each end (N D M M D N), the VCN leg stands in one row, and the VCM resistor is 20 straight rppd segments of 19.2 um in series, with a dummy at each end |
-| dac | 345.4 um x 160.8 um | the 384 PMOS units (1 um by 20 um: 255 for the bits, one extra, 128 for the mirror's reference) stand in one array of 8 by 48 inside a ring of dummies, every net placed point-symmetrically about the centre, so the reference and each bit share one centroid. The cascodes are one row, interleaved by bit with dummies at the ends. The two Rd are four straight rppd segments each in the order PNNPPNNP with a dummy at each end. The copy of the reference sink is drawn in two rows with its replica at their centre. The code lines run on the outermost buses, away from the outputs and the mirror gates |
+| dac | 265.0 um x 172.3 um | the 51 PMOS groups (8 um by 20 um, eight units each: 31 for bits 7 to 3, one each for bits 2 to 0 on taps of Rd, one extra, 16 for the mirror's reference) stand in one array of 4 by 14 inside a ring of dummies, every net placed point-symmetrically about the centre, so the reference and each bit share one centroid; the five single groups take the cells nearest the centre. A gate_a column runs over every array column. The cascodes are one row, interleaved by bit with dummies at the ends. The two Rd are eight straight rppd segments each in the order PNNPPNNP twice with a dummy at each end. The copy of the reference sink is drawn in two rows with its replica at their centre. The code lines run on the outermost buses, away from the outputs and the mirror gates |
 
 ![erdoc_core](doc/erdoc_core_layout.png)
 ![integrator](doc/integrator_layout.png)
