@@ -316,3 +316,8 @@ The clean-clone ``.ci/run`` of 3115e8e did not finish within its 7200 s: the con
   Narrower or wider current devices beside the units were no way out: at 15.6 nA a w = 1 um PMOS at l = 20 um carries 18% more current per width than a w = 8 um one (operating points of single devices at tt), which would put a systematic error of the size of an LSB into the steps of mixed widths.
   The DAC now has one w = 8 um, l = 20 um device for each group of eight units, the same area as the eight units and so the same mismatch, and every current device has that one width. Bits 7 to 3 are 16, 8, 4, 2 and 1 groups at the top of Rd. Bits 2, 1 and 0 are one group each on taps of Rd at 1/2, 1/4 and 1/8 of its resistance, and the extra group that brings code 0 to 0 V sits on OUTN's 1/8 tap. Each Rd is eight equal segments. The groups draw 4.375 uA instead of 4 uA, and Rcm is 66.8 kOhm instead of 73.7 kOhm so the common mode stays at 0.3 V.
   The extracted DAC has 196 transistors and 1489 capacitors. signoff run of signoff/dac.toml on the drawn DAC: dac_dnl 0.058 to 0.351 LSB over the 5 samples at tt (0.003 to 0.010 LSB at the three corners without mismatch), dac_common_mode 1.03 to 1.27 mV, area 45,667 um2, both planted faults caught. The decide deck at tt took 302 s in signoff sim against 118 s for e1734d2 before the threshold pair and the DAC.
+
+The clean-clone ``.ci/run`` of 678454b, the group design, ran signoff/erdoc.toml at about 265 s a run of the offset row on each of the 8 cores, which put the whole run near 105 minutes, too close to CI's 7200 s; it was stopped in the offset row.
+  The decide deck at tt took 294 s with the DAC as two resistors, 338 s with its schematic and 479 s with its extracted netlist, three runs side by side with the project's ngspice settings. The 1489 coupling capacitors of the extracted DAC, nearly one between every two of its 55 routed nets, raised the matrix factor time from 17.6 s to 76.3 s; its 196 transistors raised the load time from 255 s to 367 s.
+  signoff/erdoc.toml now has ngspice factor with KLU. On the same netlists at tt, side by side: decide deck 410 s against 498 s with the same records; threshold bench sample 1, 379 s against 457 s; supply bench sample 1, 393 s against 482 s. The trip-point searches made the same decisions, their predicted inputs differed by 0.02 nV at most, and the integrator voltages by at most 0.07 uV (0.3 nV referred to the input).
+

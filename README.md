@@ -91,6 +91,8 @@ The model's drift for a 2 mV shift of the INP-side preamplifier pair and the tra
 
 The model used to hold the integrator voltage at the strobe's edge, and read 3.9 uV against the transistors' 9 uV in the run of 10b8a80. The term that it missed is the latch's sampling delay. The capacitors go on integrating after the strobe, and with a chopped offset the last A phase makes them slew, so the latch compares them 3.97 ns later (latch delay deck) at a different voltage. The model now samples them after that delay, which brings it from -3.26 uV to -5.27 uV. Of the 2.7 uV still between the two, about 2.0 uV lie before the strobe. There the transistors' integrator voltage 3 ns before the strobe moves -3.71 uV, in proportion to the shift, where the model's leak and charge sharing give about -1.7 uV at the same instant. Offset searches on the shifted netlist with 0.5 mV, 1 mV and 2 mV, with the core extracted and the other blocks as schematics, gave -0.95, -1.89 and -3.78 uV there (run outside the project's benches). The other 0.8 uV lie after it, as if the latch sampled about 1 ns later than the deck measures with its plates driven through 1 kOhm. The term behind the part before the strobe was not found. Design review D1 records the case.
 
+The threshold enters the model as a shift of the input, V(INP) - V(INN) - vth(code), with vth a straight line from code 0 to each end code: vth_neg at code -128 and vth_pos at code +127. The model holds the code that the sequencer registered, so it changes only where the sequencer's DAC code changes, and a window integrated with an unknown code has no decision. The model bench reads the preamplifier output at zero input with codes -128 and +127 in both phases of `benches/model/blocks.sp`, on the same draw as the transistors, and refers each phase to the input by that phase's gain (design review T2); the transistors' trip points at the two end codes come from the threshold search on the same sample. The row model_threshold_agreement judges the difference of the two end codes' trip points, model against transistors, on 5 samples at tt. `make codes` runs the model at all 256 codes on the plusargs of a model bench run.
+
 `make transfer` uses the model for a record too long for the transistors: its transfer curve over 1,000 noisy windows at each of 41 input levels, recorded in the datasheet. The model holds no latch noise, because ngspice gives no device noise in a transient; the datasheet gives a hand estimate of its size.
 
 The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) checks the timing table, every COUNT from 0 to 7, steady and alternating inputs, steps at six points of a window and resets at seven points of a period. `flow/run.sh` takes the sequencer through the stock OpenROAD flow (IHP platform) at slow and fast Liberty corners and times the routed design with a 5% derate.
@@ -223,6 +225,8 @@ In reset the sequencer holds phase A with int_reset high, strobe low and TRIP an
 The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`) and its Python module, OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn blocks. `.ci/run` installs pytest, matplotlib and klayout and checks for the others.
 
 ## Run time
+
+The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The clean-clone run of the commit that brought KLU had not finished when this was written, so its wall time is not recorded here. The figures below are those of the runs before the threshold design.
 
 One period of the whole comparator with every analog block extracted costs about 8.7 s of CPU at tt. This is the difference between the decide deck of the CI run of e1734d2 at tt run to 67 us and to 11 us (118.2 s and 20.6 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The clean-clone `.ci/run` of commit e1734d2 took 27.3 minutes of wall time (1637 s) on 8 cores, with nothing else running, and 175 CPU minutes. Commit ee9ac0c, which changes only documents, plots and tools outside the rows, passed a clean-clone `.ci/run` without `../shared` in 22.8 minutes (1369 s, 138 CPU minutes) and with it in 24.6 minutes (1477 s, 146 CPU minutes), each with nothing else running and with the same values as e1734d2; without `../shared` signoff's lock check has nothing to compare and reads N/A. The run before e1734d2, of commit 2e110ac, took 21.9 minutes; it failed only its bias fault, whose build stopped at once (`doc/notes.rst`). The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of the time, and the fault check of `signoff/erdoc.toml` took 108 s. The block configurations (DRC, LVS, extraction and their rows) take under two minutes together.
 
