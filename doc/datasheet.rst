@@ -140,7 +140,7 @@ The noise row is the .noise estimate of the static path in phase A at 200 kHz, t
 Curves
 ------
 
-The curves of the threshold (DNL and trip point against the code) come from ``make datasheet-runs`` on the circuits and layouts of commit 3115e8e, with the DAC extracted. The other curves come from the same runs on commit e1734d2, before the threshold pair and the DAC were added, and were not run again on this design. All are drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve and the model's threshold curve.
+The curves of the threshold (DNL and trip point against the code) come from ``make datasheet-runs`` on the circuits and layouts of commit 3115e8e, with the DAC extracted. That DAC had 384 separate units; the DNL curve has not been drawn again for the present DAC of 51 groups with taps (``signoff/pending``, datasheet_dnl_curve), whose dac_dnl row reads 0.058 to 0.351 LSB over the 5 samples (signoff run of signoff/dac.toml on commit 678454b). The other curves come from the same runs on commit e1734d2, before the threshold pair and the DAC were added, and were not run again on this design. All are drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve and the model's threshold curve.
 
 Integrator voltage over one period
     At +200 uV and -200 uV, tt, nominal (no mismatch), through 1 kOhm on each input. The differential capacitor voltage is 52.01 mV at the window's end at +200 uV and -52.01 mV at -200 uV, so the gain to the window's end is 260.0.

@@ -158,7 +158,7 @@ Case D1 comes from a review of the landed comparator. The other cases came out o
 Cases of the threshold DAC
 --------------------------
 
-Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review.md``). Cases T7 to T10 came out of building it. Figures come from the clean-clone ``.ci/run`` of commit 3115e8e unless a case names another run.
+Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review.md``). Cases T7 to T10 came out of building it. Figures come from the clean-clone ``.ci/run`` of commit 3115e8e unless a case names another run. That run and the pre-runs on its netlists had the DAC of 384 separate units; the DAC now has 51 groups of eight units with bits 2 to 0 on taps of Rd (``doc/notes.rst``, Drawn DAC), and the threshold rows have not been read on it yet.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ The analog blocks are hand-written SPICE on the PDK's devices, one block a file 
 
 ## Results
 
-The table still holds the figures of commit e1734d2, before the threshold pair and the DAC; the clean-clone `.ci/run` of the threshold design (commit 3115e8e) passed the bias, core and dac configurations and had not finished erdoc's when this was written. The figures are from `.ci/run` of commit e1734d2 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on every configuration in `signoff/`. Every analog block (erdoc_core, integrator, latch and bias) is simulated from its netlist as Magic extracts it from the layout, with capacitance only, in every row. Only the kit's standard-cell drivers are schematics, with estimated wire loads on the nets between blocks in `spice/erdoc.sp`. signoff's tables for `signoff/erdoc.toml`, a configuration of kind models, say "on the schematic" for these rows, while each run folder's `cells.spice` holds the four blocks as Magic extracted them. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
+The table still holds the figures of commit e1734d2, before the threshold pair and the DAC; the clean-clone `.ci/run` of the threshold design (commit 3115e8e) passed the bias, core and dac configurations and did not finish erdoc's within CI's time, and the runs of the DAC redrawn as groups (commits 678454b and after) are recorded under Run time. The figures are from `.ci/run` of commit e1734d2 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on every configuration in `signoff/`. Every analog block (erdoc_core, integrator, latch and bias) is simulated from its netlist as Magic extracts it from the layout, with capacitance only, in every row. Only the kit's standard-cell drivers are schematics, with estimated wire loads on the nets between blocks in `spice/erdoc.sp`. signoff's tables for `signoff/erdoc.toml`, a configuration of kind models, say "on the schematic" for these rows, while each run folder's `cells.spice` holds the four blocks as Magic extracted them. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
