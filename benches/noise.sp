@@ -28,6 +28,9 @@ xdut inp inn ibias chop demod intrst strobe code code code code code code code c
 xdec_load decision dec dvdd 0 sg13g2_buf_1
 
 .control
+* ngspice's noise analysis does not run on KLU, which the configuration's options choose for the
+* transients, so this bench goes back to ngspice's own sparse solver
+option sparse
 noise v(xdut.capp,xdut.capn) vinp lin 1 200k 200k
 let en_nv = inoise_spectrum*1e9
 let gain_at_200k = onoise_spectrum/inoise_spectrum

@@ -321,3 +321,8 @@ The clean-clone ``.ci/run`` of 678454b, the group design, ran signoff/erdoc.toml
   The decide deck at tt took 294 s with the DAC as two resistors, 338 s with its schematic and 479 s with its extracted netlist, three runs side by side with the project's ngspice settings. The 1489 coupling capacitors of the extracted DAC, nearly one between every two of its 55 routed nets, raised the matrix factor time from 17.6 s to 76.3 s; its 196 transistors raised the load time from 255 s to 367 s.
   signoff/erdoc.toml now has ngspice factor with KLU. On the same netlists at tt, side by side: decide deck 410 s against 498 s with the same records; threshold bench sample 1, 379 s against 457 s; supply bench sample 1, 393 s against 482 s. The trip-point searches made the same decisions, their predicted inputs differed by 0.02 nV at most, and the integrator voltages by at most 0.07 uV (0.3 nV referred to the input).
 
+
+The CI run of 991d0c3 failed signoff/erdoc.toml in 5493 s, for two reasons.
+  ngspice's noise analysis does not run on KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and the KLU option of the configuration applies to every deck. So the noise bench and the noise point of the model bench gave no value, and so did the preamp_load_length fault, which needs the noise row to pass first. The side-by-side runs before the change had run only the transients of the decide, threshold and supply benches.
+  The noise bench, the model bench's blocks deck and the datasheet's noise-density deck now set ``option sparse`` in their control block before the noise analysis. The transients still factor with KLU. signoff sim of the noise bench at tt: 12.36 nV/rtHz.
+  The offset search at ff_hot, sample 5 decided 1 in every bisection step. Its windows showed the trip point 8.3 uV or more below the input that the first two windows predicted. That share of the trip point lies after the window's end: the latch and the plates' slew until it samples them. The bracket of 8 uV a side, sized for under 5 uV, could not hold it. The search now has a bracket of 16 uV a side and five steps (seven windows, 1 uV resolution). On the same sample it finds -4.8 uV with a latch term of -7.5 uV. The five ff_hot samples have latch terms from -7.5 to 5.5 uV (signoff sim of the offset bench at ff_hot, 5 samples). The supply and threshold benches time their switches by the search's window count, which now stands in the fixture.

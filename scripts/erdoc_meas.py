@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-MIN_STEPS = 3  # fewer bisection windows than this cannot bracket a trip point at 2 uV in 16 uV
+MIN_STEPS = 3  # fewer bisection windows than this cannot bracket a trip point at 4 uV in 32 uV
 LSB = 10e-6       # threshold code step at the input
 END_CODES = (-128, 127)
 CAPACITANCE = 6e-12

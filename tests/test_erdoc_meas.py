@@ -11,7 +11,7 @@ import erdoc_meas as meas  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-PROBE, SPAN, STEPS = 32e-6, 8e-6, 4  # as in benches/common/search.sp
+PROBE, SPAN, STEPS = 32e-6, 16e-6, 5  # as in benches/common/search.sp and its fixture's search_windows
 
 
 def search_log(trip, gain=300.0, prelatch=3e-6, supply="corner", swap=1.5e-3, flip=False, volts=None, a1=7.5,
@@ -75,7 +75,7 @@ def test_offset_far_from_zero_is_found(trip):
     assert figures["resolution_uv"] == pytest.approx(1.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("latch", [12e-6, -12e-6])
+@pytest.mark.parametrize("latch", [20e-6, -20e-6])
 def test_offset_latch_term_outside_bracket_fails(latch):
     with pytest.raises(meas.MeasureError, match="outside the bracket"):
         meas.offset(search_log(trip=3e-6 + latch))

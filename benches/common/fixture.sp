@@ -7,6 +7,11 @@
 * planned grid: the first strobe after reset lands at start, window k closes at start+k*period
 .param start=6.016u period={16*tick}
 
+* windows of one trip-point search of common/search.sp: the centre, the probe and five bisection
+* steps; the supply and threshold benches time their switches by it
+.param search_windows=7
+.csparam search_windows={search_windows}
+
 * supplies and reference, with a step that only the supply bench moves into the run
 .param supply_start={vdd} supply_end={vdd} supply_switch=1
 vdd vdd 0 pwl(0 {supply_start} {supply_switch} {supply_start} {supply_switch+1u} {supply_end})

@@ -28,6 +28,9 @@ xdut inp inn ibias chop demod intrst strobe code code code code code code code c
 xdec_load decision dec dvdd 0 sg13g2_buf_1
 
 .control
+* ngspice's noise analysis does not run on KLU, which the configuration's options choose for the
+* transients, so this bench goes back to ngspice's own sparse solver
+option sparse
 noise v(xdut.capp,xdut.capn) vinp dec 10 1k 10meg
 setplot noise1
 let density = inoise_spectrum*1e9

@@ -88,6 +88,9 @@ alter vchop dc = 0
 * noise density at zero input, balanced only without mismatch
 alter vinp dc = common
 alter vinn dc = common
+* ngspice's noise analysis does not run on KLU, which the configuration's options choose for the
+* transients, so the noise point goes back to ngspice's own sparse solver
+option sparse
 noise v(xdut.capp,xdut.capn) vinp lin 1 200k 200k
 let en = inoise_spectrum
 echo "rec noise en $&en"
