@@ -212,8 +212,8 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
    * - T9
      - A bracket of 16 uV around zero holds neither a threshold code's trip point nor an offset anywhere inside its 100 uV limit.
      - medium
-     - The search centres on code * 10 uV, predicts the integrator's zero crossing from a window at the centre and a probe 32 uV away, and bisects 8 uV on each side of it in four steps. It fails when the four steps decide alike.
-     - Measurement tests (trip points 95 uV off zero are found, a latch term of 12 uV fails), and every offset, supply and threshold run.
+     - The search centres on code * 10 uV, predicts the integrator's zero crossing from a window at the centre and a probe 32 uV away, and bisects 16 uV on each side of it in five steps. It fails when the five steps decide alike. The first bracket, 8 uV a side in four steps, failed at ff_hot on one of the 60 offset samples of the group DAC, whose share after the window's end reached 8.3 uV (``doc/notes.rst``).
+     - Measurement tests (trip points 95 uV off zero are found, a latch term of 20 uV fails), and every offset, supply and threshold run.
    * - T10
      - The threshold gain spread 1.5 % to 2.2 % sigma over the corners (threshold bench, 5 samples a corner, DAC schematic): 0.966 to 1.026, five of 15 outside 2 %. The DAC copied IBIAS through a copy of the bias block's reference sink of 8 um2 and 16 um2 halves, about 1.7 % sigma each.
      - high

@@ -6,9 +6,9 @@
 * that prediction, which only has to hold the share of the trip point that lies after the window's
 * end: the latch and the plates' slew until it samples them. that share reached 8.3 uV at ff_hot on
 * one of the 60 offset samples with the threshold DAC in place, so 16 uV on each side and five steps
-* (search_windows of the fixture, less the centre and the probe) give 1 uV resolution. a trip point
-* outside the bracket makes every step decide the same way, and the measurement then fails. every
-* window gives a point of the gain line.
+* (search_span and search_windows of the fixture, less the centre and the probe) give 1 uV
+* resolution. a trip point outside the bracket makes every step decide the same way, and the
+* measurement then fails. every window gives a point of the gain line.
 * searches follow each other in one transient, with one settling window between them.
 * set before the include: labels (one a search), centres (V, one a search) and searches.
 
@@ -27,7 +27,7 @@ rinn inn_source inn {rsource}
 let tick = 312.5e-9
 let period = 16*tick
 let probe = 32e-6
-let span = 16e-6
+let span = search_span
 let windows = search_windows
 let first = 6.4e-6
 let finish = first + ($searches*(windows + 1) - 1)*period + tick
