@@ -140,7 +140,7 @@ The noise row is the .noise estimate of the static path in phase A at 200 kHz, t
 Curves
 ------
 
-The curves of the threshold (DNL and trip point against the code) come from ``make datasheet-runs`` on the circuits and layouts of commit 3115e8e, with the DAC extracted. That DAC had 384 separate units; the DNL curve has not been drawn again for the present DAC of 51 groups with taps (``signoff/pending``, datasheet_dnl_curve), whose dac_dnl row reads 0.058 to 0.351 LSB over the 5 samples (signoff run of signoff/dac.toml on commit 678454b). The other curves come from the same runs on commit e1734d2, before the threshold pair and the DAC were added, and were not run again on this design. All are drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve and the model's threshold curve.
+The DNL curve comes from ``signoff sim signoff/dac.toml dac --corner tt --samples 5`` on commit 1bb4061 (the DAC of 51 groups with taps, extracted), and the transfer curve from the model bench of the same commit. The integrator waveform, the noise density, the supply current and the source-resistance curves come from ``make datasheet-runs`` on commit e1734d2, before the threshold pair and the DAC were added, and were not run again on this design; the trip-point histogram is of the same commit's CI run. The curves of the trip point against the code and of the threshold's gain against source resistance are not drawn yet (``signoff/pending``). All are drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve.
 
 Integrator voltage over one period
     At +200 uV and -200 uV, tt, nominal (no mismatch), through 1 kOhm on each input. The differential capacitor voltage is 52.01 mV at the window's end at +200 uV and -52.01 mV at -200 uV, so the gain to the window's end is 260.0.
@@ -168,20 +168,20 @@ Trip point and gain against source resistance
     .. image:: datasheet_source.png
 
 Transfer curve of the model
-    The share of windows decided high at 41 input levels, 1 uV apart, around the model's trip point, 1,000 windows a level with the model's noise on. ``make transfer`` runs the model bench at tt without mismatch for the parameters (``signoff sim signoff/erdoc.toml model --corner tt --samples 0``), then the model in Icarus with seed 1. The curve is too long a record for the circuit. Half the windows decide high at -0.30 uV, against the model's noise-free trip point of 0.03 uV. Half the span from 15.9 % to 84.1 % high is 4.43 uV. The per-window noise that the model draws is 13.2 nV/rtHz / sqrt(2 x 4.375 us) = 4.47 uV. Its density is the comparator's 11.9 nV/rtHz and the 5.76 nV/rtHz of the two 1 kOhm source resistors of the model bench, in quadrature. The latch noise is not in the model (see Model). Run of ``make transfer`` and ``make plots`` on commit e1734d2.
+    The share of windows decided high at 41 input levels, 1 uV apart, around the model's trip point, 1,000 windows a level with the model's noise on. The parameters come from the model bench at tt without mismatch (``signoff sim signoff/erdoc.toml model --corner tt`` on commit 1bb4061, its nominal run), and the model then ran in Icarus with the arguments of ``make transfer`` and seed 1. The curve is too long a record for the circuit. Half the windows decide high at -0.15 uV, against the model's noise-free trip point of 0.19 uV. Half the span from 15.9 % to 84.1 % high is 4.59 uV. The per-window noise that the model draws is 13.63 nV/rtHz / sqrt(2 x 4.375 us) = 4.61 uV. Its density is the comparator's 12.36 nV/rtHz and the 5.76 nV/rtHz of the two 1 kOhm source resistors of the model bench, in quadrature. The latch noise is not in the model (see Model).
 
     .. image:: datasheet_transfer.png
 
 DNL of the DAC
-    The DAC bench on its five mismatch samples at tt (``signoff sim signoff/dac.toml dac --corner tt --samples 5``), dac bench, against the end-point line of each sample. The worst steps lie at the carry into the top bits: 0.09 to 0.28 LSB over the samples, 0.006 LSB without mismatch. The end-point LSB is 80.02 uV at the DAC outputs without mismatch, 0.02 % above the nominal 80 uV.
+    The DAC bench on its five mismatch samples at tt (``signoff sim signoff/dac.toml dac --corner tt --samples 5`` on commit 1bb4061), extracted DAC, against the end-point line of each sample. The worst step is the major carry from code -1 to 0, where every bit changes: -0.35 to +0.10 LSB over the samples. Elsewhere the steps stay within 0.14 LSB, the largest at the carries into bit 6. Without mismatch every step is within 0.005 LSB, and the end-point LSB is 80.07 uV at the DAC outputs, 0.09 % above the nominal 80 uV.
 
     .. image:: datasheet_dnl.png
 
 Trip point against the code
-    Not drawn yet: the transistor runs at five codes (``code`` bench) and the model at every code (``make codes``) were started and had not finished.
+    Not drawn yet (``signoff/pending``). The ``code`` bench read trip points of -1272.5, -639.4 and 0.5 uV at codes -128, -64 and 0 (tt, nominal, reference current from a voltage over rppd; signoff sim of benches/datasheet/datasheet.toml on the netlists of 1bb4061), 7.5, 0.6 and 0.5 uV from code x 10 uV; its runs at codes 64 and 127 did not finish. The model's trip point at every code comes from ``make codes``.
 
 Threshold gain against source resistance
-    Not run yet. The bench (``threshold_source`` in ``benches/datasheet/datasheet.toml``) searches the end codes with 1 kOhm to 100 kOhm on each input and prints the threshold's gain and the gain from the input of the same runs, and ``signoff/pending`` lists the curve. The gain from the input fell by 26 % from 1 kOhm to 100 kOhm on commit e1734d2 (the source-resistance curve above), and a threshold referred to the input is expected to rise by about as much, because the DAC drives its pair through its own 2.56 kOhm alone.
+    Not drawn yet (``signoff/pending``). The bench (``threshold_source`` in ``benches/datasheet/datasheet.toml``) searches the end codes with 1 kOhm to 100 kOhm on each input and prints the threshold's gain and the gain from the input of the same runs. With the search's bracket of 16 uV a side it read threshold gains of 0.995, 0.996, 1.003 and 1.022 at 1, 3, 10 and 30 kOhm, while the gain from the input fell from 267.7 to 257.7 (tt, nominal, netlists of 1bb4061). At 100 kOhm the search at code +127 found 1408.4 uV, but every step of the one at -128 decided alike: its first window, the first after reset, read the integrator about 30 uV off the line of the later windows, so the predicted input lay 55 uV from the trip point. The line of its last five windows crosses zero near -1415.6 uV, before the latch's share, which puts the threshold gain near 1.11. The bench now searches 64 uV a side in seven steps; no run of it has finished. A threshold referred to the input rises with the source resistance because the input recharges the pair's gates through it at each swap, while the DAC drives its pair through its own 2.56 kOhm alone.
 
 Layouts of the drawn blocks
     erdoc_core (104.9 um by 103.5 um, 10848 um2), the integrator (133.5 um by 74.3 um, 9923 um2), the latch (21.0 um by 51.2 um, 1076 um2) and the bias (45.5 um by 21.9 um, 997 um2), each drawn by its script in ``layout/`` and pictured by ``make picture``. The areas are signoff's, from the clean-clone ``.ci/run`` of e1734d2. The README's Layout section gives the matching of each block.
@@ -241,5 +241,5 @@ Application notes
 
 - Source resistance: up to 100 kOhm on each input leaves the trip point within one 1 uV step of its 1 kOhm value at tt, and the gain falls by 26 % (Curves). The source's own thermal noise adds to the input noise and widens the transfer curve.
 - Debounce: COUNT sets how many agreeing decisions move TRIP. Each added count adds one 5 us period to the latency, and a wrong trip from noise then needs COUNT wrong decisions in a row.
-- Near the threshold a single decision follows the transfer curve: an input one sigma, about 4.4 uV, above the trip point is decided high in about 84 % of windows (model, tt).
+- Near the threshold a single decision follows the transfer curve: an input one sigma, about 4.6 uV, above the trip point is decided high in about 84 % of windows (model, tt, transfer curve).
 - Supply: VDD and DVDD are specified together from 1.14 V to 1.26 V. The trip point moves by at most 1 uV over that range (supply_shift).
