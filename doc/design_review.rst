@@ -158,7 +158,7 @@ Case D1 comes from a review of the landed comparator. The other cases came out o
 Cases of the threshold DAC
 --------------------------
 
-Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review.md``). Cases T7 to T10 came out of building it. Figures come from the clean-clone ``.ci/run`` of commit 3115e8e unless a case names another run. That run and the pre-runs on its netlists had the DAC of 384 separate units; the DAC now has 51 groups of eight units with bits 2 to 0 on taps of Rd (``doc/notes.rst``, Drawn DAC), and the threshold rows have not been read on it yet.
+Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review.md``). Cases T7 to T10 came out of building it. Figures come from the clean-clone ``.ci/run`` of commit 1bb4061, with the DAC of 51 groups of eight units and bits 2 to 0 on taps of Rd (``doc/notes.rst``, Drawn DAC), unless a case names another run. Earlier runs, named where they are cited, had a DAC of 384 separate units.
 
 .. list-table::
    :header-rows: 1
@@ -173,12 +173,12 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
      - A plain l = 2 um PMOS copy of VBP with its drain near 0.3 V carries 4 % to 6 % more current than its diode, and a bench reference scaled by the sheet resistance alone leaves out the rppd's temperature coefficient, so the threshold gain was off by 4 % to 6 % before mismatch. The IBIAS copies added about 1.7 % sigma.
      - high
      - The DAC's current groups are cascoded and fed from IBIAS through a mirror of their own, and the NMOS copy of the reference sink has its drain held at V(IBIAS) by a cascode biased from a replica of the sink. The reference sink and its copy are 512 um2 a half (T10). The threshold bench draws its reference current from a fixed voltage over a kit rppd resistor at the corner, 2 uA at tt, and the gain is judged between the end codes with the offset row holding code 0.
-     - threshold_gain row at codes -128 and +127, every corner, 5 samples: 0.985 to 1.005 over the 15 samples (signoff sim of the threshold bench on the netlists of 3115e8e, every block extracted; the clean-clone run of 3115e8e had not finished when this was written).
+     - threshold_gain row at codes -128 and +127, every corner, 5 samples: 0.990 to 1.007 (tt), 0.984 to 1.004 (ss_cold) and 0.993 to 1.009 (ff_hot), limit 0.98 to 1.02.
    * - T2
      - A threshold term measured in a DAC deck of its own would draw other mismatch than the transistors, about 31 uV sigma at code -128 against the 10 uV agreement.
      - medium
      - ``benches/model/blocks.sp`` reads the preamplifier output at zero input with codes -128 and +127 in both phases on the same draw as the transistors, and each phase is referred to the input by its own gain.
-     - model_threshold_agreement row, 5 samples at tt: 1.6 to 3.3 uV over the 5 samples with the DAC as its schematic (signoff sim of the model bench before the DAC was drawn); not yet read on the extracted DAC.
+     - model_threshold_agreement row, 5 samples at tt: 1.55 to 3.90 uV, limit 10 uV.
    * - T3
      - With codes registered only at tick 0.5, which reset skips, the first window after reset ignored the code (THRESHOLD_HIGH = +100 and +0.5 mV in made TRIP rise for one period).
      - medium
@@ -203,7 +203,7 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
      - The threshold pair's current and the smaller loads cost 11 % of A1 and raised the noise at ff_hot to 15.89 nV/rtHz (core_noise bench, schematic core), over the 15 nV/rtHz of the stretch row.
      - medium
      - The loads keep the resistance they had for the input pair alone, so A1 holds and the preamplifier output common mode rises from 0.3 V to 0.34 V (0.32 V to 0.36 V over the corners). The wells of both pairs are on VDD, which lifts their sources and gives their drains room at ff_hot. The transconductor tail keeps 0.287 V at ss_cold against 0.12 V needed.
-     - noise_stretch row: 12.35, 9.97 and 14.80 nV/rtHz on the drawn core alone (core_noise row of the clean-clone run of 3115e8e); the whole comparator read 12.31, 9.97 and 14.71 with the DAC as its schematic. It read 14.55 nV/rtHz at ff_hot before the threshold pair.
+     - noise_stretch row: 12.36, 9.98 and 14.81 nV/rtHz (tt, ss_cold, ff_hot), and 12.35, 9.97 and 14.80 on the drawn core alone (core_noise). It read 14.55 nV/rtHz at ff_hot before the threshold pair (run of e1734d2).
    * - T8
      - The trip-point search set each input with ``alter`` as 0.3 V plus half the signal, and ``alter`` takes text of six digits, so inputs differed from those recorded by up to 0.5 uV a side.
      - low
@@ -218,4 +218,4 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
      - The threshold gain spread 1.5 % to 2.2 % sigma over the corners (threshold bench, 5 samples a corner, DAC schematic): 0.966 to 1.026, five of 15 outside 2 %. The DAC copied IBIAS through a copy of the bias block's reference sink of 8 um2 and 16 um2 halves, about 1.7 % sigma each.
      - high
      - The reference sink, its VBP copy and the DAC's copy are eight times wider and longer. The remaining spread comes mostly from the ratio of the two preamplifier tails, one 16.95 um finger at l = 2 um against eight: the gain of the threshold pair against the input pair, read at zero input on 6 samples at tt, spread 8.01 to 8.16 (outside the project's benches, not kept).
-     - threshold_gain row: 0.985 to 1.005 over the 15 samples (signoff sim of the threshold bench on the netlists of 3115e8e, every block extracted; the clean-clone run of 3115e8e had not finished when this was written).
+     - threshold_gain row: 0.984 to 1.009 over the 15 samples, limit 0.98 to 1.02.

@@ -22,38 +22,42 @@ The analog blocks are hand-written SPICE on the PDK's devices, one block a file 
 
 ## Results
 
-The table still holds the figures of commit e1734d2, before the threshold pair and the DAC; the clean-clone `.ci/run` of the threshold design (commit 3115e8e) passed the bias, core and dac configurations and did not finish erdoc's within CI's time, and the runs of the DAC redrawn as groups (commits 678454b and after) are recorded under Run time. The figures are from `.ci/run` of commit e1734d2 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on every configuration in `signoff/`. Every analog block (erdoc_core, integrator, latch and bias) is simulated from its netlist as Magic extracts it from the layout, with capacitance only, in every row. Only the kit's standard-cell drivers are schematics, with estimated wire loads on the nets between blocks in `spice/erdoc.sp`. signoff's tables for `signoff/erdoc.toml`, a configuration of kind models, say "on the schematic" for these rows, while each run folder's `cells.spice` holds the four blocks as Magic extracted them. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws.
+The figures are from `.ci/run` of commit 1bb4061 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on every configuration in `signoff/`. That run ended SIGNOFF FAIL in signoff/erdoc.toml alone: its decide run at ff_hot passed its time-out of 20 minutes while two other CI clones and datasheet runs shared the 8 cores with it, so the rows function, chopper_gap_into_a and chopper_gap_into_b had no ff_hot value. The same deck alone on the machine (`signoff sim signoff/erdoc.toml decide --corner ff_hot`, same netlists) ran in 348 s and gives the ff_hot column of those rows below. Every other check of every configuration passed, faults included. A clean-clone run on an idle machine has not been made on this design. Every analog block (erdoc_core, integrator, latch, bias and dac) is simulated from its netlist as Magic extracts it from the layout, with capacitance only, in every row. Only the kit's standard-cell drivers are schematics, with estimated wire loads on the nets between blocks in `spice/erdoc.sp`. signoff's tables for `signoff/erdoc.toml`, a configuration of kind models, say "on the schematic" for these rows, while each run folder's `cells.spice` holds the blocks as Magic extracted them. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws. Every row is judged with the threshold code at 0 except the threshold rows.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical, function (wrong or missing trips) | decide | 0 | 0 of 12 | 0 of 12 | 0 of 12 | met |
-| noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 11.9 | 9.5 | 14.5 | met |
-| offset, worst magnitude over 20 samples (1 uV resolution) | offset | 100 uV | 4.5 | 4.5 | 8.5 | met |
+| function_typical, function (wrong or missing trips) | decide | 0 | 0 of 12 | 0 of 12 | 0 of 12 (run alone) | met |
+| noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 12.36 | 9.98 | 14.81 | met |
+| offset, worst magnitude over 20 samples (1 uV resolution) | offset | 100 uV | 6.05 | 4.79 | 6.78 | met |
 | step latency, COUNT = 1, worst of eight steps | step | 12 us | 7.27 | 7.27 | 7.27 | met |
-| supply_shift, worst over 5 samples (1 uV resolution) | supply | 20 uV | 0 | 0 | 1 | met |
-| supply_current at 1.2 V and 27 C | idd | 90 uA | 49.1 | 48.8 | 49.2 | met |
+| supply_shift, worst over 5 samples (1 uV resolution) | supply | 20 uV | 1.01 | 0.15 | 1.12 | met |
+| supply_current at 1.2 V and 27 C | idd | 90 uA | 57.65 | 57.57 | 57.55 | met |
 | cmfb_stability, phase margin | cmfb | 60 deg min | 87.1 | 86.7 | 87.1 | met |
 | sequencer_reset, unknown outputs after reset | sequencer | 0 | 0 | | | met |
-| chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.33, 1.43 | 1.04, 1.11 | met |
-| core_noise, drawn core alone | core_noise | 30 nV/rtHz | 11.9 | 9.5 | 14.5 | met |
-| gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 43.4 | 43.7 | 43.4 | met |
+| chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.32, 1.44 | 1.04, 1.11 (run alone) | met |
+| threshold_gain (project row), codes -128 and +127, 5 samples | threshold | 0.98 to 1.02 | 0.990 to 1.007 | 0.984 to 1.004 | 0.993 to 1.009 | met |
+| core_noise, drawn core alone | core_noise | 30 nV/rtHz | 12.35 | 9.97 | 14.80 | met |
+| gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 43.6 | 43.9 | 43.5 | met |
 | reset_residual (project row, drawn integrator) | integrator_reset | 600 uV | 0.22 | 0.19 | 0.25 | met |
 | latch_offset (project row, drawn latch) | latch_offset | 100 uV | 16.6 | 14.6 | 24.4 | met |
-| preamp_tail_current (project row, drawn bias) | bias_tail | 32.2 uA to 35.6 uA | 33.6 | 33.3 | 33.8 | met |
-| offset_stretch | offset | 30 uV | 4.5 | 4.5 | 8.5 | met |
-| noise_stretch | noise | 15 nV/rtHz | 11.9 | 9.5 | 14.5 | met |
-| model_agreement, worst of 5 samples (model against transistors) | model | 10 uV | 0.72 | | | met |
+| preamp_tail_current (project row, drawn bias) | bias_tail | 32.2 uA to 35.6 uA | 33.3 | 33.2 | 33.3 | met |
+| dac_dnl (project row, drawn DAC), 5 samples | dac | 0.5 LSB | 0.058 to 0.351 | | | met |
+| dac_common_mode (project row, drawn DAC), every code | dac | 20 mV | 1.13 | 1.03 | 1.27 | met |
+| offset_stretch | offset | 30 uV | 6.05 | 4.79 | 6.78 | met |
+| noise_stretch | noise | 15 nV/rtHz | 12.36 | 9.98 | 14.81 | met |
+| model_agreement, worst of 5 samples (model against transistors) | model | 10 uV | 3.11 | | | met |
+| model_threshold_agreement (project row), codes -128 and +127, worst of 5 samples | model | 10 uV | 3.90 | | | met |
 | sequencer_bench, failed checks around the model | sequencer | 0 | 0 | | | met |
-| flow_slack_slow, flow_slack_fast (5% derate, worst setup or hold) | flow | 0 ns min | 0.335, 0.111 | | | met |
+| flow_slack_slow, flow_slack_fast (5% derate, worst setup or hold) | flow | 0 ns min | 0.330, 0.113 | | | met |
 | flow_violations (routing DRC and antenna) | flow | 0 | 0 | | | met |
-| model_statistics (stretch), model trip sigma | model | 33 uV | 1.95 | | | met |
-| model_drift (stretch), 2 mV input device shift | model | 20 uV | 5.27 | | | met |
+| model_statistics (stretch), model trip sigma | model | 33 uV | 1.86 | | | met |
+| model_drift (stretch), 2 mV input device shift | model | 20 uV | 4.89 | | | met |
 
-The noise row reads 14.55 nV/rtHz at ff_hot, so the stretch row is met at every corner. It was 17.64 before the preamplifier pair, the preamplifier current, the transconductor current and the chopper switches were resized (`doc/notes.rst`, Stretch noise row). The aim of 14 nV/rtHz at ff_hot, which would leave room for the auxiliary pair of the threshold DAC, is missed by 0.55 nV/rtHz: the preamplifier pair's channel and induced gate noise is 117 of the 212 nV2/Hz left, and only the pair's current lowers it, which the 50 uA supply budget does not allow.
+The noise row reads 14.81 nV/rtHz at ff_hot with the threshold pair in place (14.55 before it, run of e1734d2), so the stretch row is met at every corner. It was 17.64 before the preamplifier pair, the preamplifier current, the transconductor current and the chopper switches were resized (`doc/notes.rst`, Stretch noise row). The preamplifier pair's channel and induced gate noise is the larger part, and only the pair's current lowers it, which the 50 uA supply budget does not allow. The threshold pair and the DAC add 8.5 uA to the supply current (57.65 uA against 49.1 uA at tt), inside the 12 uA that they may add.
 
 The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.13 uA from DVDD at tt (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner, with switching activity set by hand in `flow/report.tcl`. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
 
-Each trip point comes from a bisection of five windows in 16 uV on each side of zero, so it is known to 1 uV and printed as the middle of its last 1 uV step, and a supply shift reads 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the five windows. The figures below were read from each sample's post.log of the same run.
+Each trip point comes from a search of seven windows: one at the centre (code x 10 uV), a probe 32 uV away, and five bisection steps in 16 uV on each side of the zero crossing that the first two predict, so it is known to 1 uV and printed as the middle of its last 1 uV step; a supply shift reads near 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the windows. The figures below were read from each sample's post.log of the CI run of e1734d2, before the threshold pair and the DAC, with a search of six windows in 8 uV a side; they were not read again on this design.
 
 | figure (20 samples each) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -67,7 +71,7 @@ Each trip point comes from a bisection of five windows in 16 uV on each side of 
 
 The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With about 0.6 pF a gate at 85 C, that is 128 uV rms across the pair, which adds about 0.18 nV/rtHz to the .noise estimate (0.25 nV/rtHz with the earlier pair of half the area). The estimate above does not include it, because .noise sees no switching.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Every configuration in `signoff/` ends SIGNOFF PASS in that run. `signoff/pending` still lists two block targets of `make crossings` for the transconductor, which gate nothing there.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. In the run of 1bb4061 every configuration but `signoff/erdoc.toml` ended SIGNOFF PASS, and that one ended SIGNOFF FAIL only for the ff_hot decide run that timed out on the shared machine, as above; it is not signed off until a whole run passes. `signoff/pending` still lists two block targets of `make crossings` for the transconductor, which gate nothing there.
 
 ## Model
 
@@ -226,7 +230,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit'
 
 ## Run time
 
-The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The clean-clone run of the commit that brought KLU had not finished when this was written, so its wall time is not recorded here. The figures below are those of the runs before the threshold design.
+The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2; with KLU (below) the deck at ff_hot took 348 s alone on commit 481da3f. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The CI run of 991d0c3, the first with KLU, ended after 5493 s (91.6 minutes), failed on the noise analyses that KLU cannot run and one offset search, both since fixed (`doc/notes.rst`). The clean-clone run of 1bb4061 took 9228 s, but for most of it a second CI clone and datasheet runs shared the 8 cores, so that figure does not measure the design; the search's seventh window adds about an eighth to each trip-point run. A run on an idle machine has not been timed on this design. The figures below are those of the runs before the threshold design.
 
 One period of the whole comparator with every analog block extracted costs about 8.7 s of CPU at tt. This is the difference between the decide deck of the CI run of e1734d2 at tt run to 67 us and to 11 us (118.2 s and 20.6 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The clean-clone `.ci/run` of commit e1734d2 took 27.3 minutes of wall time (1637 s) on 8 cores, with nothing else running, and 175 CPU minutes. Commit ee9ac0c, which changes only documents, plots and tools outside the rows, passed a clean-clone `.ci/run` without `../shared` in 22.8 minutes (1369 s, 138 CPU minutes) and with it in 24.6 minutes (1477 s, 146 CPU minutes), each with nothing else running and with the same values as e1734d2; without `../shared` signoff's lock check has nothing to compare and reads N/A. The run before e1734d2, of commit 2e110ac, took 21.9 minutes; it failed only its bias fault, whose build stopped at once (`doc/notes.rst`). The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of the time, and the fault check of `signoff/erdoc.toml` took 108 s. The block configurations (DRC, LVS, extraction and their rows) take under two minutes together.
 
