@@ -144,7 +144,7 @@ The noise row is the .noise estimate of the static path in phase A at 200 kHz, t
 Curves
 ------
 
-The DNL curve comes from ``signoff sim signoff/dac.toml dac --corner tt --samples 5`` on commit 1bb4061 (the DAC of 51 groups with taps, extracted), and the transfer curve from the model bench of the same commit. The integrator waveform, the noise density, the supply current and the source-resistance curves come from ``make datasheet-runs`` on commit e1734d2, before the threshold pair and the DAC were added, and were not run again on this design; the trip-point histogram is of the same commit's CI run. The curves of the trip point against the code and of the threshold's gain against source resistance are not drawn yet (``signoff/pending``). All are drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve.
+The DNL curve comes from ``signoff sim signoff/dac.toml dac --corner tt --samples 5`` on commit 1bb4061 (the DAC of 51 groups with taps, extracted), and the transfer curve from the model bench of the same commit. The integrator waveform, the noise density, the supply current and the source-resistance curves come from ``make datasheet-runs`` on commit e1734d2, before the threshold pair and the DAC were added, and were not run again on this design; the trip-point histogram is of the same commit's CI run. The curves of the trip point against the code and of the threshold's gain against source resistance come from the datasheet benches of commit 481da3f, every block extracted. All are drawn by ``make plots`` (``scripts/datasheet_plots.py``). The circuit is the netlist of every curve except the transfer curve.
 
 Integrator voltage over one period
     At +200 uV and -200 uV, tt, nominal (no mismatch), through 1 kOhm on each input. The differential capacitor voltage is 52.01 mV at the window's end at +200 uV and -52.01 mV at -200 uV, so the gain to the window's end is 260.0.
@@ -182,10 +182,14 @@ DNL of the DAC
     .. image:: datasheet_dnl.png
 
 Trip point against the code
-    Not drawn yet (``signoff/pending``). The ``code`` bench read trip points of -1272.5, -639.4 and 0.5 uV at codes -128, -64 and 0 (tt, nominal, reference current from a voltage over rppd; signoff sim of benches/datasheet/datasheet.toml on the netlists of 1bb4061), 7.5, 0.6 and 0.5 uV from code x 10 uV; its runs at codes 64 and 127 did not finish. The model's trip point at every code comes from ``make codes``.
+    The trip point less code x 10 uV at tt without mismatch, the reference current from a voltage over rppd as in the threshold bench. Transistors (``code`` bench of ``benches/datasheet/datasheet.toml``, every block extracted, commit 481da3f): 7.5, 0.6, 0.5, -0.1 and -6.3 uV at codes -128, -64, 0, +64 and +127. Model (``scripts/model_codes.py`` on the nominal model bench run of 1bb4061, the arguments of ``make codes``): a straight line from 8.0 uV at -128 to -7.4 uV at +127. The transistors' error is odd in the code and bows: it stays within 0.6 uV out to +-64 codes and grows to about 7 uV at the end codes, a compression of about 0.55 % at full scale, where the threshold pair carries the largest signal. The model holds one threshold gain from the end codes, so it meets the transistors within 1.1 uV at the ends and lies 3.5 uV and 3.6 uV from them at -64 and +64.
+
+    .. image:: datasheet_threshold.png
 
 Threshold gain against source resistance
-    Not drawn yet (``signoff/pending``). The bench (``threshold_source`` in ``benches/datasheet/datasheet.toml``) searches the end codes with 1 kOhm to 100 kOhm on each input and prints the threshold's gain and the gain from the input of the same runs. With the search's bracket of 16 uV a side it read threshold gains of 0.995, 0.996, 1.003 and 1.022 at 1, 3, 10 and 30 kOhm, while the gain from the input fell from 267.7 to 257.7 (tt, nominal, netlists of 1bb4061). At 100 kOhm the search at code +127 found 1408.4 uV, but every step of the one at -128 decided alike: its first window, the first after reset, read the integrator about 30 uV off the line of the later windows, so the predicted input lay 55 uV from the trip point. The line of its last five windows crosses zero near -1415.6 uV, before the latch's share, which puts the threshold gain near 1.11. The bench now searches 64 uV a side in seven steps; no run of it has finished. A threshold referred to the input rises with the source resistance because the input recharges the pair's gates through it at each swap, while the DAC drives its pair through its own 2.56 kOhm alone.
+    The threshold's gain between the end codes, (trip(+127) - trip(-128)) / 2.55 mV, and the gain from the input to the window's end relative to its 1 kOhm value, at tt without mismatch, with 1 kOhm to 100 kOhm in series with each input (``threshold_source`` bench of ``benches/datasheet/datasheet.toml``, search of 64 uV a side in seven steps, every block extracted, commit 481da3f). The threshold gain is 0.995, 0.996, 1.003, 1.022 and 1.109 at 1, 3, 10, 30 and 100 kOhm, while the gain from the input falls to 0.98, 0.94 and 0.84 of its 1 kOhm value (267.7) at 10, 30 and 100 kOhm. A threshold referred to the input rises with the source resistance because the input recharges the pair's gates through it at each swap, while the DAC drives its pair through its own 2.56 kOhm alone. Up to 10 kOhm a side the threshold stays within 0.3 % of its 1 kOhm gain; the threshold rows are judged at 1 kOhm.
+
+    .. image:: datasheet_threshold_source.png
 
 Layouts of the drawn blocks
     erdoc_core (104.9 um by 103.5 um, 10848 um2), the integrator (133.5 um by 74.3 um, 9923 um2), the latch (21.0 um by 51.2 um, 1076 um2) and the bias (45.5 um by 21.9 um, 997 um2), each drawn by its script in ``layout/`` and pictured by ``make picture``. The areas are signoff's, from the clean-clone ``.ci/run`` of e1734d2. The README's Layout section gives the matching of each block.

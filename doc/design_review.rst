@@ -198,7 +198,7 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
      - The input recharges the pair's gate capacitance through the source resistance at each swap, while the DAC drives its pair through Rd alone, so a threshold referred to the input rises with the source resistance.
      - medium
      - None in the circuit. The threshold rows are judged at 1 kOhm a side.
-     - Datasheet curve of the threshold's gain against source resistance, 1 kOhm to 100 kOhm a side, not drawn yet (``signoff/pending``, datasheet_threshold_source). The threshold_source bench at tt on the netlists of 1bb4061 read 0.995, 0.996, 1.003 and 1.022 at 1, 3, 10 and 30 kOhm; at 100 kOhm its search at -128 did not hold the trip point, and the line of its last windows puts the gain near 1.11 (datasheet, Curves).
+     - Datasheet curve of the threshold's gain against source resistance, 1 kOhm to 100 kOhm a side (threshold_source bench at tt, commit 481da3f): 0.995, 0.996, 1.003, 1.022 and 1.109 at 1, 3, 10, 30 and 100 kOhm.
    * - T7
      - The threshold pair's current and the smaller loads cost 11 % of A1 and raised the noise at ff_hot to 15.89 nV/rtHz (core_noise bench, schematic core), over the 15 nV/rtHz of the stretch row.
      - medium
