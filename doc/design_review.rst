@@ -158,7 +158,7 @@ Case D1 comes from a review of the landed comparator. The other cases came out o
 Cases of the threshold DAC
 --------------------------
 
-Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review.md``). Cases T7 to T10 came out of building it. Figures come from the clean-clone ``.ci/run`` of commit 1bb4061, with the DAC of 51 groups of eight units and bits 2 to 0 on taps of Rd (``doc/notes.rst``, Drawn DAC), unless a case names another run. Earlier runs, named where they are cited, had a DAC of 384 separate units.
+Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review.md``). Cases T7 to T11 came out of building it. Figures come from the clean-clone ``.ci/run`` of commit 1bb4061, with the DAC of 51 groups of eight units and bits 2 to 0 on taps of Rd (``doc/notes.rst``, Drawn DAC), unless a case names another run. Earlier runs, named where they are cited, had a DAC of 384 separate units.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +219,8 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
      - high
      - The reference sink, its VBP copy and the DAC's copy are eight times wider and longer. The remaining spread comes mostly from the ratio of the two preamplifier tails, one 16.95 um finger at l = 2 um against eight: the gain of the threshold pair against the input pair, read at zero input on 6 samples at tt, spread 8.01 to 8.16 (outside the project's benches, not kept).
      - threshold_gain row: 0.984 to 1.009 over the 15 samples, limit 0.98 to 1.02.
+   * - T11
+     - The threshold is not a straight line of the code: the transistors' trip point less code x 10 uV is 7.5, 0.6, 0.5, -0.1 and -6.3 uV at codes -128, -64, 0, +64 and +127 (tt, no mismatch), a compression of about 0.55 % at full scale. The model holds one threshold gain from the end codes, so at +-64 it lies 3.5 uV and 3.6 uV from the transistors, where model_threshold_agreement, judged at the end codes, does not look.
+     - low
+     - None yet. The error stays inside the 10 uV of the agreement row and inside one LSB of the code.
+     - Datasheet curve of the trip point against the code (``code`` bench at five codes on commit 481da3f, and ``make codes``).
