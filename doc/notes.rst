@@ -326,3 +326,7 @@ The CI run of 991d0c3 failed signoff/erdoc.toml in 5493 s, for two reasons.
   ngspice's noise analysis does not run on KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and the KLU option of the configuration applies to every deck. So the noise bench and the noise point of the model bench gave no value, and so did the preamp_load_length fault, which needs the noise row to pass first. The side-by-side runs before the change had run only the transients of the decide, threshold and supply benches.
   The noise bench, the model bench's blocks deck and the datasheet's noise-density deck now set ``option sparse`` in their control block before the noise analysis. The transients still factor with KLU. signoff sim of the noise bench at tt: 12.36 nV/rtHz.
   The offset search at ff_hot, sample 5 decided 1 in every bisection step. Its windows showed the trip point 8.3 uV or more below the input that the first two windows predicted. That share of the trip point lies after the window's end: the latch and the plates' slew until it samples them. The bracket of 8 uV a side, sized for under 5 uV, could not hold it. The search now has a bracket of 16 uV a side and five steps (seven windows, 1 uV resolution). On the same sample it finds -4.8 uV with a latch term of -7.5 uV. The five ff_hot samples have latch terms from -7.5 to 5.5 uV (signoff sim of the offset bench at ff_hot, 5 samples). The supply and threshold benches time their switches by the search's window count, which now stands in the fixture.
+
+The clean-clone ``.ci/run`` of 1bb4061 ended SIGNOFF FAIL in signoff/erdoc.toml after 9228 s: its decide run at ff_hot passed the bench's 20-minute time-out and gave no value for function, chopper_gap_into_a and chopper_gap_into_b at ff_hot.
+  A second CI clone and datasheet runs were started beside it, so up to 26 ngspice runs shared the 8 cores. The same deck alone took 348 s on the same netlists and met all three rows. Every other row and check of that run passed.
+  CI and the benches that feed its figures now run alone on the machine. The time-out stays as it is.
