@@ -57,17 +57,17 @@ The noise row reads 14.81 nV/rtHz at ff_hot with the threshold pair in place (14
 
 The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.13 uA from DVDD at tt (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner, with switching activity set by hand in `flow/report.tcl`. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
 
-Each trip point comes from a search of seven windows: one at the centre (code x 10 uV), a probe 32 uV away, and five bisection steps in 16 uV on each side of the zero crossing that the first two predict, so it is known to 1 uV and printed as the middle of its last 1 uV step; a supply shift reads near 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the windows. The figures below were read from each sample's post.log of the CI run of e1734d2, before the threshold pair and the DAC, with a search of six windows in 8 uV a side; they were not read again on this design.
+Each trip point comes from a search of seven windows: one at the centre (code x 10 uV), a probe 32 uV away, and five bisection steps in 16 uV on each side of the zero crossing that the first two predict, so it is known to 1 uV and printed as the middle of its last 1 uV step; a supply shift reads near 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the windows. The figures below were read from each sample's post.log of the clean-clone CI run of 1bb4061. The offset before the latch against Vc is a least-squares slope over each corner's samples; it read -1.6, -2.3 and -1.3 uV/mV in the run of e1734d2, before the threshold pair, and at a 3-sigma Vc of about 0.7 mV it still leaves under 3 uV.
 
 | figure (20 samples each) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain G to the end of the window | 248 to 267 | 365 to 396 | 185 to 197 |
-| preamplifier gain A1 | 8.16 to 8.50 | 11.15 to 11.71 | 6.26 to 6.48 |
-| gm2 from G, A1 and the nominal 6 pF | 41.8 to 43.1 uS | 44.8 to 46.4 uS | 40.6 to 41.8 uS |
-| chopped offset Vc, sigma | 0.25 mV | 0.25 mV | 0.27 mV |
-| peak ripple on the capacitors | 41.9 mV | 61.0 mV | 31.8 mV |
-| offset before the latch against Vc | -1.6 uV/mV | -2.3 uV/mV | -1.3 uV/mV |
-| latch term referred to the input, sigma | 2.0 uV | 1.3 uV | 3.6 uV |
+| gain G to the end of the window | 261 to 274 | 380 to 401 | 198 to 207 |
+| preamplifier gain A1 | 8.58 to 8.83 | 11.60 to 11.99 | 6.68 to 6.86 |
+| gm2 from G, A1 and the nominal 6 pF | 41.7 to 42.6 uS | 44.9 to 45.9 uS | 40.6 to 41.4 uS |
+| chopped offset Vc, sigma | 0.22 mV | 0.20 mV | 0.25 mV |
+| peak ripple on the capacitors | 30.0 mV | 39.2 mV | 26.0 mV |
+| offset before the latch against Vc | -3.2 uV/mV | -4.1 uV/mV | -2.4 uV/mV |
+| latch term referred to the input, sigma | 2.3 uV | 1.5 uV | 3.8 uV |
 
 The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each of the two swaps of the 4.375 us window. With about 0.6 pF a gate at 85 C, that is 128 uV rms across the pair, which adds about 0.18 nV/rtHz to the .noise estimate (0.25 nV/rtHz with the earlier pair of half the area). The estimate above does not include it, because .noise sees no switching.
 
