@@ -2,14 +2,14 @@ SIGNOFF ?= signoff
 CONFIG := signoff/erdoc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := decide noise offset step supply idd cmfb threshold
+BENCHES := decide noise offset step supply idd cmfb threshold window
 SEQUENCER := build/rtl/erdoc_seq.vvp
 DRAWN := erdoc_core integrator latch bias dac
 LAYOUT := $(DRAWN:%=build/gds/%.gds)
 CORE_BLOCKS := chopper_in chopper_aux preamp gm demod
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer codes
+.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer codes window-transfer
 
 all: $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) decide --corner $(CORNER)
@@ -104,6 +104,17 @@ CODES ?= build/model/codes.csv
 codes:
 	test -f $(MODEL_FOLDER)/model.plusargs || $(MAKE) transfer
 	python3 scripts/model_codes.py --vvp $(MODEL_FOLDER)/model_trip.vvp --plusargs $(MODEL_FOLDER)/model.plusargs --out $(CODES)
+
+# the window mode's transfer of both outputs, outside CI, in the folder of make transfer's model run:
+# 1,000 noisy periods at each of 41 input levels 1 uV apart around each of the thresholds -200 uV
+# and +200 uV, at debounce count 1
+WINDOW_TRANSFER ?= build/model/window.csv
+
+window-transfer:
+	test -f $(MODEL_FOLDER)/model.plusargs || $(MAKE) transfer
+	python3 scripts/model_window.py --vvp $(MODEL_FOLDER)/model_trip.vvp --plusargs $(MODEL_FOLDER)/model.plusargs \
+	  --high-code 20 --low-code -20 --periods 1000 --levels 41 --step 1e-6 --seed 1 --out $(WINDOW_TRANSFER) > build/model/window.log
+	cat build/model/window.log
 
 # the trip-point histogram and the datasheet's table of rows need a full signoff run of both
 # configurations (make signoff, or the build/signoff of a CI clone), named by RUN in the table

@@ -43,12 +43,19 @@ DVDD        supply      sequencer and driver supply, at the same voltage as VDD
 INP, INN    input       sensor input, common mode 0.3 V
 THRESHOLD   input       THRESHOLD_HIGH[7:0], two's complement threshold code: TRIP compares V(INP) - V(INN) with
                         code x 10 uV, -1.28 mV to +1.27 mV
+THRESHOLD   input       THRESHOLD_LOW[7:0], two's complement low threshold code of the window mode: TRIP_LOW
+                        compares V(INP) - V(INN) with code x 10 uV
+WINDOW      input       1 for window mode, where the two thresholds take alternate periods, 0 for one threshold
 IBIAS       input       2 uA reference current, sunk by a diode-connected NMOS
 CLK         input       3.2 MHz clock
 RST_N       input       asynchronous sequencer reset, active low
 COUNT[2:0]  input       debounce count: TRIP changes after COUNT agreeing decisions in a row (0 acts as 1)
-TRIP        output      1 once enough decisions say the input is above the threshold, 0 once enough say the opposite
-DECISION    output      the latest registered decision
+TRIP        output      1 once enough decisions say the input is above the high threshold, 0 once enough say the
+                        opposite
+TRIP_LOW    output      window mode: 1 once enough decisions of the low threshold say the input is below it, 0 once
+                        enough say the opposite, 0 in single mode
+DECISION    output      the latest registered decision, of either threshold: 1 when the input was above the threshold
+                        of the window just decided
 ==========  ==========  =========================================================================================
 
 Timing
@@ -69,6 +76,24 @@ tick    event
 ======  ==============================================================================
 
 The integration window is 14 ticks, 4.375 us, in the order A, B, A (3.5, 7 and 3.5 ticks). The chopper phases chop_a and chop_b are made from chop by a break-before-make gate of standard cells, with gaps of 1.04 ns to 1.43 ns over the corners (the chopper_gap rows below). In reset the sequencer holds phase A with int_reset high, strobe low, and TRIP and DECISION at 0. The first registered decision after the release follows a complete window. With COUNT = 1, an input step is decided within 7.27 us at every corner (the step row). A step that arrives just after mid-window leaves that window on the old side and trips one period later.
+
+Window mode
+-----------
+
+With WINDOW = 1 the first window after reset uses THRESHOLD_HIGH and the windows then alternate between THRESHOLD_LOW and THRESHOLD_HIGH. WINDOW and THRESHOLD_LOW are loaded with THRESHOLD_HIGH, at every falling clock edge in reset and at tick 0.5, and apply from the next window. Each threshold's decisions are debounced on their own with COUNT: TRIP is set by COUNT agreeing decisions above THRESHOLD_HIGH and TRIP_LOW by COUNT agreeing decisions below THRESHOLD_LOW. Each output therefore moves one period in two at most, and the window mode is one period slower than the single mode.
+
+=====================================================  ==========  ==========================================
+figure                                                 value       run
+=====================================================  ==========  ==========================================
+specification's step limit, judged with WINDOW = 0     12 us       step row
+step latency, WINDOW = 0, COUNT = 1, worst             7.27 us     step row, every corner
+step latency, WINDOW = 1, COUNT = 1, worst             WINDOW_STEP window_step row, every corner
+window_step limit                                      12.5 us     project row
+=====================================================  ==========  ==========================================
+
+The window mode's worst latency is above the specification's 12 us step limit, which holds for the single mode only. The slowest step arrives just after mid-window in a period of its own threshold: that window stays on the old side, the next period belongs to the other threshold, and the step is decided after the window that follows, 39.25 ticks after a step at tick 9.75.
+
+When WINDOW is cleared while the comparator runs, the decision of the first single-mode window clears TRIP_LOW, one period after the load. TRIP keeps its value and its run of agreeing decisions across every change of mode. A THRESHOLD_LOW above THRESHOLD_HIGH is allowed, and an input between the two then sets both outputs.
 
 Threshold
 ---------
@@ -137,7 +162,7 @@ dac_common_mode             20 max        1.026    1.127   1.268   mV       3 at
 
 .. end table
 
-The supply_current row is held at 1.2 V and 27 C, so its corners differ only in process and passives. The standard-cell drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench). The co-simulated sequencer draws no current in ngspice. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V. This figure is from the flow bench's power report at the typical Liberty corner, with switching activity set by hand in ``flow/report.tcl``.
+The supply_current row is held at 1.2 V and 27 C, so its corners differ only in process and passives. The standard-cell drivers take a further 0.10 uA to 0.15 uA from DVDD (idd bench). The co-simulated sequencer draws no current in ngspice. The routed sequencer draws 9.4 uW at 3.2 MHz in window mode, about 7.9 uA at 1.2 V. This figure is from the flow bench's power report at the typical Liberty corner (``flow/run.sh`` on the window-mode sequencer), with switching activity set by hand in ``flow/report.tcl``, where dac_code changes every period.
 
 The noise row is the .noise estimate of the static path in phase A at 200 kHz, the chopping frequency, through 1 kOhm on each input with the resistors' own noise off, so it is the comparator's own. The chopper's break-before-make gap holds the preamplifier gates on their sampled kT/C noise for about 1.4 ns at each swap. This adds about 0.25 nV/rtHz, which .noise does not see (README, Results).
 
@@ -248,6 +273,6 @@ Application notes
 -----------------
 
 - Source resistance: up to 100 kOhm on each input leaves the trip point within one 1 uV step of its 1 kOhm value at tt, and the gain falls by 26 % (Curves). The source's own thermal noise adds to the input noise and widens the transfer curve.
-- Debounce: COUNT sets how many agreeing decisions move TRIP. Each added count adds one 5 us period to the latency, and a wrong trip from noise then needs COUNT wrong decisions in a row.
+- Debounce: COUNT sets how many agreeing decisions move TRIP. Each added count adds one 5 us period to the latency, two in window mode, where each threshold decides every other period, and a wrong trip from noise then needs COUNT wrong decisions of that threshold in a row.
 - Near the threshold a single decision follows the transfer curve: an input one sigma, about 4.6 uV, above the trip point is decided high in about 84 % of windows (model, tt, transfer curve).
 - Supply: VDD and DVDD are specified together from 1.14 V to 1.26 V. The trip point moves by at most 1 uV over that range (supply_shift).

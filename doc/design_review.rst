@@ -158,7 +158,7 @@ Case D1 comes from a review of the landed comparator. The other cases came out o
 Cases of the threshold DAC
 --------------------------
 
-Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review.md``). Cases T7 to T11 came out of building it. Figures come from the clean-clone ``.ci/run`` of commit 1bb4061, with the DAC of 51 groups of eight units and bits 2 to 0 on taps of Rd (``doc/notes.rst``, Drawn DAC), unless a case names another run. Earlier runs, named where they are cited, had a DAC of 384 separate units.
+Cases T1 to T6 come from the review of the plan's threshold DAC and window mode (``design-review.md``). Cases T7 to T11 came out of building the DAC, and T12 to T14 out of building the window mode. Figures come from the clean-clone ``.ci/run`` of commit 1bb4061, with the DAC of 51 groups of eight units and bits 2 to 0 on taps of Rd (``doc/notes.rst``, Drawn DAC), unless a case names another run. Earlier runs, named where they are cited, had a DAC of 384 separate units.
 
 .. list-table::
    :header-rows: 1
@@ -185,10 +185,10 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
      - The sequencer loads the code at every falling clock edge while it is in reset and again where int_reset rises.
      - Sequencer testbenches: reset released with codes of +-100, +127 and -128 and the input inside and beyond the threshold, and code changes at seven points of a period. The planted RTL of the plan's loading rule failed them with 3 wrong trips and 74 unknown outputs (a copy, not kept).
    * - T4
-     - A window_step limit of 17.5 us would pass a window mode that decides a period late.
+     - A window_step limit of 17.5 us would pass a window mode that decides a period late (17.27 us). The worst correct latency, 12.27 us, is also above the specification's 12 us step limit.
      - medium
-     - Belongs to the window mode, which is not built yet (``signoff/pending``).
-     - The window_step row, when the window mode is built.
+     - window_step is held to 12.5 us. The specification's step row stays judged with WINDOW = 0, and the datasheet prints the window mode's latency beside the 12 us limit.
+     - window_step row at every corner, steps at ticks 4, 9.75 and 12 of periods of either threshold: WINDOW_STEP_FIGURES. The sequencer testbench around the model times 48 window-mode steps at six ticks of either threshold's periods (worst 12.266 us, at tick 9.75 in a period of its own threshold) and checks that the worst lies above the single mode's 7.266 us. A sequencer copy that decided every window-mode step a period late would read about 17.3 us.
    * - T5
      - The DAC resistors' return node must sink about 4 uA at 0.3 V, and no node of the comparator can.
      - low
@@ -224,3 +224,18 @@ Cases T1 to T6 come from the review of the plan's threshold DAC (``design-review
      - low
      - None yet. The error stays inside the 10 uV of the agreement row and inside one LSB of the code.
      - Datasheet curve of the trip point against the code (``code`` bench at five codes on commit 481da3f, and ``make codes``).
+   * - T12
+     - The two thresholds' debounce runs cannot be told apart at COUNT = 1, where an output follows every decision of its own threshold, so the whole-comparator window bench would pass a sequencer whose thresholds shared one run counter.
+     - medium
+     - The runs are kept apart in ``rtl/erdoc_seq.sv``, and the sequencer testbenches judge them at every COUNT from 0 to 7, with each threshold's windows on opposite sides so that a shared run would see alternating decisions.
+     - Planted fault window_debounce_shared (one run counter for both thresholds): sequencer_bench reads 41,528 failed checks on the patched copy (both sequencer testbenches run by hand on the patch).
+   * - T13
+     - The codes and the mode have no asynchronous reset, because they must take the inputs in reset. After a reset asserted in a low window, dac_code keeps THRESHOLD_LOW until the next falling clock edge, at most half a tick, and a reset asserted on that edge races it in simulation.
+     - low
+     - None. int_reset is high from the moment of the reset, so no window integrates the stale code, and every falling edge in reset loads THRESHOLD_HIGH.
+     - Sequencer testbench around the model: resets in window mode at ticks 1.4 and 3.1 and six other points of a period, clear of the falling edge.
+   * - T14
+     - In window mode DECISION alternates between the two thresholds, and no output tells which threshold a decision belongs to.
+     - low
+     - None in the logic. DECISION is documented as the latest decision of either threshold (README, Ports and Timing), and TRIP and TRIP_LOW are the window mode's outputs.
+     - Sequencer testbenches check DECISION at every registered decision in both modes.

@@ -330,3 +330,12 @@ The CI run of 991d0c3 failed signoff/erdoc.toml in 5493 s, for two reasons.
 The clean-clone ``.ci/run`` of 1bb4061 ended SIGNOFF FAIL in signoff/erdoc.toml after 9228 s: its decide run at ff_hot passed the bench's 20-minute time-out and gave no value for function, chopper_gap_into_a and chopper_gap_into_b at ff_hot.
   A second CI clone and datasheet runs were started beside it, so up to 26 ngspice runs shared the 8 cores. The same deck alone took 348 s on the same netlists and met all three rows. Every other row and check of that run passed.
   CI and the benches that feed its figures now run alone on the machine. The time-out stays as it is.
+
+Window mode
+-----------
+
+The first run of the window bench at tt gave no value for either row (signoff sim, 1157 s).
+  The deck read the input as ``v(inp_source,inn_source)`` in ``meas``, which ngspice's control language does not take ("no such vector"), so every window record and every step arrival lacked its input. The TRIP and TRIP_LOW reads of that run were as planned, each output moving at tick 1 of the period that the plan gives. The deck now forms the input as a vector, ``let applied = v(inp_source) - v(inn_source)``, and measures that.
+
+The flow script's power report stopped on the first run with the window-mode sequencer ("no activity for register agree_high[0]").
+  The report gives every register its switching activity by name and fails on a register that it does not know. The new registers now have theirs, for window mode, in which dac_code and the threshold select change every period.

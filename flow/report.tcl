@@ -28,16 +28,20 @@ if {$step eq "timing"} {
   report_checks -path_delay min_max -group_path_count 5 -digits 4 > $output
 } elseif {$step eq "power"} {
   # OpenSTA's guess for register outputs misses the tick counter, so every register gets
-  # its transitions per clock cycle from the 16-cycle window, and data-led ones follow dec
+  # its transitions per clock cycle from the 16-cycle window, and data-led ones follow dec.
+  # The figure is for window mode, where dac_code and the threshold select change every period.
   set window 16.0
   set activity [dict create \
     tick [list 1.0 0.5 0.25 0.125] \
     strobe [expr {2 / $window}] reset_hold [expr {2 / $window}] reset_start [expr {2 / $window}] \
     chop [expr {2 / $window}] demod [expr {2 / $window}] \
-    decision [expr {1 / $window}] trip [expr {1 / $window}] agree [expr {1 / $window}] \
-    reset_sync 0.0 dac_code 0.0]
+    decision [expr {1 / $window}] trip [expr {1 / $window}] trip_low [expr {1 / $window}] \
+    last_high [expr {1 / $window}] last_low [expr {1 / $window}] \
+    agree_high [expr {1 / $window}] agree_low [expr {1 / $window}] \
+    low_now [expr {1 / $window}] ended_low [expr {1 / $window}] dac_code [expr {1 / $window}] \
+    reset_sync 0.0 window_mode 0.0 ended_window 0.0]
   set_power_activity -input -activity [expr {1 / $window}]
-  set_power_activity -input_ports {count* rst_n threshold_high*} -activity 0
+  set_power_activity -input_ports {count* rst_n threshold_high* threshold_low* window} -activity 0
   foreach register [all_registers -cells] {
     set name [get_full_name $register]
     if {![regexp {^([a-z_]+)(?:\[(\d+)\])?\$} $name -> base bit] || ![dict exists $activity $base]} {

@@ -7,13 +7,16 @@ module tb_model_trip;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic chop, demod, int_reset, strobe, trip, decision, dec;
+  logic chop, demod, int_reset, strobe, trip, trip_low, decision, dec;
   logic [7:0] threshold_high = 8'd0;
+  logic [7:0] threshold_low = 8'd0;
+  logic       window_mode = 1'b0;
   logic [7:0] dac_code;
   real  vin = 0.0;
 
   erdoc_seq sequencer (
     .clk(clk), .rst_n(rst_n), .count(3'd1), .dec(dec), .threshold_high(threshold_high),
+    .threshold_low(threshold_low), .window(window_mode), .trip_low(trip_low),
     .chop(chop), .demod(demod), .int_reset(int_reset), .strobe(strobe),
     .trip(trip), .decision(decision), .dac_code(dac_code)
   );
@@ -49,8 +52,8 @@ module tb_model_trip;
     end
   endtask
 
-  real low, high, span, level, trip_point, above, below, step, centre, code_value;
-  integer steps, windows, levels, index, count, highs;
+  real low, high, span, level, trip_point, above, below, step, centre, code_value, low_value;
+  integer steps, windows, levels, index, count, highs, trips, trips_low, side;
   logic decided;
 
   initial begin
@@ -126,6 +129,42 @@ module tb_model_trip;
           highs = highs + decided;
         end
         $display("transfer %.4f,%.4f", level * 1e6, 1.0 * highs / windows);
+      end
+    end
+
+    // window mode transfer over noisy windows, around each threshold. every period's TRIP and
+    // TRIP_LOW count, so each output is read twice a decision of its own
+    if ($value$plusargs("window_periods=%d", windows)) begin
+      low_value = -20.0;
+      load("low_code", low_value);
+      if (low_value != $rtoi(low_value) || low_value < -128.0 || low_value > 127.0) begin
+        $fatal(1, "low code %g is not an integer from -128 to 127", low_value);
+      end
+      if (!$value$plusargs("levels=%d", levels))
+        levels = 41;
+      step = 1e-6;
+      load("level_step", step);
+      threshold_low = $rtoi(low_value);
+      window_mode = 1'b1;
+      rst_n = 1'b0;
+      #(3 * TICK) rst_n = 1'b1;
+      model.noisy = 1'b1;
+      $display("window input_uv,trip,trip_low");
+      for (side = 0; side < 2; side = side + 1) begin
+        centre = (side == 0 ? low_value : code_value) * LSB;
+        for (index = 0; index < levels; index = index + 1) begin
+          level = centre + (index - (levels - 1) / 2) * step;
+          window(level, decided);
+          window(level, decided);
+          trips = 0;
+          trips_low = 0;
+          for (count = 0; count < windows; count = count + 1) begin
+            window(level, decided);
+            trips = trips + trip;
+            trips_low = trips_low + trip_low;
+          end
+          $display("window %.4f,%.4f,%.4f", level * 1e6, 1.0 * trips / windows, 1.0 * trips_low / windows);
+        end
       end
     end
     $finish;

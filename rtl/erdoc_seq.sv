@@ -6,11 +6,14 @@ module erdoc_seq (
   input  logic [2:0] count,
   input  logic       dec,
   input  logic [7:0] threshold_high,
+  input  logic [7:0] threshold_low,
+  input  logic       window,
   output logic       chop,
   output logic       demod,
   output logic       int_reset,
   output logic       strobe,
   output logic       trip,
+  output logic       trip_low,
   output logic       decision,
   output logic [7:0] dac_code
 );
@@ -38,18 +41,33 @@ module erdoc_seq (
   logic [3:0] tick;
   logic [3:0] tick_next;
   logic       reset_hold;
-  logic [2:0] agree;
-  logic [2:0] agree_next;
   logic [2:0] needed;
+
+  // the window that has just ended, its mode and threshold
+  logic       ended_window;
+  logic       ended_low;
 
   assign tick_next = tick + 4'd1;
   assign needed = (count == 3'd0) ? 3'd1 : count;
 
+  // debounce of each threshold's own decisions
+  logic       last_high;
+  logic       last_low;
+  logic [2:0] agree_high;
+  logic [2:0] agree_low;
+  logic [2:0] agree_high_next;
+  logic [2:0] agree_low_next;
+
   always_comb begin
-    if (agree != 3'd0 && dec == decision)
-      agree_next = (agree == 3'd7) ? agree : agree + 3'd1;
+    if (agree_high != 3'd0 && dec == last_high)
+      agree_high_next = (agree_high == 3'd7) ? agree_high : agree_high + 3'd1;
     else
-      agree_next = 3'd1;
+      agree_high_next = 3'd1;
+
+    if (agree_low != 3'd0 && dec == last_low)
+      agree_low_next = (agree_low == 3'd7) ? agree_low : agree_low + 3'd1;
+    else
+      agree_low_next = 3'd1;
   end
 
   // the counter starts at the tick before the window opens, so the first
@@ -60,8 +78,12 @@ module erdoc_seq (
       strobe     <= 1'b0;
       reset_hold <= 1'b1;
       decision   <= 1'b0;
-      agree      <= 3'd0;
+      last_high  <= 1'b0;
+      last_low   <= 1'b0;
+      agree_high <= 3'd0;
+      agree_low  <= 3'd0;
       trip       <= 1'b0;
+      trip_low   <= 1'b0;
     end else begin
       tick   <= tick_next;
       strobe <= (tick_next == TICK_STROBE);
@@ -71,11 +93,24 @@ module erdoc_seq (
       else if (tick_next == TICK_OPEN)
         reset_hold <= 1'b0;
 
+      // a low window decides 0 below its threshold, where trip_low is 1
       if (tick_next == TICK_DECIDE) begin
         decision <= dec;
-        agree    <= agree_next;
-        if (agree_next >= needed && dec != trip)
-          trip <= dec;
+        if (ended_low) begin
+          last_low  <= dec;
+          agree_low <= agree_low_next;
+          if (agree_low_next >= needed && dec == trip_low)
+            trip_low <= !dec;
+        end else begin
+          last_high  <= dec;
+          agree_high <= agree_high_next;
+          if (agree_high_next >= needed && dec != trip)
+            trip <= dec;
+          if (!ended_window) begin
+            agree_low <= 3'd0;
+            trip_low  <= 1'b0;
+          end
+        end
       end
     end
   end
@@ -112,13 +147,34 @@ module erdoc_seq (
       demod <= 1'b0;
   end
 
-  // threshold code, loaded at each falling edge in reset and at tick 0.5, where
-  // int_reset rises. It has no asynchronous reset, since it must take the input's
-  // code. reset_n stays low over at least one falling edge after rst_n rises, so
-  // the first window has its code even if the clock stood still in reset.
+  // mode and codes, loaded at each falling edge in reset and at tick 0.5, where
+  // int_reset rises. They have no asynchronous reset, since they must take the
+  // inputs. reset_n stays low over at least one falling edge after rst_n rises,
+  // so the first window has them even if the clock stood still in reset.
+  logic window_mode;
+  logic low_next;
+  logic low_now;
+
+  // in window mode the thresholds alternate, from the high one
+  assign low_next = reset_n && window && window_mode && !low_now;
+
   always_ff @(negedge clk) begin
-    if (!reset_n || tick == TICK_STROBE)
-      dac_code <= threshold_high;
+    if (!reset_n || tick == TICK_STROBE) begin
+      window_mode <= window;
+      dac_code    <= low_next ? threshold_low : threshold_high;
+    end
+  end
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      low_now      <= 1'b0;
+      ended_window <= 1'b0;
+      ended_low    <= 1'b0;
+    end else if (tick == TICK_STROBE) begin
+      low_now      <= low_next;
+      ended_window <= window_mode;
+      ended_low    <= low_now;
+    end
   end
 
   // reset_start (0.5 to 1.5) and reset_hold (1.0 to 2.0) overlap, so the

@@ -14,6 +14,7 @@ LSB = 10e-6       # threshold code step at the input
 END_CODES = (-128, 127)
 CAPACITANCE = 6e-12
 WINDOW = 14 * 312.5e-9
+WINDOW_SETTLE = 12.5e-6  # window mode: a step's latency limit, after which both outputs are judged
 
 
 class MeasureError(Exception):
@@ -224,6 +225,65 @@ def step(text):
     return {"latency_us": max(latencies) * 1e6, "fastest_us": min(latencies) * 1e6, "steps": len(latencies)}
 
 
+def window(text):
+    """Window mode: wrong TRIP and TRIP_LOW reads, and the worst step latency of either output.
+
+    A read is wrong where it disagrees with the input once the last step is WINDOW_SETTLE old, or with a
+    step of its own output on the wrong side of that output's edge.
+    """
+    found = records(text, "thresholds")
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} threshold records, not one")
+    high, low = need(found[0], "high", "low")
+    steps, windows = records(text, "step"), records(text, "window")
+    if not steps or not windows:
+        raise MeasureError("the log holds no step or no window")
+    times = [need(window, "time")[0] for window in windows]
+    if times != sorted(times):
+        raise MeasureError("window records are out of order")
+
+    outputs = {"trip": lambda level: level > high, "trip_low": lambda level: level < low}
+    arrivals = sorted(need(entry, "time")[0] for entry in steps)
+    latencies = {name: [] for name in outputs}
+    wrong = set()
+    for number, entry in enumerate(steps):
+        arrived, expected, edge = need(entry, "time", "expect", "edge")
+        name = entry.get("output")
+        if name not in outputs:
+            raise MeasureError(f"step {number + 1} names output {name!r}")
+        if expected not in (0.0, 1.0):
+            raise MeasureError(f"step {number + 1} expects {expected:g}")
+        if edge <= arrived:
+            raise MeasureError(f"step {number + 1}: {name} moved at {edge:.4g} s, before the step at {arrived:.4g} s")
+        following = min([time for time in arrivals if time > arrived], default=math.inf)
+        for index, window in enumerate(windows):
+            moment, level = need(window, "time", name)
+            if (arrived < moment < edge and level == expected) or (edge < moment < following and level != expected):
+                wrong.add((index, name))
+        latencies[name].append(edge - arrived)
+    if not all(latencies.values()):
+        raise MeasureError(f"steps of {', '.join(name for name, found in latencies.items() if found)} alone")
+
+    judged = 0
+    for index, window in enumerate(windows):
+        moment, level = need(window, "time", "input")
+        if any(0 <= moment - time < WINDOW_SETTLE for time in arrivals):
+            continue
+        if min(abs(level - high), abs(level - low)) < 50e-6:
+            raise MeasureError(f"the input {level * 1e6:.1f} uV at {moment:.4g} s lies within 50 uV of a threshold")
+        for name, rule in outputs.items():
+            if need(window, name)[0] != float(rule(level)):
+                wrong.add((index, name))
+        judged += 1
+    if judged == 0:
+        raise MeasureError("no window record lies a settling time after the last step")
+    errors = len(wrong)
+    every = [latency for found in latencies.values() for latency in found]
+    return {"errors": errors, "judged": judged, "latency_us": max(every) * 1e6,
+            "latency_trip_us": max(latencies["trip"]) * 1e6, "latency_trip_low_us": max(latencies["trip_low"]) * 1e6,
+            "fastest_us": min(every) * 1e6, "steps": len(every)}
+
+
 # cmfb
 
 def phase_margin(rows):
@@ -268,7 +328,7 @@ def cmfb(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["offset", "supply", "threshold", "trip", "decide", "step", "cmfb"])
+    parser.add_argument("bench", choices=["offset", "supply", "threshold", "trip", "decide", "step", "window", "cmfb"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.folder:
@@ -280,7 +340,7 @@ def main(argv=None):
             log = Path(args.folder) / "run.log"
             if not log.is_file():
                 raise MeasureError(f"{log} is missing")
-            figures = {"offset": offset, "supply": supply, "threshold": threshold, "trip": trip, "decide": decide, "step": step}[args.bench](log.read_text(errors="replace"))
+            figures = {"offset": offset, "supply": supply, "threshold": threshold, "trip": trip, "decide": decide, "step": step, "window": window}[args.bench](log.read_text(errors="replace"))
     except (MeasureError, ValueError) as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

@@ -230,6 +230,81 @@ def test_step_edge_before_arrival_fails():
         meas.step(step_log([(10e-6, 2e-4, 9e-6)], [(5e-6, 0), (20e-6, 1)]))
 
 
+# window
+
+WINDOW_STEPS = [(20e-6, "trip", 1, 4e-4), (45e-6, "trip", 0, 0.0), (70e-6, "trip_low", 1, -4e-4),
+                (95e-6, "trip_low", 0, 0.0)]
+
+
+def window_log(latency, steps=WINDOW_STEPS, flip=None, thresholds="rec thresholds high 200e-6 low -200e-6\n",
+               windows=24):
+    """Records of a window-mode run: outputs that follow each step after latency(step number) seconds."""
+    edges = [(time + latency(number), output, expect) for number, (time, output, expect, _) in enumerate(steps)]
+    lines = [thresholds]
+    for k in range(1, windows + 1):
+        moment = k * 5e-6 + 0.47e-6
+        level = ([0.0] + [entry[3] for entry in steps if entry[0] < moment])[-1]
+        values = {"trip": 0, "trip_low": 0}
+        for edge, output, expect in edges:
+            if edge < moment:
+                values[output] = expect
+        if flip and flip[0] == k:
+            values[flip[1]] = 1 - values[flip[1]]
+        lines.append(f"rec window {k} time {moment} input {level} trip {values['trip']} trip_low {values['trip_low']}\n")
+    for (time, output, expect, _), (edge, _, _) in zip(steps, edges):
+        lines.append(f"rec step time {time} output {output} expect {expect} edge {edge}\n")
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_window_takes_the_worst_latency_of_either_output_in_both_orders(slow):
+    figures = meas.window(window_log(lambda number: 12.27e-6 if number == slow else 9.06e-6))
+    assert figures["errors"] == 0
+    assert figures["latency_us"] == pytest.approx(12.27, rel=1e-6)
+    assert figures["fastest_us"] == pytest.approx(9.06, rel=1e-6)
+    slow_output = WINDOW_STEPS[slow][1]
+    fast_output = "trip_low" if slow_output == "trip" else "trip"
+    assert figures[f"latency_{slow_output}_us"] == pytest.approx(12.27, rel=1e-6)
+    assert figures[f"latency_{fast_output}_us"] == pytest.approx(9.06, rel=1e-6)
+    assert figures["steps"] == 4
+
+
+def test_window_one_period_late_shows_in_latency_and_errors():
+    figures = meas.window(window_log(lambda number: 17.27e-6))
+    assert figures["latency_us"] == pytest.approx(17.27, rel=1e-6)
+    assert figures["errors"] > 0
+
+
+@pytest.mark.parametrize("output", ["trip", "trip_low"])
+def test_window_counts_a_wrong_output_at_a_settled_window(output):
+    assert meas.window(window_log(lambda number: 9e-6, flip=(8, output)))["errors"] == 1
+
+
+def test_window_outputs_swapped_are_wrong():
+    swapped = [(time, "trip" if output == "trip_low" else "trip_low", expect, level)
+               for time, output, expect, level in WINDOW_STEPS]
+    assert meas.window(window_log(lambda number: 9e-6, steps=swapped))["errors"] > 4
+
+
+def test_window_edge_before_arrival_fails():
+    with pytest.raises(meas.MeasureError):
+        meas.window(window_log(lambda number: -1e-6 if number == 1 else 9e-6))
+
+
+def test_window_missing_or_garbled_records_fail():
+    good = window_log(lambda number: 9e-6)
+    with pytest.raises(meas.MeasureError):
+        meas.window(window_log(lambda number: 9e-6, thresholds=""))
+    with pytest.raises(meas.MeasureError):
+        meas.window(good.replace("output trip_low", "output trip_lo"))
+    with pytest.raises(meas.MeasureError):
+        meas.window("".join(line for line in good.splitlines(True) if "output trip_low" not in line))
+    with pytest.raises(meas.MeasureError):
+        meas.window(good.replace("rec window 3 time", "rec window 3 tim"))
+    with pytest.raises(meas.MeasureError):
+        meas.window(good.replace("high 200e-6", "high 20e-6"))
+
+
 # cmfb
 
 def loop(frequencies, dc, poles):

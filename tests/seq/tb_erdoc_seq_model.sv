@@ -27,6 +27,9 @@ module tb_erdoc_seq_model;
   logic       int_reset;
   logic       strobe;
   logic       trip;
+  logic       trip_low;
+  logic       window_mode = 1'b0;
+  logic [7:0] threshold_low = 8'd0;
   logic       decision;
   logic [7:0] threshold_high = 8'd0;
   logic [7:0] dac_code;
@@ -34,8 +37,8 @@ module tb_erdoc_seq_model;
 
   // icarus 13 reports a concatenation as unknown inside $isunknown, so the
   // outputs are gathered into a vector first
-  logic [5:0] outputs;
-  assign outputs = {chop, demod, int_reset, strobe, trip, decision};
+  logic [6:0] outputs;
+  assign outputs = {chop, demod, int_reset, strobe, trip, trip_low, decision};
 
   erdoc_seq sequencer (
     .clk       (clk),
@@ -43,11 +46,14 @@ module tb_erdoc_seq_model;
     .count     (count),
     .dec       (dec),
     .threshold_high (threshold_high),
+    .threshold_low (threshold_low),
+    .window    (window_mode),
     .chop      (chop),
     .demod     (demod),
     .int_reset (int_reset),
     .strobe    (strobe),
     .trip      (trip),
+    .trip_low  (trip_low),
     .decision  (decision),
     .dac_code  (dac_code)
   );
@@ -90,34 +96,65 @@ module tb_erdoc_seq_model;
   event   decided;
 
   logic   trip_expected = 1'b0;
+  logic   trip_low_expected = 1'b0;
   logic   decision_expected = 1'b0;
   logic   history [0:7];
+  logic   low_history [0:7];
   integer decisions = 0;
+  integer low_decisions = 0;
+
+  // mode and threshold of the window loaded at the last tick 0.5, and of the
+  // window open since tick 2, which is decided at the next tick 1
+  logic   mode_expected = 1'b0;
+  logic   low_expected = 1'b0;
+  logic   window_single = 1'b1;
+  logic   window_low = 1'b0;
 
   always @(negedge rst_n) begin
     reset_time = $realtime;
     active = 1'b0;
     released_edges = 0;
     trip_expected = 1'b0;
+    trip_low_expected = 1'b0;
     decision_expected = 1'b0;
     decisions = 0;
+    low_decisions = 0;
   end
 
-  // trip follows a decision once the latest needed decisions all agree with it
+  // trip follows a decision once the latest needed decisions all agree with
+  // it, trip_low the inverse of a low window's decision. Each threshold counts
+  // its own windows, and a single-mode window clears trip_low and its run.
   task automatic register_decision(input logic value);
     integer needed;
     integer run;
-    for (int i = 7; i > 0; i--)
-      history[i] = history[i - 1];
-    history[0] = value;
-    decisions = decisions + 1;
-
     needed = (count == 3'd0) ? 1 : count;
-    run = 0;
-    while (run < decisions && run < 8 && history[run] === value)
-      run = run + 1;
-    if (run >= needed)
-      trip_expected = value;
+
+    if (window_low) begin
+      for (int i = 7; i > 0; i--)
+        low_history[i] = low_history[i - 1];
+      low_history[0] = value;
+      low_decisions = low_decisions + 1;
+      run = 0;
+      while (run < low_decisions && run < 8 && low_history[run] === value)
+        run = run + 1;
+      if (run >= needed)
+        trip_low_expected = !value;
+    end else begin
+      for (int i = 7; i > 0; i--)
+        history[i] = history[i - 1];
+      history[0] = value;
+      decisions = decisions + 1;
+      run = 0;
+      while (run < decisions && run < 8 && history[run] === value)
+        run = run + 1;
+      if (run >= needed)
+        trip_expected = value;
+      if (window_single) begin
+        low_decisions = 0;
+        trip_low_expected = 1'b0;
+      end
+    end
+
     decision_expected = value;
     decide_time = $realtime;
     pending = 1'b1;
@@ -141,19 +178,30 @@ module tb_erdoc_seq_model;
       end
       if (active && half == DECIDE_HALF)
         register_decision(dec);
-      if (active && half == OPEN_HALF)
+      if (active && half == OPEN_HALF) begin
         window_code = code_expected;
+        window_low = low_expected;
+        window_single = !mode_expected;
+      end
     end
   end
 
-  // the code loads at each falling edge in reset, which lasts to the second
-  // rising edge after release, and at tick 0.5
+  // the code and mode load at each falling edge in reset, which lasts to the
+  // second rising edge after release, and at tick 0.5. Window mode alternates
+  // from a high window after reset or single mode.
   always @(negedge clk) begin
     edge_time = $realtime;
     if (active)
       half = (half + 1) % HALVES;
-    if (rst_n !== 1'b1 || released_edges < 2 || (active && half == 1))
+    if (rst_n !== 1'b1 || released_edges < 2) begin
       code_expected = threshold_high;
+      mode_expected = window_mode;
+      low_expected = 1'b0;
+    end else if (active && half == 1) begin
+      low_expected = window_mode && mode_expected && !low_expected;
+      mode_expected = window_mode;
+      code_expected = low_expected ? threshold_low : threshold_high;
+    end
     clock_run = 1'b1;
   end
 
@@ -196,6 +244,9 @@ module tb_erdoc_seq_model;
       check(trip === trip_expected,
             $sformatf("trip %b, expected %b after %0d decisions at count %0d",
                       trip, trip_expected, decisions, count));
+      check(trip_low === trip_low_expected,
+            $sformatf("trip_low %b, expected %b after %0d low decisions at count %0d",
+                      trip_low, trip_low_expected, low_decisions, count));
     end
     if (pending) begin
       pending = 1'b0;
@@ -210,12 +261,14 @@ module tb_erdoc_seq_model;
             "timing output moved between clock edges");
 
   real trip_change = -1.0;
-  always @(trip or decision) begin
+  real trip_low_change = -1.0;
+  always @(trip or trip_low or decision) begin
     if (reset_seen)
       check($realtime == decide_time || $realtime == reset_time,
-            "trip or decision moved away from tick 1");
+            "trip, trip_low or decision moved away from tick 1");
   end
   always @(trip) trip_change = $realtime;
+  always @(trip_low) trip_low_change = $realtime;
 
   // every window lasts 14 ticks, the first after a reset too
   real window_open = -1.0;
@@ -230,8 +283,8 @@ module tb_erdoc_seq_model;
 
   task automatic check_reset_state(input string where);
     check(chop === 1'b0 && demod === 1'b0 && int_reset === 1'b1 && strobe === 1'b0 &&
-          trip === 1'b0 && decision === 1'b0,
-          $sformatf("%s: outputs %b, expected the reset state 001000", where, outputs));
+          trip === 1'b0 && trip_low === 1'b0 && decision === 1'b0,
+          $sformatf("%s: outputs %b, expected the reset state 0010000", where, outputs));
   endtask
 
   // reset with a new count, released between clock edges
@@ -422,9 +475,244 @@ module tb_erdoc_seq_model;
     end
   endtask
 
+  // index of the n-th window of threshold_low (low) or threshold_high from
+  // the next one, in window mode and just after a decision or a release
+  function automatic integer nth(input integer n, input logic low);
+    return (low === low_expected) ? 2 * n - 2 : 2 * n - 1;
+  endfunction
+
+  // windows in window mode, at high_level in windows of threshold_high and
+  // at low_level in those of threshold_low. trip and trip_low must change at
+  // windows trip_at and low_at alone (-1 never).
+  task automatic hold_split(input real high_level, input real low_level, input integer windows,
+                            input integer trip_at, input integer low_at);
+    logic previous;
+    logic previous_low;
+    for (int i = 0; i < windows; i++) begin
+      previous = trip;
+      previous_low = trip_low;
+      window(low_expected ? low_level : high_level);
+      check((trip !== previous) === (i == trip_at),
+            $sformatf("count %0d at %0.0f/%0.0f uV: trip %b after window %0d of %0d, change expected at %0d",
+                      count, high_level * 1e6, low_level * 1e6, trip, i + 1, windows, trip_at + 1));
+      check((trip_low !== previous_low) === (i == low_at),
+            $sformatf("count %0d at %0.0f/%0.0f uV: trip_low %b after window %0d of %0d, change expected at %0d",
+                      count, high_level * 1e6, low_level * 1e6, trip_low, i + 1, windows, low_at + 1));
+    end
+  endtask
+
+  // hold until both outputs follow the levels, each moving at the needed-th
+  // window of its own threshold
+  task automatic settle(input real high_level, input real low_level);
+    integer needed;
+    integer trip_at;
+    integer low_at;
+    needed = (count == 3'd0) ? 1 : count;
+    trip_at = ((high_level > threshold(threshold_high)) !== trip) ? nth(needed, 1'b0) : -1;
+    low_at = ((low_level < threshold(threshold_low)) !== trip_low) ? nth(needed, 1'b1) : -1;
+    hold_split(high_level, low_level, 2 * needed + 1, trip_at, low_at);
+  endtask
+
+  // a run one window short of count for each threshold, broken by two
+  // windows back at the level that set the outputs
+  task automatic short_run(input real level, input real back);
+    integer needed;
+    needed = (count == 3'd0) ? 1 : count;
+    if (needed > 1) begin
+      hold_split(level, level, 2 * needed - 2, -1, -1);
+      hold_split(back, back, 2, -1, -1);
+    end
+  endtask
+
+  task automatic window_debounce(input logic [2:0] setting, input logic [7:0] high_code,
+                                 input logic [7:0] low_code, input real above, input real middle,
+                                 input real below);
+    threshold_high = high_code;
+    threshold_low = low_code;
+    window_mode = 1'b1;
+    restart(setting);
+
+    // one output at a time
+    settle(middle, middle);
+    settle(above, above);
+    short_run(middle, above);
+    settle(middle, middle);
+    settle(below, below);
+    short_run(middle, below);
+
+    // both outputs together
+    settle(above, above);
+    short_run(below, above);
+    settle(below, below);
+    short_run(above, below);
+    settle(middle, middle);
+
+    // each threshold at its own far side, so the two runs see opposite decisions
+    settle(above, below);
+    settle(below, above);
+    settle(above, below);
+    settle(middle, middle);
+  endtask
+
+  // step at count 1, in a window of threshold_low (step_low) or
+  // threshold_high, from settled outputs. The output of the threshold that
+  // the step crosses must move within the next whole window of its own.
+  real  worst_window_latency = 0.0;
+  real  worst_window_at = 0.0;
+  logic worst_window_own = 1'b0;
+
+  task automatic step_window(input real from, input real to, input real at, input logic step_low);
+    real    step_time;
+    real    change;
+    real    other_change;
+    real    latency;
+    real    deadline;
+    logic   low_moves;
+    logic   own;
+    string  name;
+
+    window(from);
+    window(from);
+    if (low_expected !== step_low)
+      window(from);
+    check(trip === (from > threshold(threshold_high)) && trip_low === (from < threshold(threshold_low)),
+          $sformatf("trip and trip_low settled at %0.0f uV before the step", from * 1e6));
+    low_moves = ((to < threshold(threshold_low)) !== trip_low);
+    own = (low_moves === step_low);
+    name = $sformatf("step from %0.0f to %0.0f uV at tick %0.2f of a %0s window", from * 1e6, to * 1e6,
+                     at, step_low ? "low" : "high");
+
+    #((at - 1.0) * TICK - 1.0);
+    vin = to;
+    step_time = $realtime;
+    @(decided);
+    repeat (3)
+      window(to);
+    check(trip === (to > threshold(threshold_high)) && trip_low === (to < threshold(threshold_low)),
+          $sformatf("%s: trip %b and trip_low %b after four windows", name, trip, trip_low));
+
+    change = low_moves ? trip_low_change : trip_change;
+    other_change = low_moves ? trip_change : trip_low_change;
+    latency = change - step_time;
+    deadline = ((own ? STEP_DEADLINE + 16.0 : STEP_DEADLINE) - at) * TICK;
+    check(change > step_time && latency <= deadline + 0.001,
+          $sformatf("%s: latency %0.3f us over %0.3f us", name, latency * 1e-3, deadline * 1e-3));
+    check(other_change < step_time, $sformatf("%s: the other output moved", name));
+    if (latency > worst_window_latency) begin
+      worst_window_latency = latency;
+      worst_window_at = at;
+      worst_window_own = own;
+    end
+  endtask
+
+  // window set or cleared at a tick of the period at count 1, called just
+  // after a decision. threshold_high is below zero and threshold_low above
+  // it, so at zero input trip stays high and trip_low is high in window mode
+  // alone. A decision that reached the other threshold's run would move one
+  // of them. phase_low selects the window that opens next, when clearing.
+  task automatic mode_step(input real at, input logic value, input logic phase_low);
+    integer old_windows;
+    window(0.0);
+    window(0.0);
+    if (window_mode && low_expected !== phase_low)
+      window(0.0);
+    check(trip === 1'b1 && trip_low === window_mode,
+          $sformatf("trip and trip_low settled in mode %b", window_mode));
+
+    old_windows = (at > 0.5 && at < 1.0) ? 2 : 1;
+    #(((at >= 1.0) ? at - 1.0 : at + 15.0) * TICK - 1.0);
+    window_mode = value;
+
+    // the second window in window mode is the first low one
+    hold_split(0.0, 0.0, old_windows + 3, -1, value ? old_windows + 1 : old_windows);
+  endtask
+
+  // trip's run goes on across a change of mode, and a single-mode window
+  // clears the low run. Window 0 is the first after release.
+  task automatic mode_runs();
+    threshold_high = 8'd20;
+    threshold_low = -8'sd20;
+
+    // windows 0 and 2 high, 3 single
+    window_mode = 1'b1;
+    restart(3'd3);
+    window(LARGE);
+    window(LARGE);
+    #(8.25 * TICK);
+    window_mode = 1'b0;
+    hold_split(LARGE, LARGE, 3, 1, -1);
+
+    // window 1 low, 3 single, 4 high again, 5 and 7 low
+    window_mode = 1'b1;
+    restart(3'd2);
+    window(-LARGE);
+    window(-LARGE);
+    #(8.25 * TICK);
+    window_mode = 1'b0;
+    window(-LARGE);
+    #(8.25 * TICK);
+    window_mode = 1'b1;
+    hold_split(-LARGE, -LARGE, 6, -1, 4);
+  endtask
+
+  // reset asserted at a tick of this period in window mode at count 1, held,
+  // released, then a high and a low window. phase_low selects the window
+  // that opens next.
+  task automatic reset_inside_window(input real at, input real level, input logic phase_low);
+    logic high_side;
+    logic low_side;
+    high_side = (level > threshold(threshold_high));
+    low_side = (level < threshold(threshold_low));
+    window(level);
+    window(level);
+    if (low_expected !== phase_low)
+      window(level);
+    check(trip === high_side && trip_low === low_side,
+          $sformatf("trip and trip_low settled at %0.0f uV before the reset", level * 1e6));
+
+    #(((at > 1.0) ? at - 1.0 : at + 15.0) * TICK - 1.0);
+    rst_n = 1'b0;
+    #1;
+    check_reset_state($sformatf("window mode, reset asserted at tick %0.2f", at));
+    #(2.3 * TICK);
+    check_reset_state($sformatf("window mode, reset held from tick %0.2f", at));
+    @(posedge clk);
+    #70;
+    rst_n = 1'b1;
+    hold_split(level, level, 2, high_side ? 0 : -1, low_side ? 1 : -1);
+  endtask
+
+  // window noise with both thresholds at zero, fixed seed
+  task automatic noisy_window(input logic [2:0] setting, input integer windows);
+    integer highs;
+    integer changes;
+    integer low_changes;
+    logic   previous;
+    logic   previous_low;
+    threshold_high = 8'd0;
+    threshold_low = 8'd0;
+    window_mode = 1'b1;
+    restart(setting);
+    model.noisy = 1'b1;
+    highs = 0;
+    changes = 0;
+    low_changes = 0;
+    for (int i = 0; i < windows; i++) begin
+      previous = trip;
+      previous_low = trip_low;
+      window(0.0);
+      highs = highs + decision_expected;
+      changes = changes + (trip !== previous);
+      low_changes = low_changes + (trip_low !== previous_low);
+    end
+    $display("window mode noise at 0 uV, count %0d: %0d of %0d decisions high, %0d trip and %0d trip_low changes",
+             setting, highs, windows, changes, low_changes);
+    model.noisy = 1'b0;
+  endtask
+
   // watchdog
   initial begin
-    #20_000_000;
+    #40_000_000;
     $display("FAIL at %0.3f ns: bench did not finish", $realtime);
     $fatal(1);
   end
@@ -522,6 +810,85 @@ module tb_erdoc_seq_model;
     threshold_high = 8'd0;
     restart(3'd1);
 
+    // window mode, each count
+    for (int setting = 0; setting < 8; setting++) begin
+      window_debounce(setting, 8'd20, -8'sd20, 400e-6, 0.0, -400e-6);
+      window_debounce(setting, 8'd20, -8'sd20, LARGE, 0.0, -LARGE);
+    end
+
+    // other threshold pairs, one with threshold_low above threshold_high
+    window_debounce(3'd2, 8'd50, 8'd10, 800e-6, 300e-6, -200e-6);
+    window_debounce(3'd3, -8'sd10, -8'sd60, 200e-6, -350e-6, -LARGE);
+    window_debounce(3'd2, 8'd100, -8'sd100, 1.2e-3, 0.0, -1.2e-3);
+    window_debounce(3'd1, -8'sd20, 8'd20, 400e-6, 0.0, -400e-6);
+    window_debounce(3'd4, -8'sd20, 8'd20, LARGE, 0.0, -LARGE);
+
+    // steps in windows of either threshold at count 1, 200 uV either side of it
+    threshold_high = 8'd20;
+    threshold_low = -8'sd20;
+    window_mode = 1'b1;
+    restart(3'd1);
+    for (int i = 0; i < 6; i++)
+      for (int low = 0; low < 2; low++) begin
+        step_window(0.0, 400e-6, ticks[i], low);
+        step_window(400e-6, 0.0, ticks[i], low);
+        step_window(0.0, -400e-6, ticks[i], low);
+        step_window(-400e-6, 0.0, ticks[i], low);
+      end
+    check(worst_window_latency > worst_latency && worst_window_latency <= 12.5e3,
+          $sformatf("worst window-mode step latency %0.3f us, bound 12.500 us, single mode %0.3f us",
+                    worst_window_latency * 1e-3, worst_latency * 1e-3));
+    $display("window-mode step latency at count 1: worst %0.3f us (step at tick %0.2f in a window of %0s threshold), bound 12.500 us, single mode %0.3f us",
+             worst_window_latency * 1e-3, worst_window_at, worst_window_own ? "its own" : "the other",
+             worst_latency * 1e-3);
+
+    // window mode set and cleared at points of the period
+    threshold_high = -8'sd20;
+    threshold_low = 8'd20;
+    window_mode = 1'b1;
+    restart(3'd1);
+    for (int i = 0; i < 6; i++) begin
+      mode_step(changes[i], 1'b0, 1'b0);
+      mode_step(changes[i], 1'b1, 1'b0);
+      mode_step(changes[i], 1'b0, 1'b1);
+      mode_step(changes[i], 1'b1, 1'b0);
+    end
+    mode_runs();
+
+    // resets inside the period in window mode. Each falls between clock edges,
+    // because dac_code has no asynchronous reset and a reset on a falling edge
+    // races its load there.
+    threshold_high = 8'd20;
+    threshold_low = -8'sd20;
+    window_mode = 1'b1;
+    restart(3'd1);
+    reset_inside_window(0.25, -400e-6, 1'b0);
+    reset_inside_window(0.75, LARGE, 1'b1);
+    reset_inside_window(1.40, -LARGE, 1'b1);
+    reset_inside_window(3.10, 0.0, 1'b0);
+    reset_inside_window(7.30, -400e-6, 1'b0);
+    reset_inside_window(7.30, -400e-6, 1'b1);
+    reset_inside_window(12.75, 400e-6, 1'b1);
+    reset_inside_window(15.90, -LARGE, 1'b0);
+
+    // a reset clears a partial low run
+    restart(3'd3);
+    settle(-400e-6, -400e-6);
+    settle(0.0, 0.0);
+    hold_split(-400e-6, -400e-6, 4, -1, -1);
+    #(8.25 * TICK);
+    rst_n = 1'b0;
+    #1;
+    check_reset_state("window mode, reset with a partial low run");
+    @(posedge clk);
+    #70;
+    rst_n = 1'b1;
+    settle(-400e-6, -400e-6);
+
+    window_mode = 1'b0;
+    threshold_high = 8'd0;
+    threshold_low = 8'd0;
+
     // window noise on, fixed seed
     noisy(3'd2, 48);
     noisy(3'd3, 48);
@@ -532,6 +899,20 @@ module tb_erdoc_seq_model;
     rst_n = 1'b0;
     #1;
     check_reset_state("reset asserted with trip high");
+    repeat (2) @(negedge clk);
+    #2;
+
+    // window mode noise, then reset with trip_low high
+    noisy_window(3'd2, 96);
+    noisy_window(3'd3, 96);
+    threshold_high = 8'd20;
+    threshold_low = -8'sd20;
+    settle(-LARGE, -LARGE);
+    check(trip_low === 1'b1, "trip_low high before reset");
+    #(5.0 * TICK);
+    rst_n = 1'b0;
+    #1;
+    check_reset_state("reset asserted with trip_low high");
     repeat (2) @(negedge clk);
     #2;
 

@@ -1,6 +1,6 @@
 # ERDOC
 
-ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (sg13_lv devices). It is the trip detector of a thermopile or bridge readout: it decides every 5 us whether the differential input is above a threshold set by an 8-bit code in 10 uV steps (zero at code 0), with a residual offset of 100 uV or less without trim and an input noise of 30 nV/rtHz or less, from 1.14 V to 1.26 V and -40 C to 85 C. The input chopper and the output demodulator move the offset and 1/f noise of the preamplifier and the transconductor to 200 kHz, where they cancel over each integration window. Only the latch sits outside the chopper, and its offset is divided by the gain to the end of the window.
+ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (sg13_lv devices). It is the trip detector of a thermopile or bridge readout: it decides every 5 us whether the differential input is above a threshold set by an 8-bit code in 10 uV steps (zero at code 0), with a residual offset of 100 uV or less without trim and an input noise of 30 nV/rtHz or less, from 1.14 V to 1.26 V and -40 C to 85 C. In window mode it compares the input with a high and a low threshold on alternate periods, and reports an input above the high one on TRIP and one below the low one on TRIP_LOW. The input chopper and the output demodulator move the offset and 1/f noise of the preamplifier and the transconductor to 200 kHz, where they cancel over each integration window. Only the latch sits outside the chopper, and its offset is divided by the gain to the end of the window.
 
 ```
                chop_a/chop_b               demod                  int_reset       strobe
@@ -11,9 +11,10 @@ ERDOC is a chopper-stabilized threshold comparator for the IHP SG13G2 process (s
             |<------------ erdoc_core ------------------->|
                                x8.8      gm2 + CMFB               2 x 6 pF         StrongARM + SR
  IBIAS ---> [bias] ---> VBP, VCN, VCM          IBIAS ---> [dac]
- CLK, RST_N, COUNT[2:0], THRESHOLD_HIGH[7:0] ---> [erdoc_seq] ---> chop ---> [phases] ---> chop_a, chop_b
-                                 |        ---> demod, int_reset, strobe, dac_code[7:0] (standard-cell buffers)
-                                 +--> TRIP, DECISION
+ CLK, RST_N, COUNT[2:0], WINDOW,
+ THRESHOLD_HIGH[7:0], THRESHOLD_LOW[7:0] ---> [erdoc_seq] ---> chop ---> [phases] ---> chop_a, chop_b
+                                                  |      ---> demod, int_reset, strobe, dac_code[7:0] (standard-cell buffers)
+                                                  +--> TRIP, TRIP_LOW, DECISION
 ```
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing, every row of the specification with its minimum, typical and maximum over the corners and mismatch samples, the block parameters of the model and the main curves.
@@ -55,7 +56,7 @@ The figures are from `.ci/run` of commit 1bb4061 in a clean clone with an empty 
 
 The noise row reads 14.81 nV/rtHz at ff_hot with the threshold pair in place (14.55 before it, run of e1734d2), so the stretch row is met at every corner. It was 17.64 before the preamplifier pair, the preamplifier current, the transconductor current and the chopper switches were resized (`doc/notes.rst`, Stretch noise row). The preamplifier pair's channel and induced gate noise is the larger part, and only the pair's current lowers it, which the 50 uA supply budget does not allow. The threshold pair and the DAC add 8.5 uA to the supply current (57.65 uA against 49.1 uA at tt), inside the 12 uA that they may add.
 
-The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.13 uA from DVDD at tt (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 4.6 uW at 3.2 MHz, about 3.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner, with switching activity set by hand in `flow/report.tcl`. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
+The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.13 uA from DVDD at tt (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 9.4 uW at 3.2 MHz in window mode, about 7.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner (`flow/run.sh` on the window-mode sequencer), with switching activity set by hand in `flow/report.tcl`. It drew 4.6 uW before the window mode, with dac_code held. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
 
 Each trip point comes from a search of seven windows: one at the centre (code x 10 uV), a probe 32 uV away, and five bisection steps in 16 uV on each side of the zero crossing that the first two predict, so it is known to 1 uV and printed as the middle of its last 1 uV step; a supply shift reads near 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the windows. The figures below were read from each sample's post.log of the clean-clone CI run of 1bb4061. The offset before the latch against Vc is a least-squares slope over each corner's samples; it read -1.6, -2.3 and -1.3 uV/mV in the run of e1734d2, before the threshold pair, and at a 3-sigma Vc of about 0.7 mV it still leaves under 3 uV.
 
@@ -99,7 +100,7 @@ The threshold enters the model as a shift of the input, V(INP) - V(INN) - vth(co
 
 `make transfer` uses the model for a record too long for the transistors: its transfer curve over 1,000 noisy windows at each of 41 input levels, recorded in the datasheet. The model holds no latch noise, because ngspice gives no device noise in a transient; the datasheet gives a hand estimate of its size.
 
-The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) checks the timing table, every COUNT from 0 to 7, steady and alternating inputs, steps at six points of a window and resets at seven points of a period. `flow/run.sh` takes the sequencer through the stock OpenROAD flow (IHP platform) at slow and fast Liberty corners and times the routed design with a 5% derate.
+The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) checks the timing table, every COUNT from 0 to 7, steady and alternating inputs, steps at six points of a window and resets at seven points of a period, in single mode and in window mode. In window mode it adds inputs above, inside and below the window at every COUNT, steps of both outputs at six points of a period of either threshold, WINDOW toggled at six points of a period, a low threshold above the high one, and resets inside a period. The testbench of the sequencer alone (`tests/seq/tb_erdoc_seq.sv`) checks the event table, the loading of the codes and the mode, and each threshold's debounce against a reference over a pattern of decisions. `make window-transfer` records the window mode's transfer of both outputs on the model, 1,000 noisy periods at each of 41 levels around each threshold. `flow/run.sh` takes the sequencer through the stock OpenROAD flow (IHP platform) at slow and fast Liberty corners and times the routed design with a 5% derate.
 
 ## Planted faults
 
@@ -109,6 +110,7 @@ The sequencer testbench around the model (`tests/seq/tb_erdoc_seq_model.sv`) che
 | preamp_load_length | preamplifier load segments drawn 3.65 um long, so A1 falls below 1 | noise, 64.9 nV/rtHz at ff_hot (DAC schematic, before the DAC was drawn) |
 | bias_diode_width | the VBP diode drawn 0.8 um wide, in the layout and the schematic | supply_current, 163.7 uA to 185.4 uA |
 | debounce_count_lsb_forced | an even COUNT needs one agreeing decision more | sequencer_bench, 698 failed checks |
+| window_debounce_shared | the two thresholds of the window mode share one run counter | sequencer_bench, 41,528 failed checks (the patch applied to a copy, both sequencer testbenches run by hand) |
 | dac_msb_group (`signoff/dac.toml`) | bit 7 of the DAC one group of eight units short, in the layout and the schematic | dac_dnl, 8.16 to 8.45 LSB over the 5 samples (signoff run of signoff/dac.toml on the drawn DAC) |
 | dac_tap_slip (`signoff/dac.toml`) | bit 0 of the DAC on the 1/4 taps of Rd, the taps of bit 1, in the layout and the schematic | dac_dnl, 1.06 to 1.35 LSB over the 5 samples (same run) |
 
@@ -160,12 +162,15 @@ The blocks were run at the crossings of the specification's ranges before they w
 | DVDD | supply | sequencer and driver supply, at the same voltage as VDD |
 | INP, INN | input | sensor input, common mode 0.3 V |
 | THRESHOLD_HIGH[7:0] | input | two's complement threshold code: TRIP compares V(INP) - V(INN) with code * 10 uV, -1.28 mV to +1.27 mV |
+| THRESHOLD_LOW[7:0] | input | two's complement low threshold code of the window mode: TRIP_LOW compares V(INP) - V(INN) with code * 10 uV |
+| WINDOW | input | 1 for window mode, where the two thresholds take alternate periods; 0 for a single threshold |
 | IBIAS | input | 2 uA reference current from the bench, sunk by a diode-connected NMOS |
 | CLK | input | 3.2 MHz clock |
 | RST_N | input | asynchronous sequencer reset, active low |
 | COUNT[2:0] | input | debounce count; TRIP changes after COUNT agreeing decisions in a row (0 acts as 1) |
-| TRIP | output | 1 once enough decisions say V(INP) - V(INN) is above the threshold, 0 once enough say the opposite |
-| DECISION | output | the latest registered decision |
+| TRIP | output | 1 once enough decisions say V(INP) - V(INN) is above the high threshold, 0 once enough say the opposite |
+| TRIP_LOW | output | window mode: 1 once enough decisions of the low threshold say V(INP) - V(INN) is below it, 0 once enough say the opposite; 0 in single mode |
+| DECISION | output | the latest registered decision, of either threshold: 1 when the input was above the threshold of the window just decided |
 
 The drawn core has these ports, labelled in its top cell.
 
@@ -205,7 +210,7 @@ A period is 16 ticks of the 3.2 MHz clock (5 us). Half-tick events use the falli
 
 The chopper phases chop_a and chop_b are made from chop by a break-before-make gate of standard cells (`spice/phases.sp`), so the preamplifier inputs float for about 1 ns at each swap.
 
-The sequencer loads THRESHOLD_HIGH into dac_code at every falling clock edge while it is in reset (RST_N low, and up to the second rising edge after RST_N rises) and again at tick 0.5 of every period, where int_reset rises. A new code therefore takes effect from the next rise of int_reset and never changes inside a window, and the first window after reset already uses the code present at the last falling edge of the reset, 1.5 ticks (469 ns) before the window opens. The DAC settles within that time. dac_code is unknown from power-up until the first falling clock edge, so the clock must run during reset for it to be defined while RST_N is low.
+The sequencer loads THRESHOLD_HIGH (THRESHOLD_LOW for a low window of the window mode) into dac_code at every falling clock edge while it is in reset (RST_N low, and up to the second rising edge after RST_N rises) and again at tick 0.5 of every period, where int_reset rises. A new code therefore takes effect from the next rise of int_reset and never changes inside a window, and the first window after reset already uses the code present at the last falling edge of the reset, 1.5 ticks (469 ns) before the window opens. The DAC settles within that time. dac_code is unknown from power-up until the first falling clock edge, so the clock must run during reset for it to be defined while RST_N is low.
 
 | bit | drives | threshold weight at the input |
 |---|---|---|
@@ -220,11 +225,31 @@ The sequencer loads THRESHOLD_HIGH into dac_code at every falling clock edge whi
 
 Each bit reaches the DAC through an sg13g2_buf_1 in `spice/erdoc.sp`. At the DAC outputs each weight is eight times larger (80 uV a code), because the threshold pair has an eighth of the input pair's gain.
 
-In reset the sequencer holds phase A with int_reset high, strobe low and TRIP and DECISION at 0. The first active clock edge after the release opens a window, so the first registered decision always follows a complete window.
+In reset the sequencer holds phase A with int_reset high, strobe low and TRIP, TRIP_LOW and DECISION at 0. The first active clock edge after the release opens a window, so the first registered decision always follows a complete window.
+
+### Window mode
+
+WINDOW and THRESHOLD_LOW are loaded with THRESHOLD_HIGH, at every falling clock edge in reset and at tick 0.5 of every period, and apply from the window that opens next. With WINDOW = 1 the first window after reset uses THRESHOLD_HIGH, and the windows then alternate between THRESHOLD_LOW and THRESHOLD_HIGH. dac_code carries the code of each window. Every decision is registered at tick 1 and goes to the debounce of the threshold that its window used, so each threshold counts a run of agreeing decisions of its own windows, and the other threshold's windows in between neither break nor extend it.
+
+| output | set | cleared |
+|---|---|---|
+| TRIP | COUNT agreeing decisions above THRESHOLD_HIGH | COUNT agreeing decisions below it |
+| TRIP_LOW | COUNT agreeing decisions below THRESHOLD_LOW | COUNT agreeing decisions above it, or the decision of a single-mode window |
+| DECISION | the latest decision above its window's threshold | the latest decision below it |
+
+With COUNT = 1 an output follows each decision of its own threshold, one period in two. The slowest step arrives just after mid-window in a period of its own threshold. That window stays on the old side, the next period belongs to the other threshold, and the step is decided at tick 1 after the window that follows, 39.25 ticks (12.27 us) after a step at tick 9.75. This is one period more than in single mode (7.27 us) and above the 12 us of the specification's step row, which is judged with WINDOW = 0.
+
+Changes of mode take effect at the tick 0.5 load like a code.
+
+- WINDOW set to 1 while running: the first window after the load uses THRESHOLD_HIGH. TRIP keeps its value and its run, and TRIP_LOW starts from 0 with no run.
+- WINDOW cleared while running: the decision at the next tick 1, of the last window in window mode, still goes to its own threshold. The decision of the first single-mode window, one period later, clears TRIP_LOW and its run. TRIP keeps its value and its run. TRIP_LOW can therefore stay high for one period after the load, and for up to two periods after WINDOW falls.
+- THRESHOLD_LOW above THRESHOLD_HIGH: the two outputs stay independent, so an input between the two thresholds sets both TRIP and TRIP_LOW.
+
+The window bench (`benches/window.sp`) runs the whole comparator with WINDOW = 1 and thresholds of +200 uV and -200 uV. The input is held inside, above and below the window in turn, and steps of 400 uV cross each threshold at ticks 4, 9.75 and 12 of periods of either threshold. window_function counts wrong TRIP and TRIP_LOW reads, and window_step holds the worst latency of either output to 12.5 us, so a decision one period late (about 17.3 us) fails.
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, threshold, core_noise) at `CORNER` (default tt). `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`: waveform, noise density, supply current, the source-resistance sweeps of the trip point and of the threshold's gain, and the trip point at nine codes) and the DAC bench on 5 samples for the DNL curve. `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels, and `make codes` the model's trip point at all 256 threshold codes from the same run's parameters. `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, threshold, window, core_noise) at `CORNER` (default tt). `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`: waveform, noise density, supply current, the source-resistance sweeps of the trip point and of the threshold's gain, and the trip point at nine codes) and the DAC bench on 5 samples for the DNL curve. `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels, `make codes` the model's trip point at all 256 threshold codes from the same run's parameters, and `make window-transfer` the window mode's transfer of both outputs. `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`) and its Python module, OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn blocks. `.ci/run` installs pytest, matplotlib and klayout and checks for the others.
 
