@@ -87,9 +87,11 @@ figure                                                 value       run
 =====================================================  ==========  ==========================================
 specification's step limit, judged with WINDOW = 0     12 us       step row
 step latency, WINDOW = 0, COUNT = 1, worst             7.27 us     step row, every corner
-step latency, WINDOW = 1, COUNT = 1, worst             WINDOW_STEP window_step row, every corner
+step latency, WINDOW = 1, COUNT = 1, worst             12.27 us    window_step row, every corner
 window_step limit                                      12.5 us     project row
 =====================================================  ==========  ==========================================
+
+The window_step figure is the worst over the three corners (12.268 us at tt, 12.267 us at ss_cold and ff_hot) of ``signoff sim signoff/erdoc.toml window --corner C`` on commit 4c9d829, the three runs together with nothing else on the 8 cores; the same runs count 0 wrong or missing TRIP and TRIP_LOW outputs in window_function at each corner.
 
 The window mode's worst latency is above the specification's 12 us step limit, which holds for the single mode only. The slowest step arrives just after mid-window in a period of its own threshold: that window stays on the old side, the next period belongs to the other threshold, and the step is decided after the window that follows, 39.25 ticks after a step at tick 9.75.
 

@@ -34,6 +34,8 @@ The figures are from `.ci/run` of commit 1bb4061 in a clean clone with an empty 
 | supply_shift, worst over 5 samples (1 uV resolution) | supply | 20 uV | 1.01 | 0.15 | 1.12 | met |
 | supply_current at 1.2 V and 27 C | idd | 90 uA | 57.65 | 57.57 | 57.55 | met |
 | cmfb_stability, phase margin | cmfb | 60 deg min | 87.1 | 86.7 | 87.1 | met |
+| window_function (project row), WINDOW = 1, wrong or missing TRIP and TRIP_LOW | window | 0 | 0 | 0 | 0 | met |
+| window_step (project row), WINDOW = 1, COUNT = 1, worst of both outputs | window | 12.5 us | 12.27 | 12.27 | 12.27 | met |
 | sequencer_reset, unknown outputs after reset | sequencer | 0 | 0 | | | met |
 | chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.32, 1.44 | 1.04, 1.11 (run alone) | met |
 | threshold_gain (project row), codes -128 and +127, 5 samples | threshold | 0.98 to 1.02 | 0.990 to 1.007 | 0.984 to 1.004 | 0.993 to 1.009 | met |
