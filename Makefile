@@ -2,14 +2,15 @@ SIGNOFF ?= signoff
 CONFIG := signoff/erdoc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := decide noise offset step supply idd cmfb threshold window
+BENCHES := decide noise offset step supply idd cmfb threshold
+WINDOW_CONFIG := benches/window/window.toml
 SEQUENCER := build/rtl/erdoc_seq.vvp
 DRAWN := erdoc_core integrator latch bias dac
 LAYOUT := $(DRAWN:%=build/gds/%.gds)
 CORE_BLOCKS := chopper_in chopper_aux preamp gm demod
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer codes window-transfer
+.PHONY: all rtl layout picture test unit sequencer signoff crossings core_noise $(BENCHES) clean datasheet-runs plots datasheet-table flow transfer codes window-transfer window window-rows
 
 all: $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) decide --corner $(CORNER)
@@ -52,6 +53,13 @@ sequencer: build/rtl/tb_erdoc_seq.vvp build/rtl/tb_erdoc_seq_model.vvp
 
 $(BENCHES): $(SEQUENCER) $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# the window mode's rows, outside CI (signoff/pending, window_rows): one corner, or all three side by side
+window: $(SEQUENCER) $(LAYOUT)
+	$(SIGNOFF) sim $(WINDOW_CONFIG) window --corner $(CORNER)
+
+window-rows: $(SEQUENCER) $(LAYOUT)
+	$(SIGNOFF) sim $(WINDOW_CONFIG) window -j 3 --out build/window
 
 core_noise: $(LAYOUT)
 	$(SIGNOFF) sim signoff/core.toml $@ --corner $(CORNER)
@@ -123,7 +131,7 @@ OFFSETS ?= $(SIGNOFF_RUN)/erdoc/spec/values.csv
 RUN ?= signoff run in $(SIGNOFF_RUN)
 
 plots:
-	python3 scripts/datasheet_plots.py --runs build/datasheet --offsets $(OFFSETS) --transfer $(TRANSFER) --codes $(CODES) --out doc
+	python3 scripts/datasheet_plots.py --runs build/datasheet --offsets $(OFFSETS) --transfer $(TRANSFER) --window $(WINDOW_TRANSFER) --codes $(CODES) --out doc
 
 datasheet-table:
 	python3 scripts/datasheet_table.py --config signoff/erdoc.toml --values $(SIGNOFF_RUN)/erdoc/spec/values.csv \

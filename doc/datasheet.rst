@@ -91,7 +91,7 @@ step latency, WINDOW = 1, COUNT = 1, worst             12.27 us    window_step r
 window_step limit                                      12.5 us     project row
 =====================================================  ==========  ==========================================
 
-The window_step figure is the worst over the three corners (12.268 us at tt, 12.267 us at ss_cold and ff_hot) of ``signoff sim signoff/erdoc.toml window --corner C`` on commit 4c9d829, the three runs together with nothing else on the 8 cores; the same runs count 0 wrong or missing TRIP and TRIP_LOW outputs in window_function at each corner.
+The window_step figure is the worst over the three corners (12.268 us at tt, 12.267 us at ss_cold and ff_hot) of ``signoff sim signoff/erdoc.toml window --corner C`` on commit 4c9d829, the three runs together with nothing else on the 8 cores; the same runs count 0 wrong or missing TRIP and TRIP_LOW outputs in window_function at each corner. The window rows are not run by CI, because their runs took the whole CI run past its time; they stand open in signoff/pending, and ``make window-rows`` runs the same deck from benches/window/window.toml.
 
 The window mode's worst latency is above the specification's 12 us step limit, which holds for the single mode only. The slowest step arrives just after mid-window in a period of its own threshold: that window stays on the old side, the next period belongs to the other threshold, and the step is decided after the window that follows, 39.25 ticks after a step at tick 9.75.
 

@@ -188,7 +188,7 @@ Cases T1 to T6 come from the review of the plan's threshold DAC and window mode 
      - A window_step limit of 17.5 us would pass a window mode that decides a period late (17.27 us). The worst correct latency, 12.27 us, is also above the specification's 12 us step limit.
      - medium
      - window_step is held to 12.5 us. The specification's step row stays judged with WINDOW = 0, and the datasheet prints the window mode's latency beside the 12 us limit.
-     - window_step row at every corner, steps at ticks 4, 9.75 and 12 of periods of either threshold: 12.268 us at tt and 12.267 us at ss_cold and ff_hot, worst of both outputs over the 8 steps (``signoff sim signoff/erdoc.toml window`` at each corner on commit 4c9d829). The sequencer testbench around the model times 48 window-mode steps at six ticks of either threshold's periods (worst 12.266 us, at tick 9.75 in a period of its own threshold) and checks that the worst lies above the single mode's 7.266 us. A sequencer copy that decided every window-mode step a period late would read about 17.3 us.
+     - window_step row at every corner, steps at ticks 4, 9.75 and 12 of periods of either threshold: 12.268 us at tt and 12.267 us at ss_cold and ff_hot, worst of both outputs over the 8 steps (``signoff sim signoff/erdoc.toml window`` at each corner on commit 4c9d829; the bench and rows now stand outside CI, in benches/window/window.toml, see signoff/pending). The sequencer testbench around the model times 48 window-mode steps at six ticks of either threshold's periods (worst 12.266 us, at tick 9.75 in a period of its own threshold) and checks that the worst lies above the single mode's 7.266 us. A sequencer copy that decided every window-mode step a period late would read about 17.3 us.
    * - T5
      - The DAC resistors' return node must sink about 4 uA at 0.3 V, and no node of the comparator can.
      - low

@@ -339,3 +339,8 @@ The first run of the window bench at tt gave no value for either row (signoff si
 
 The flow script's power report stopped on the first run with the window-mode sequencer ("no activity for register agree_high[0]").
   The report gives every register its switching activity by name and fails on a register that it does not know. The new registers now have theirs, for window mode, in which dac_code and the threshold select change every period.
+
+The clean-clone ``.ci/run`` of 2b0288f, with the window bench in signoff/erdoc.toml, was stopped at 6612 s, before its window runs ended.
+  signoff starts a configuration's runs in the order of the rows that need them, the locked rows first, eight at a time. The window rows came last, so their three runs of 39 periods (about 1,000 s each) began at 5858 s, 6181 s and 6227 s, when the threshold bench and the model bench's run without mismatch ended, and ran with five cores idle. The comment in signoff/erdoc.toml that put the longest benches first had assumed the order of the benches, which signoff does not use. The fault runs and two more configurations follow, so the whole would have passed CI's 7200 s. Every row and check that had ended by then had passed.
+  A longer time step was tried on a 30 us cut of the window deck at tt: tran 50n in place of 10n took 143 s against 158 s, with the same TRIP and TRIP_LOW reads, too little to move the run into CI's time.
+  The window bench and its two rows now stand in benches/window/window.toml, outside signoff/, with the same deck and rows (``make window-rows``), and window_rows stands in signoff/pending with the figures of the runs at each corner on 4c9d829. The rows come back into CI once the whole run has room for them.

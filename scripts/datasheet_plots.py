@@ -162,6 +162,32 @@ def read_transfer(path):
     return sorted(points)
 
 
+def read_window(path):
+    """The window mode's transfer from the model's window.csv: (low sweep, high sweep), each a list of
+    (input in uV, share of periods with TRIP, share with TRIP_LOW) by input. The low sweep comes first
+    in the file and lies wholly below the high sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        table = list(csv.DictReader(stream))
+    if not table or not {"input_uv", "trip", "trip_low"} <= set(table[0]):
+        raise PlotError(f"{path} must have the columns input_uv, trip and trip_low")
+    points = []
+    for line, entry in enumerate(table, start=2):
+        level = number(entry["input_uv"], f"{path}:{line}")
+        shares = [number(entry[name], f"{path}:{line}") for name in ("trip", "trip_low")]
+        if not all(0 <= share <= 1 for share in shares):
+            raise PlotError(f"{path}:{line}: a share lies outside 0 to 1")
+        points.append((level, *shares))
+    if len(points) < 4 or len(points) % 2:
+        raise PlotError(f"{path} must hold two sweeps of equal length, of two points or more")
+    low, high = points[: len(points) // 2], points[len(points) // 2 :]
+    if max(level for level, _, _ in low) >= min(level for level, _, _ in high):
+        raise PlotError(f"{path}: the first sweep does not lie below the second")
+    return sorted(low), sorted(high)
+
+
 def read_codes(path):
     """(code, model trip point in uV) from the model's codes.csv, by code; every code from -128 to 127."""
     path = Path(path)
@@ -395,11 +421,36 @@ def plot_transfer(path, out):
     return save(shape, out, "datasheet_transfer.png")
 
 
+def plot_window(path, out):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    low, high = read_window(path)
+    shape, (left, right) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
+    for axes, sweep, column, name in ((left, low, 2, "TRIP_LOW"), (right, high, 1, "TRIP")):
+        axes.plot([point[0] for point in sweep], [point[column] for point in sweep], "o-", markersize=3, label=name)
+        other = 3 - column
+        axes.plot([point[0] for point in sweep], [point[other] for point in sweep], "x", markersize=3,
+                  color="0.5", label="TRIP" if name == "TRIP_LOW" else "TRIP_LOW")
+        axes.axhline(0.5, color="0.5", linestyle="--", linewidth=0.8)
+        axes.set_ylim(-0.02, 1.02)
+        axes.set_xlabel("differential input (uV)")
+        axes.set_title(f"around the {'low' if column == 2 else 'high'} threshold")
+        axes.legend(fontsize="small")
+        axes.grid(alpha=0.3)
+    left.set_ylabel("share of noisy periods with the output high")
+    shape.suptitle(f"Window mode of the model at tt, {len(low)} levels a threshold")
+    return save(shape, out, "datasheet_window.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", help="folder of the datasheet runs, one --out folder a bench")
     parser.add_argument("--offsets", help="values.csv of a signoff run with the offset row")
     parser.add_argument("--transfer", help="transfer.csv of the model")
+    parser.add_argument("--window", help="window.csv of the model's window mode")
     parser.add_argument("--codes", help="codes.csv of the model, drawn with the --runs code sweep")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
@@ -412,8 +463,10 @@ def main(argv=None):
         jobs.append((plot_offsets, args.offsets))
     if args.transfer:
         jobs.append((plot_transfer, args.transfer))
+    if args.window:
+        jobs.append((plot_window, args.window))
     if not jobs:
-        parser.error("give --runs, --offsets or --transfer")
+        parser.error("give --runs, --offsets, --transfer or --window")
     try:
         for draw, source in jobs:
             print(f"wrote {draw(source, args.out)}")

@@ -103,12 +103,34 @@ def test_transfer(tmp_path):
         plots.read_transfer(wrong)
 
 
+def test_window(tmp_path):
+    low, high = plots.read_window(CASES / "window.csv")
+    assert low == [(-201.0, 0.0, 0.9), (-199.0, 0.0, 0.1)]
+    assert high == [(199.0, 0.2, 0.0), (201.0, 0.8, 0.0)]
+    wrong = tmp_path / "window.csv"
+    wrong.write_text("input_uv,trip,trip_low\n199,0.2,0\n201,0.8,0\n-201,0,0.9\n-199,0,0.1\n")
+    with pytest.raises(plots.PlotError, match="does not lie below"):
+        plots.read_window(wrong)
+    wrong.write_text("input_uv,trip,trip_low\n-201,0,0.9\n-199,0,0.1\n199,0.2,0\n")
+    with pytest.raises(plots.PlotError, match="two sweeps"):
+        plots.read_window(wrong)
+    wrong.write_text("input_uv,trip,trip_low\n-201,0,1.9\n-199,0,0.1\n199,0.2,0\n201,0.8,0\n")
+    with pytest.raises(plots.PlotError, match="outside 0 to 1"):
+        plots.read_window(wrong)
+    wrong.write_text("input_uv,trip\n-201,0\n-199,0\n199,0.2\n201,0.8\n")
+    with pytest.raises(plots.PlotError, match="columns"):
+        plots.read_window(wrong)
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_window(tmp_path / "absent.csv")
+
+
 # drawing
 
 def test_draw(tmp_path):
     pytest.importorskip("matplotlib")
-    assert plots.main(["--offsets", str(CASES / "offsets" / "values.csv"), "--transfer", str(CASES / "transfer.csv"), "--out", str(tmp_path)]) == 0
-    for name in ("datasheet_offset.png", "datasheet_transfer.png"):
+    assert plots.main(["--offsets", str(CASES / "offsets" / "values.csv"), "--transfer", str(CASES / "transfer.csv"),
+                       "--window", str(CASES / "window.csv"), "--out", str(tmp_path)]) == 0
+    for name in ("datasheet_offset.png", "datasheet_transfer.png", "datasheet_window.png"):
         assert 0 < (tmp_path / name).stat().st_size < 80_000
     assert plots.main(["--runs", str(tmp_path / "absent"), "--out", str(tmp_path)]) == 1
 

@@ -34,8 +34,8 @@ The figures are from `.ci/run` of commit 1bb4061 in a clean clone with an empty 
 | supply_shift, worst over 5 samples (1 uV resolution) | supply | 20 uV | 1.01 | 0.15 | 1.12 | met |
 | supply_current at 1.2 V and 27 C | idd | 90 uA | 57.65 | 57.57 | 57.55 | met |
 | cmfb_stability, phase margin | cmfb | 60 deg min | 87.1 | 86.7 | 87.1 | met |
-| window_function (project row), WINDOW = 1, wrong or missing TRIP and TRIP_LOW | window | 0 | 0 | 0 | 0 | met |
-| window_step (project row), WINDOW = 1, COUNT = 1, worst of both outputs | window | 12.5 us | 12.27 | 12.27 | 12.27 | met |
+| window_function (project row, outside CI), WINDOW = 1, wrong or missing TRIP and TRIP_LOW | window | 0 | 0 | 0 | 0 | met outside CI (signoff/pending) |
+| window_step (project row, outside CI), WINDOW = 1, COUNT = 1, worst of both outputs | window | 12.5 us | 12.27 | 12.27 | 12.27 | met outside CI (signoff/pending) |
 | sequencer_reset, unknown outputs after reset | sequencer | 0 | 0 | | | met |
 | chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.32, 1.44 | 1.04, 1.11 (run alone) | met |
 | threshold_gain (project row), codes -128 and +127, 5 samples | threshold | 0.98 to 1.02 | 0.990 to 1.007 | 0.984 to 1.004 | 0.993 to 1.009 | met |
@@ -247,11 +247,11 @@ Changes of mode take effect at the tick 0.5 load like a code.
 - WINDOW cleared while running: the decision at the next tick 1, of the last window in window mode, still goes to its own threshold. The decision of the first single-mode window, one period later, clears TRIP_LOW and its run. TRIP keeps its value and its run. TRIP_LOW can therefore stay high for one period after the load, and for up to two periods after WINDOW falls.
 - THRESHOLD_LOW above THRESHOLD_HIGH: the two outputs stay independent, so an input between the two thresholds sets both TRIP and TRIP_LOW.
 
-The window bench (`benches/window.sp`) runs the whole comparator with WINDOW = 1 and thresholds of +200 uV and -200 uV. The input is held inside, above and below the window in turn, and steps of 400 uV cross each threshold at ticks 4, 9.75 and 12 of periods of either threshold. window_function counts wrong TRIP and TRIP_LOW reads, and window_step holds the worst latency of either output to 12.5 us, so a decision one period late (about 17.3 us) fails.
+The window bench (`benches/window.sp`) runs the whole comparator with WINDOW = 1 and thresholds of +200 uV and -200 uV. The input is held inside, above and below the window in turn, and steps of 400 uV cross each threshold at ticks 4, 9.75 and 12 of periods of either threshold. window_function counts wrong TRIP and TRIP_LOW reads, and window_step holds the worst latency of either output to 12.5 us, so a decision one period late (about 17.3 us) fails. The bench and its two rows are in `benches/window/window.toml`, outside `signoff/`, so CI does not run them: in signoff/erdoc.toml their three long runs started after every other run and took `.ci/run` past CI's 7200 s (`doc/notes.rst`). They stand open in `signoff/pending` as window_rows. `make window-rows` runs them at every corner; the figures in the table above are from `signoff sim signoff/erdoc.toml window` at each corner on commit 4c9d829, with the same deck.
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, threshold, window, core_noise) at `CORNER` (default tt). `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`: waveform, noise density, supply current, the source-resistance sweeps of the trip point and of the threshold's gain, and the trip point at nine codes) and the DAC bench on 5 samples for the DNL curve. `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels, `make codes` the model's trip point at all 256 threshold codes from the same run's parameters, and `make window-transfer` the window mode's transfer of both outputs. `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, threshold, window, core_noise) at `CORNER` (default tt); the window bench runs from `benches/window/window.toml`, and `make window-rows` runs it at every corner. `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`: waveform, noise density, supply current, the source-resistance sweeps of the trip point and of the threshold's gain, and the trip point at nine codes) and the DAC bench on 5 samples for the DNL curve. `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels, `make codes` the model's trip point at all 256 threshold codes from the same run's parameters, and `make window-transfer` the window mode's transfer of both outputs. `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`) and its Python module, OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn blocks. `.ci/run` installs pytest, matplotlib and klayout and checks for the others.
 
