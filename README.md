@@ -23,11 +23,11 @@ The analog blocks are hand-written SPICE on the PDK's devices, one block a file 
 
 ## Results
 
-The figures are from `.ci/run` of commit 1bb4061 in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on every configuration in `signoff/`. That run ended SIGNOFF FAIL in signoff/erdoc.toml alone: its decide run at ff_hot passed its time-out of 20 minutes while two other CI clones and datasheet runs shared the 8 cores with it, so the rows function, chopper_gap_into_a and chopper_gap_into_b had no ff_hot value. The same deck alone on the machine (`signoff sim signoff/erdoc.toml decide --corner ff_hot`, same netlists) ran in 348 s and gives the ff_hot column of those rows below. Every other check of every configuration passed, faults included. A clean-clone run on an idle machine has not been made on this design. Every analog block (erdoc_core, integrator, latch, bias and dac) is simulated from its netlist as Magic extracts it from the layout, with capacitance only, in every row. Only the kit's standard-cell drivers are schematics, with estimated wire loads on the nets between blocks in `spice/erdoc.sp`. signoff's tables for `signoff/erdoc.toml`, a configuration of kind models, say "on the schematic" for these rows, while each run folder's `cells.spice` holds the blocks as Magic extracted them. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws. Every row is judged with the threshold code at 0 except the threshold rows.
+The figures are from `.ci/run` of commit 9e7d68f in a clean clone with an empty HOME and `../shared` beside it, which runs `signoff run` on every configuration in `signoff/`. Every configuration ended SIGNOFF PASS, faults included, in 5827 s with nothing else running. The window rows are not in that run (`signoff/pending`, window_rows): their figures are from `signoff sim` of the same deck at each corner on commit 4c9d829. Every analog block (erdoc_core, integrator, latch, bias and dac) is simulated from its netlist as Magic extracts it from the layout, with capacitance only, in every row. Only the kit's standard-cell drivers are schematics, with estimated wire loads on the nets between blocks in `spice/erdoc.sp`. signoff's tables for `signoff/erdoc.toml`, a configuration of kind models, say "on the schematic" for these rows, while each run folder's `cells.spice` holds the blocks as Magic extracted them. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Mismatch samples are the configuration's fixed-seed draws. Every row is judged with the threshold code at 0 except the threshold rows.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical, function (wrong or missing trips) | decide | 0 | 0 of 12 | 0 of 12 | 0 of 12 (run alone) | met |
+| function_typical, function (wrong or missing trips) | decide | 0 | 0 of 12 | 0 of 12 | 0 of 12 | met |
 | noise at 200 kHz (.noise estimate, static path) | noise | 30 nV/rtHz | 12.36 | 9.98 | 14.81 | met |
 | offset, worst magnitude over 20 samples (1 uV resolution) | offset | 100 uV | 6.05 | 4.79 | 6.78 | met |
 | step latency, COUNT = 1, worst of eight steps | step | 12 us | 7.27 | 7.27 | 7.27 | met |
@@ -37,8 +37,8 @@ The figures are from `.ci/run` of commit 1bb4061 in a clean clone with an empty 
 | window_function (project row, outside CI), WINDOW = 1, wrong or missing TRIP and TRIP_LOW | window | 0 | 0 | 0 | 0 | met outside CI (signoff/pending) |
 | window_step (project row, outside CI), WINDOW = 1, COUNT = 1, worst of both outputs | window | 12.5 us | 12.27 | 12.27 | 12.27 | met outside CI (signoff/pending) |
 | sequencer_reset, unknown outputs after reset | sequencer | 0 | 0 | | | met |
-| chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.32, 1.44 | 1.04, 1.11 (run alone) | met |
-| threshold_gain (project row), codes -128 and +127, 5 samples | threshold | 0.98 to 1.02 | 0.990 to 1.007 | 0.984 to 1.004 | 0.993 to 1.009 | met |
+| chopper_gap_into_b, chopper_gap_into_a (project rows) | decide | 0.5 ns to 5 ns | 1.16, 1.25 | 1.32, 1.44 | 1.04, 1.11 | met |
+| threshold_gain (project row), codes -128 and +127, 5 samples | threshold | 0.98 to 1.02 | 0.989 to 1.007 | 0.984 to 1.004 | 0.993 to 1.009 | met |
 | core_noise, drawn core alone | core_noise | 30 nV/rtHz | 12.35 | 9.97 | 14.80 | met |
 | gm_output_capacitance (project row, drawn core) | core_nodes | 50 fF | 43.6 | 43.9 | 43.5 | met |
 | reset_residual (project row, drawn integrator) | integrator_reset | 600 uV | 0.22 | 0.19 | 0.25 | met |
@@ -49,9 +49,9 @@ The figures are from `.ci/run` of commit 1bb4061 in a clean clone with an empty 
 | offset_stretch | offset | 30 uV | 6.05 | 4.79 | 6.78 | met |
 | noise_stretch | noise | 15 nV/rtHz | 12.36 | 9.98 | 14.81 | met |
 | model_agreement, worst of 5 samples (model against transistors) | model | 10 uV | 3.11 | | | met |
-| model_threshold_agreement (project row), codes -128 and +127, worst of 5 samples | model | 10 uV | 3.90 | | | met |
+| model_threshold_agreement (project row), codes -128 and +127, worst of 5 samples | model | 10 uV | 3.53 | | | met |
 | sequencer_bench, failed checks around the model | sequencer | 0 | 0 | | | met |
-| flow_slack_slow, flow_slack_fast (5% derate, worst setup or hold) | flow | 0 ns min | 0.330, 0.113 | | | met |
+| flow_slack_slow, flow_slack_fast (5% derate, worst setup or hold) | flow | 0 ns min | 0.321, 0.115 | | | met |
 | flow_violations (routing DRC and antenna) | flow | 0 | 0 | | | met |
 | model_statistics (stretch), model trip sigma | model | 33 uV | 1.86 | | | met |
 | model_drift (stretch), 2 mV input device shift | model | 20 uV | 4.89 | | | met |
@@ -257,7 +257,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit'
 
 ## Run time
 
-The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2; with KLU (below) the deck at ff_hot took 348 s alone on commit 481da3f. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The CI run of 991d0c3, the first with KLU, ended after 5493 s (91.6 minutes), failed on the noise analyses that KLU cannot run and one offset search, both since fixed (`doc/notes.rst`). The clean-clone run of 1bb4061 took 9228 s, but for most of it a second CI clone and datasheet runs shared the 8 cores, so that figure does not measure the design; the search's seventh window adds about an eighth to each trip-point run. A run on an idle machine has not been timed on this design. The figures below are those of the runs before the threshold design.
+The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2; with KLU (below) the deck at ff_hot took 348 s alone on commit 481da3f. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The CI run of 991d0c3, the first with KLU, ended after 5493 s (91.6 minutes), failed on the noise analyses that KLU cannot run and one offset search, both since fixed (`doc/notes.rst`). The clean-clone run of 1bb4061 took 9228 s, but for most of it a second CI clone and datasheet runs shared the 8 cores, so that figure does not measure the design; the search's seventh window adds about an eighth to each trip-point run. The CI run of ca078c0, the threshold design, passed every configuration in 5994 s (99.9 minutes). The clean-clone `.ci/run` of 2b0288f, which also ran the window bench in signoff/erdoc.toml, was stopped at 6612 s with its three window runs still going: signoff starts the runs in the order of their rows, the window rows came last, and the whole would have passed CI's 7200 s (`doc/notes.rst`). With the window rows outside CI, the clean-clone `.ci/run` of 9e7d68f with `../shared` beside it passed in 5827 s (97.1 minutes) on the 8 cores with nothing else running: 593 s for the bias, core and DAC configurations, about 82 minutes for signoff/erdoc.toml, of which the offset row's 60 runs (200 s to 310 s each), the supply row's 15 (about 600 s), the threshold row's 15 (400 s to 610 s) and the model bench's runs (about 1,340 s a sample and 1,625 s without mismatch, each a chain of runs) are most, and 256 s for its faults. That is three times the 30 minutes aimed at. A run without `../shared` has not been made on this design. The figures below are those of the runs before the threshold design.
 
 One period of the whole comparator with every analog block extracted costs about 8.7 s of CPU at tt. This is the difference between the decide deck of the CI run of e1734d2 at tt run to 67 us and to 11 us (118.2 s and 20.6 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The clean-clone `.ci/run` of commit e1734d2 took 27.3 minutes of wall time (1637 s) on 8 cores, with nothing else running, and 175 CPU minutes. Commit ee9ac0c, which changes only documents, plots and tools outside the rows, passed a clean-clone `.ci/run` without `../shared` in 22.8 minutes (1369 s, 138 CPU minutes) and with it in 24.6 minutes (1477 s, 146 CPU minutes), each with nothing else running and with the same values as e1734d2; without `../shared` signoff's lock check has nothing to compare and reads N/A. The run before e1734d2, of commit 2e110ac, took 21.9 minutes; it failed only its bias fault, whose build stopped at once (`doc/notes.rst`). The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of the time, and the fault check of `signoff/erdoc.toml` took 108 s. The block configurations (DRC, LVS, extraction and their rows) take under two minutes together.
 
