@@ -141,19 +141,23 @@ def trip_points(values_path):
     return found
 
 
-def read_transfer(path):
-    """(input in uV, share of windows decided high) from the model's transfer.csv, by input."""
+def read_csv(path, names):
+    """The rows of a CSV file with a header, as (line number, {name: float}) for the named columns."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     with open(path, newline="") as stream:
         table = list(csv.DictReader(stream))
-    if not table or not {"input_uv", "fraction_high"} <= set(table[0]):
-        raise PlotError(f"{path} must have the columns input_uv and fraction_high")
+    if not table or not set(names) <= set(table[0]):
+        raise PlotError(f"{path} must have the columns {', '.join(names)}")
+    return [(line, {name: number(entry[name], f"{path}:{line}") for name in names}) for line, entry in enumerate(table, start=2)]
+
+
+def read_transfer(path):
+    """(input in uV, share of windows decided high) from the model's transfer.csv, by input."""
     points = []
-    for line, entry in enumerate(table, start=2):
-        level = number(entry["input_uv"], f"{path}:{line}")
-        share = number(entry["fraction_high"], f"{path}:{line}")
+    for line, entry in read_csv(path, ["input_uv", "fraction_high"]):
+        level, share = entry["input_uv"], entry["fraction_high"]
         if not 0 <= share <= 1:
             raise PlotError(f"{path}:{line}: fraction_high {share:g} lies outside 0 to 1")
         points.append((level, share))
@@ -166,20 +170,11 @@ def read_window(path):
     """The window mode's transfer from the model's window.csv: (low sweep, high sweep), each a list of
     (input in uV, share of periods with TRIP, share with TRIP_LOW) by input. The low sweep comes first
     in the file and lies wholly below the high sweep."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    with open(path, newline="") as stream:
-        table = list(csv.DictReader(stream))
-    if not table or not {"input_uv", "trip", "trip_low"} <= set(table[0]):
-        raise PlotError(f"{path} must have the columns input_uv, trip and trip_low")
     points = []
-    for line, entry in enumerate(table, start=2):
-        level = number(entry["input_uv"], f"{path}:{line}")
-        shares = [number(entry[name], f"{path}:{line}") for name in ("trip", "trip_low")]
-        if not all(0 <= share <= 1 for share in shares):
+    for line, entry in read_csv(path, ["input_uv", "trip", "trip_low"]):
+        if not 0 <= entry["trip"] <= 1 or not 0 <= entry["trip_low"] <= 1:
             raise PlotError(f"{path}:{line}: a share lies outside 0 to 1")
-        points.append((level, *shares))
+        points.append((entry["input_uv"], entry["trip"], entry["trip_low"]))
     if len(points) < 4 or len(points) % 2:
         raise PlotError(f"{path} must hold two sweeps of equal length, of two points or more")
     low, high = points[: len(points) // 2], points[len(points) // 2 :]
@@ -190,19 +185,12 @@ def read_window(path):
 
 def read_codes(path):
     """(code, model trip point in uV) from the model's codes.csv, by code; every code from -128 to 127."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    with open(path, newline="") as stream:
-        table = list(csv.DictReader(stream))
-    if not table or not {"code", "trip_uv"} <= set(table[0]):
-        raise PlotError(f"{path} must have the columns code and trip_uv")
     points = {}
-    for line, entry in enumerate(table, start=2):
-        code = number(entry["code"], f"{path}:{line}")
+    for line, entry in read_csv(path, ["code", "trip_uv"]):
+        code = entry["code"]
         if code != int(code) or int(code) in points:
-            raise PlotError(f"{path}:{line}: code {entry['code']} is no integer or comes twice")
-        points[int(code)] = number(entry["trip_uv"], f"{path}:{line}")
+            raise PlotError(f"{path}:{line}: code {code:g} is no integer or comes twice")
+        points[int(code)] = entry["trip_uv"]
     if sorted(points) != list(range(-128, 128)):
         raise PlotError(f"{path} does not hold every code from -128 to 127")
     return sorted(points.items())
@@ -224,13 +212,13 @@ def swept(points, name):
 
 # figures
 
-def figure():
+def figure(columns=1, **options):
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    shape, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
+    shape, axes = pyplot.subplots(1, columns, figsize=SIZE, dpi=DPI, **options)
     return shape, axes
 
 
@@ -421,23 +409,22 @@ def plot_transfer(path, out):
     return save(shape, out, "datasheet_transfer.png")
 
 
+# the outputs by their column in read_window's points
+OUTPUTS = {1: "TRIP", 2: "TRIP_LOW"}
+
+
 def plot_window(path, out):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
     low, high = read_window(path)
-    shape, (left, right) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
-    for axes, sweep, column, name in ((left, low, 2, "TRIP_LOW"), (right, high, 1, "TRIP")):
-        axes.plot([point[0] for point in sweep], [point[column] for point in sweep], "o-", markersize=3, label=name)
-        other = 3 - column
-        axes.plot([point[0] for point in sweep], [point[other] for point in sweep], "x", markersize=3,
-                  color="0.5", label="TRIP" if name == "TRIP_LOW" else "TRIP_LOW")
+    shape, (left, right) = figure(2, sharey=True)
+    # each panel draws its own output, and the other output's share, which stays 0, in grey
+    for axes, sweep, side, mine, other in ((left, low, "low", 2, 1), (right, high, "high", 1, 2)):
+        levels = [point[0] for point in sweep]
+        axes.plot(levels, [point[mine] for point in sweep], "o-", markersize=3, label=OUTPUTS[mine])
+        axes.plot(levels, [point[other] for point in sweep], "x", markersize=3, color="0.5", label=OUTPUTS[other])
         axes.axhline(0.5, color="0.5", linestyle="--", linewidth=0.8)
         axes.set_ylim(-0.02, 1.02)
         axes.set_xlabel("differential input (uV)")
-        axes.set_title(f"around the {'low' if column == 2 else 'high'} threshold")
+        axes.set_title(f"around the {side} threshold")
         axes.legend(fontsize="small")
         axes.grid(alpha=0.3)
     left.set_ylabel("share of noisy periods with the output high")

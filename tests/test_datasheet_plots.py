@@ -92,15 +92,18 @@ def test_trip_points_need_samples():
 
 # transfer curve
 
+def rejects(reader, path, text, match):
+    """reader fails with match on a file that holds text."""
+    path.write_text(text)
+    with pytest.raises(plots.PlotError, match=match):
+        reader(path)
+
+
 def test_transfer(tmp_path):
     assert plots.read_transfer(CASES / "transfer.csv") == [(-2.0, 0.1), (0.0, 0.5), (2.0, 0.9)]
     wrong = tmp_path / "transfer.csv"
-    wrong.write_text("input_uv,fraction_high\n0,1.5\n1,1\n")
-    with pytest.raises(plots.PlotError, match="outside 0 to 1"):
-        plots.read_transfer(wrong)
-    wrong.write_text("input,share\n0,0.5\n")
-    with pytest.raises(plots.PlotError, match="columns"):
-        plots.read_transfer(wrong)
+    rejects(plots.read_transfer, wrong, "input_uv,fraction_high\n0,1.5\n1,1\n", "outside 0 to 1")
+    rejects(plots.read_transfer, wrong, "input,share\n0,0.5\n", "columns")
 
 
 def test_window(tmp_path):
@@ -108,18 +111,13 @@ def test_window(tmp_path):
     assert low == [(-201.0, 0.0, 0.9), (-199.0, 0.0, 0.1)]
     assert high == [(199.0, 0.2, 0.0), (201.0, 0.8, 0.0)]
     wrong = tmp_path / "window.csv"
-    wrong.write_text("input_uv,trip,trip_low\n199,0.2,0\n201,0.8,0\n-201,0,0.9\n-199,0,0.1\n")
-    with pytest.raises(plots.PlotError, match="does not lie below"):
-        plots.read_window(wrong)
-    wrong.write_text("input_uv,trip,trip_low\n-201,0,0.9\n-199,0,0.1\n199,0.2,0\n")
-    with pytest.raises(plots.PlotError, match="two sweeps"):
-        plots.read_window(wrong)
-    wrong.write_text("input_uv,trip,trip_low\n-201,0,1.9\n-199,0,0.1\n199,0.2,0\n201,0.8,0\n")
-    with pytest.raises(plots.PlotError, match="outside 0 to 1"):
-        plots.read_window(wrong)
-    wrong.write_text("input_uv,trip\n-201,0\n-199,0\n199,0.2\n201,0.8\n")
-    with pytest.raises(plots.PlotError, match="columns"):
-        plots.read_window(wrong)
+    for text, match in (
+        ("input_uv,trip,trip_low\n199,0.2,0\n201,0.8,0\n-201,0,0.9\n-199,0,0.1\n", "does not lie below"),
+        ("input_uv,trip,trip_low\n-201,0,0.9\n-199,0,0.1\n199,0.2,0\n", "two sweeps"),
+        ("input_uv,trip,trip_low\n-201,0,1.9\n-199,0,0.1\n199,0.2,0\n201,0.8,0\n", "outside 0 to 1"),
+        ("input_uv,trip\n-201,0\n-199,0\n199,0.2\n201,0.8\n", "columns"),
+    ):
+        rejects(plots.read_window, wrong, text, match)
     with pytest.raises(plots.PlotError, match="missing"):
         plots.read_window(tmp_path / "absent.csv")
 
