@@ -194,7 +194,7 @@ Supply current against supply
     .. image:: datasheet_idd.png
 
 Trip point and gain against source resistance
-    The trip point and the gain to the window's end at tt, nominal, with 1 kOhm to 100 kOhm in series with each input (a thermopile's range). The trip point is -0.5 uV at every source resistance, known to 1 uV. The gain falls from 260.0 at 1 kOhm to 254.5 at 10 kOhm, 241.8 at 30 kOhm and 193.0 at 100 kOhm. The preamplifier gain A1 that the same runs read at the end of each window stays within 4 % (8.32 to 8.03), so the loss comes from the time the source resistance takes to recharge the pair's gates after each chopper swap. The pair's gate area was doubled for noise, and the fall at 100 kOhm went from 12 % (earlier pair, commit 837c5ea) to 26 %. The source resistors add their own thermal noise, 4kTR for the two in series: at 27 C, 2 x 6.3 kOhm give 14.5 nV/rtHz, more than the comparator's own 11.9 nV/rtHz at tt.
+    The trip point and the gain to the window's end at tt, nominal, with 1 kOhm to 100 kOhm in series with each input, the same on both (a thermopile's range). The trip point is -0.5 uV at every source resistance, known to 1 uV. The gain falls from 260.0 at 1 kOhm to 254.5 at 10 kOhm, 241.8 at 30 kOhm and 193.0 at 100 kOhm. The preamplifier gain A1 that the same runs read at the end of each window stays within 4 % (8.32 to 8.03), so the loss comes from the time the source resistance takes to recharge the pair's gates after each chopper swap. The pair's gate area was doubled for noise, and the fall at 100 kOhm went from 12 % (earlier pair, commit 837c5ea) to 26 %. The source resistors add their own thermal noise, 4kTR for the two in series: at 27 C, 2 x 6.3 kOhm give 14.5 nV/rtHz, more than the comparator's own 11.9 nV/rtHz at tt.
 
     .. image:: datasheet_source.png
 
@@ -219,7 +219,7 @@ Trip point against the code
     .. image:: datasheet_threshold.png
 
 Threshold gain against source resistance
-    The threshold's gain between the end codes, (trip(+127) - trip(-128)) / 2.55 mV, and the gain from the input to the window's end relative to its 1 kOhm value, at tt without mismatch, with 1 kOhm to 100 kOhm in series with each input (``threshold_source`` bench of ``benches/datasheet/datasheet.toml``, search of 64 uV a side in seven steps, every block extracted, commit 481da3f). The threshold gain is 0.995, 0.996, 1.003, 1.022 and 1.109 at 1, 3, 10, 30 and 100 kOhm, while the gain from the input falls to 0.98, 0.94 and 0.84 of its 1 kOhm value (267.7) at 10, 30 and 100 kOhm. A threshold referred to the input rises with the source resistance because the input recharges the pair's gates through it at each swap, while the DAC drives its pair through its own 2.56 kOhm alone. Up to 10 kOhm a side the threshold stays within 0.3 % of its 1 kOhm gain; the threshold rows are judged at 1 kOhm.
+    The threshold's gain between the end codes, (trip(+127) - trip(-128)) / 2.55 mV, and the gain from the input to the window's end relative to its 1 kOhm value, at tt without mismatch, with 1 kOhm to 100 kOhm in series with each input, the same on both (``threshold_source`` bench of ``benches/datasheet/datasheet.toml``, search of 64 uV a side in seven steps, every block extracted, commit 481da3f). The threshold gain is 0.995, 0.996, 1.003, 1.022 and 1.109 at 1, 3, 10, 30 and 100 kOhm, while the gain from the input falls to 0.98, 0.94 and 0.84 of its 1 kOhm value (267.7) at 10, 30 and 100 kOhm. A threshold referred to the input rises with the source resistance because the input recharges the pair's gates through it at each swap, while the DAC drives its pair through its own 2.56 kOhm alone. Up to 10 kOhm a side the threshold stays within 0.3 % of its 1 kOhm gain; the threshold rows are judged at 1 kOhm.
 
     .. image:: datasheet_threshold_source.png
 
@@ -279,7 +279,7 @@ Limits of the model, as it stands:
 Application notes
 -----------------
 
-- Source resistance: up to 100 kOhm on each input leaves the trip point within one 1 uV step of its 1 kOhm value at tt, and the gain falls by 26 % (Curves). The source's own thermal noise adds to the input noise and widens the transfer curve.
+- Source resistance: up to 100 kOhm, the same on both inputs, leaves the trip point within one 1 uV step of its 1 kOhm value at tt, and the gain falls by 26 % (Curves). Both inputs draw the same small current (gate leakage of the input pair and of the input chopper's switches, and the charge of each swap), which grows with temperature and at the fast corner, so unequal source resistances move the trip point. The project's runs do not cover that case. The source's own thermal noise adds to the input noise and widens the transfer curve.
 - Debounce: COUNT sets how many agreeing decisions move TRIP. Each added count adds one 5 us period to the latency, two in window mode, where each threshold decides every other period, and a wrong trip from noise then needs COUNT wrong decisions of that threshold in a row.
 - Near the threshold a single decision follows the transfer curve: an input one sigma, about 4.6 uV, above the trip point is decided high in about 84 % of windows (model, tt, transfer curve).
 - Supply: VDD and DVDD are specified together from 1.14 V to 1.26 V. The trip point moves by at most 1 uV over that range (supply_shift).

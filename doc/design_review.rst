@@ -102,7 +102,7 @@ The first circuit and its benches were reviewed once more before the core was dr
 Cases of the fourth review
 --------------------------
 
-Case D1 comes from a review of the landed comparator. The other cases came out of the resize for the stretch noise row and of drawing the integrator, latch and bias. Figures come from the clean-clone ``.ci/run`` of commit e1734d2 unless a case names another run.
+Case D1 comes from a review of the landed comparator, and D2 from its datasheet. The other cases came out of the resize for the stretch noise row and of drawing the integrator, latch and bias. Figures come from the clean-clone ``.ci/run`` of commit e1734d2 unless a case names another run.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +118,11 @@ Case D1 comes from a review of the landed comparator. The other cases came out o
      - medium
      - The latch delay is measured on the extracted latch (``benches/model/latch_delay.sp``, 3.97 ns at tt) and the model samples the capacitors that long after the strobe. The model bench prints both drifts from the same run and draw, and splits the transistors' drift at 3 ns before the strobe. The part before the strobe, about twice the model's leak and charge-sharing terms, is not explained.
      - Model bench without mismatch, every CI run: model -5.27 uV (-3.26 uV without the delay), transistors -8 uV, of which -3.71 uV before the strobe. The model_drift stretch row holds the model's figure to 20 uV.
+   * - D2
+     - Unequal source resistances turn the inputs' equal leakage and swap charge into an input voltage; N6's runs had equal ones.
+     - medium
+     - None. The datasheet limits its source-resistance note to equal resistances.
+     - Not run by the project's benches.
    * - N1
      - The noise_stretch row read 17.6 nV/rtHz at ff_hot. By device, input-referred: preamplifier pair 9.64 nV/rtHz a device (channel and induced gate 8.2, 1/f 5.0), transconductor pair 5.28, sinks 3.71, chopper switches 3.49, rppd loads 8 x 1.49. The threshold DAC's auxiliary pair will add about 0.7 nV/rtHz.
      - low
