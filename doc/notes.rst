@@ -344,3 +344,10 @@ The clean-clone ``.ci/run`` of 2b0288f, with the window bench in signoff/erdoc.t
   signoff starts a configuration's runs in the order of the rows that need them, the locked rows first, eight at a time. The window rows came last, so their three runs of 39 periods (about 1,000 s each) began at 5858 s, 6181 s and 6227 s, when the threshold bench and the model bench's run without mismatch ended, and ran with five cores idle. The comment in signoff/erdoc.toml that put the longest benches first had assumed the order of the benches, which signoff does not use. The fault runs and two more configurations follow, so the whole would have passed CI's 7200 s. Every row and check that had ended by then had passed.
   A longer time step was tried on a 30 us cut of the window deck at tt: tran 50n in place of 10n took 143 s against 158 s, with the same TRIP and TRIP_LOW reads, too little to move the run into CI's time.
   The window bench and its two rows now stand in benches/window/window.toml, outside signoff/, with the same deck and rows (``make window-rows``), and window_rows stands in signoff/pending with the figures of the runs at each corner on 4c9d829. The rows come back into CI once the whole run has room for them.
+
+Run time
+--------
+
+The clean-clone ``.ci/run`` of af13b19 passed every configuration but took 9389 s, past CI's 7200 s, and 1120 CPU minutes (README, Run time).
+  The design is that of 9e7d68f, whose run took 5827 s. On this machine (8 cores at 2.0 GHz) the offset runs took 315 s to 439 s each against 200 s to 310 s, and the supply runs 676 s to 798 s against about 600 s. At 1120 CPU minutes on 8 cores no order of the runs ends in under 140 minutes.
+  Not fixed: the whole run must come to 195 CPU minutes, by the levers of the simulation-cost review, with rows, samples, corners and extraction kept. It stands open in signoff/pending as ci_cpu_minutes.

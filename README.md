@@ -257,7 +257,14 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit'
 
 ## Run time
 
-The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2; with KLU (below) the deck at ff_hot took 348 s alone on commit 481da3f. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The CI run of 991d0c3, the first with KLU, ended after 5493 s (91.6 minutes), failed on the noise analyses that KLU cannot run and one offset search, both since fixed (`doc/notes.rst`). The clean-clone run of 1bb4061 took 9228 s, but for most of it a second CI clone and datasheet runs shared the 8 cores, so that figure does not measure the design; the search's seventh window adds about an eighth to each trip-point run. The CI run of ca078c0, the threshold design, passed every configuration in 5994 s (99.9 minutes). The clean-clone `.ci/run` of 2b0288f, which also ran the window bench in signoff/erdoc.toml, was stopped at 6612 s with its three window runs still going: signoff starts the runs in the order of their rows, the window rows came last, and the whole would have passed CI's 7200 s (`doc/notes.rst`). With the window rows outside CI, the clean-clone `.ci/run` of 9e7d68f with `../shared` beside it passed in 5827 s (97.1 minutes) on the 8 cores with nothing else running: 593 s for the bias, core and DAC configurations, about 82 minutes for signoff/erdoc.toml, of which the offset row's 60 runs (200 s to 310 s each), the supply row's 15 (about 600 s), the threshold row's 15 (400 s to 610 s) and the model bench's runs (about 1,340 s a sample and 1,625 s without mismatch, each a chain of runs) are most, and 256 s for its faults. That is three times the 30 minutes aimed at. The clean-clone `.ci/run` of af13b19, whose design is that of 9e7d68f, with `../shared` beside it and an empty HOME, passed every configuration in 9389 s (156.5 minutes) of wall time and 1120 CPU minutes on 8 cores of a 2.0 GHz Xeon with nothing else running: its offset runs took 315 s to 439 s each and its supply runs 676 s to 798 s, against 200 s to 310 s and about 600 s in the run of 9e7d68f. On that machine the whole run is past CI's 7200 s, and its CPU time is nearly six times the 195 CPU minutes within which it must stay to pass on 2 cores. A run without `../shared` has not been made on this design. The figures below are those of the runs before the threshold design.
+Clean-clone `.ci/run` timed under `time`, with `../shared` beside the clone, an empty HOME and nothing else running:
+
+| commit | cores | wall | user CPU | system CPU |
+|---|---|---|---|---|
+| af13b19 | 8 (2.0 GHz Xeon) | 156.5 min (9389 s) | 1115.5 min | 4.9 min |
+| any, restricted to 2 cores | 2 | not run | not run | not run |
+
+The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2; with KLU (below) the deck at ff_hot took 348 s alone on commit 481da3f. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The CI run of 991d0c3, the first with KLU, ended after 5493 s (91.6 minutes), failed on the noise analyses that KLU cannot run and one offset search, both since fixed (`doc/notes.rst`). The clean-clone run of 1bb4061 took 9228 s, but for most of it a second CI clone and datasheet runs shared the 8 cores, so that figure does not measure the design; the search's seventh window adds about an eighth to each trip-point run. The CI run of ca078c0, the threshold design, passed every configuration in 5994 s (99.9 minutes). The clean-clone `.ci/run` of 2b0288f, which also ran the window bench in signoff/erdoc.toml, was stopped at 6612 s with its three window runs still going: signoff starts the runs in the order of their rows, the window rows came last, and the whole would have passed CI's 7200 s (`doc/notes.rst`). With the window rows outside CI, the clean-clone `.ci/run` of 9e7d68f with `../shared` beside it passed in 5827 s (97.1 minutes) on the 8 cores with nothing else running: 593 s for the bias, core and DAC configurations, about 82 minutes for signoff/erdoc.toml, of which the offset row's 60 runs (200 s to 310 s each), the supply row's 15 (about 600 s), the threshold row's 15 (400 s to 610 s) and the model bench's runs (about 1,340 s a sample and 1,625 s without mismatch, each a chain of runs) are most, and 256 s for its faults. That is three times the 30 minutes aimed at. The clean-clone `.ci/run` of af13b19, whose design is that of 9e7d68f, passed every configuration in the time of the table above: its offset runs took 315 s to 439 s each and its supply runs 676 s to 798 s, against 200 s to 310 s and about 600 s in the run of 9e7d68f. That run is past CI's 7200 s, and its CPU time is nearly six times the 195 CPU minutes within which the whole run must stay to pass on 2 cores (signoff/pending, ci_cpu_minutes). A run without `../shared` has not been made on this design. The figures below are those of the runs before the threshold design.
 
 One period of the whole comparator with every analog block extracted costs about 8.7 s of CPU at tt. This is the difference between the decide deck of the CI run of e1734d2 at tt run to 67 us and to 11 us (118.2 s and 20.6 s of user time for 11.2 periods), with the two runs alone on the 8 cores. The clean-clone `.ci/run` of commit e1734d2 took 27.3 minutes of wall time (1637 s) on 8 cores, with nothing else running, and 175 CPU minutes. Commit ee9ac0c, which changes only documents, plots and tools outside the rows, passed a clean-clone `.ci/run` without `../shared` in 22.8 minutes (1369 s, 138 CPU minutes) and with it in 24.6 minutes (1477 s, 146 CPU minutes), each with nothing else running and with the same values as e1734d2; without `../shared` signoff's lock check has nothing to compare and reads N/A. The run before e1734d2, of commit 2e110ac, took 21.9 minutes; it failed only its bias fault, whose build stopped at once (`doc/notes.rst`). The offset row's 60 runs of about 6 periods each and the supply_shift row's 15 runs of about 12 periods take most of the time, and the fault check of `signoff/erdoc.toml` took 108 s. The block configurations (DRC, LVS, extraction and their rows) take under two minutes together.
 
