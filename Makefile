@@ -64,8 +64,13 @@ window-rows: $(SEQUENCER) $(LAYOUT)
 core_noise: $(LAYOUT)
 	$(SIGNOFF) sim signoff/core.toml $@ --corner $(CORNER)
 
+# signoff/erdoc.toml, by far the longest, starts first and runs beside the block configurations, which
+# would otherwise run alone with cores idle in their DRC, LVS and last runs; its output follows theirs
 signoff: $(SEQUENCER) $(LAYOUT)
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build; status=0; \
+	$(SIGNOFF) run $(CONFIG) > build/signoff-erdoc.log 2>&1 & erdoc=$$!; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do $(SIGNOFF) run $$config || status=1; done; \
+	wait $$erdoc || status=1; cat build/signoff-erdoc.log; exit $$status
 
 # block benches and the decide bench at the crossings, outside CI, recorded in doc/crossings.rst
 crossings: $(SEQUENCER) $(LAYOUT)

@@ -18,6 +18,9 @@ rinn inn_source inn 1k
 let tick = 312.5e-9
 let period = 16*tick
 let windows = 12
+* gear integration and the 10 ns print step as the cap, not the configuration's trapezoidal
+* integration with a 40 ns cap, which moved the chopper gaps by up to 0.05 ns (doc/notes.rst, Run time)
+option method=gear
 tran 10n 67u
 meas tran start when v(strobe)=0.5 rise=1
 echo "rec start measured $&start"

@@ -8,7 +8,7 @@ vinn inn_source 0 dc {vcm-0.5m}
 rinn inn_source inn 1k
 
 .control
-tran 10n 30u
+tran 10n 30u 0 40n
 meas tran from_time when v(strobe)=0.5 rise=2
 meas tran to_time when v(strobe)=0.5 rise=4
 meas tran analog_current avg i(vdd) from=from_time to=to_time

@@ -26,6 +26,10 @@ rinn inn_source inn 1k
 let tick = 312.5e-9
 let period = 16*tick
 let windows = 26
+* gear integration and the 10 ns print step as the cap, not the configuration's trapezoidal
+* integration with a 40 ns cap: with those, the step at tick 9.25 at ss_cold, whose window ends
+* within a few uV of balance, was decided a period later (doc/notes.rst, Run time)
+option method=gear
 tran 10n 138u
 meas tran start when v(strobe)=0.5 rise=1
 echo "rec start measured $&start"

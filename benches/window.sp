@@ -31,6 +31,9 @@ rinn inn_source inn 1k
 let tick = 312.5e-9
 let period = 16*tick
 let windows = 38
+* gear integration and the 10 ns print step as the cap, as in the step bench: its steps at tick
+* 9.75 end a window near balance (doc/notes.rst, Run time)
+option method=gear
 tran 10n 197u
 meas tran start when v(strobe)=0.5 rise=1
 echo "rec start measured $&start"

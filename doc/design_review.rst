@@ -244,3 +244,43 @@ Cases T1 to T6 come from the review of the plan's threshold DAC and window mode 
      - low
      - None in the logic. DECISION is documented as the latest decision of either threshold (README, Ports and Timing), and TRIP and TRIP_LOW are the window mode's outputs.
      - Sequencer testbenches check DECISION at every registered decision in both modes.
+
+Cases of the simulation-cost and macro review
+---------------------------------------------
+
+Cases M1 to M5 come from the review of the plan's last section, simulation cost and the analog macro (``design-review.md``). The macro is not built: M3 to M5 stand open with it in ``signoff/pending`` (analog_macro).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - 240 CPU minutes is the 2-core break-even, not a budget: with the build, the block configurations' serial work and the tail of the last runs, a whole ``.ci/run`` needs 195 CPU minutes or less to finish in 120 minutes on 2 cores.
+     - high
+     - Open. The first lever (M2) and block configurations run beside signoff/erdoc.toml bring the run back inside CI's 7200 s on 8 cores, far from 195 CPU minutes.
+     - README, Run time: wall and CPU minutes of each clean-clone run. No run restricted to 2 cores has been made. ``signoff/pending``, ci_cpu_minutes.
+   * - M2
+     - Settings alone reach less than half of the cut, and removing fixture devices before the comparator moves every later mismatch draw.
+     - high
+     - Built: trapezoidal integration and a 40 ns maximum step in the searches, the model bench's searches and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the step, decide and window benches keep gear and the 10 ns cap. Not built: the periods before each run's first window, fewer extracted devices, the model bench's chains, the fixture's static pins.
+     - ``doc/notes.rst``, Run time: the side-by-side CPU figures, and equivalence at nominal at every corner (integrator voltage at zero input within 1.1 nV at the input, trip points within 1 uV) and on the samples whose draws are kept.
+   * - M3
+     - Benches that build their own block netlists lose the extraction in the macro (cmfb loop, latch delay deck).
+     - medium
+     - Not built.
+     - None yet (analog_macro).
+   * - M4
+     - IBIAS is a current mirror split across two blocks, and a VSS drop between their sinks moves the threshold gain, which no row sees with ideal rails.
+     - medium
+     - Not built.
+     - None yet (analog_macro).
+   * - M5
+     - The planted faults and the model bench point at the block hierarchy, whose nets flattening renames.
+     - low
+     - Not built.
+     - None yet (analog_macro).

@@ -33,7 +33,8 @@ let first = 6.4e-6
 let finish = first + ($searches*(windows + 1) - 1)*period + tick
 
 stop when time = $&first
-tran 10n $&finish
+* a 40 ns maximum step: the 10 ns print step alone would cap every step at 10 ns
+tran 10n $&finish 0 40n
 meas tran start when v(strobe)=0.5 rise=1
 let base = 0
 let index = 0

@@ -13,7 +13,7 @@ rinn inn_source inn 1k
 let tick = 312.5e-9
 let period = 16*tick
 let step = 10e-9
-tran 10n 21.7u
+tran 10n 21.7u 0 40n
 meas tran start when v(strobe)=0.5 rise=1
 let input = v(inp) - v(inn)
 let integrated = v(xdut.capp) - v(xdut.capn)

@@ -251,7 +251,7 @@ The window bench (`benches/window.sp`) runs the whole comparator with WINDOW = 1
 
 ## Use
 
-`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, threshold, window, core_noise) at `CORNER` (default tt); the window bench runs from `benches/window/window.toml`, and `make window-rows` runs it at every corner. `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`: waveform, noise density, supply current, the source-resistance sweeps of the trip point and of the threshold's gain, and the trip point at nine codes) and the DAC bench on 5 samples for the DNL curve. `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels, `make codes` the model's trip point at all 256 threshold codes from the same run's parameters, and `make window-transfer` the window mode's transfer of both outputs. `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
+`make` runs the decide bench at the typical corner and prints its decisions. `make test` runs what CI runs: the measurement tests, the sequencer testbench and `signoff run` on each configuration in `signoff/`, with signoff/erdoc.toml started first and the block configurations run beside it. `make BENCH` runs one bench (decide, noise, offset, step, supply, idd, cmfb, threshold, window, core_noise) at `CORNER` (default tt); the window bench runs from `benches/window/window.toml`, and `make window-rows` runs it at every corner. `make layout` draws every block, `make picture` renews their pictures, `make crossings` runs the block benches and the decide bench at the crossings, and `make flow` runs the flow bench's script alone. Outside CI, `make datasheet-runs` runs the datasheet's benches (`benches/datasheet/datasheet.toml`: waveform, noise density, supply current, the source-resistance sweeps of the trip point and of the threshold's gain, and the trip point at nine codes) and the DAC bench on 5 samples for the DNL curve. `make transfer` runs the model bench at tt and then the model's transfer curve, 1,000 noisy windows at each of 41 levels, `make codes` the model's trip point at all 256 threshold codes from the same run's parameters, and `make window-transfer` the window mode's transfer of both outputs. `make plots` draws the curves into `doc/`, with the trip-point histogram from the offset row of a full signoff run (`SIGNOFF_RUN`, default `build/signoff`). `make datasheet-table SIGNOFF_RUN=... RUN="..."` writes the datasheet's table of rows from that run's values. The plots and the table are generated files, committed with their scripts (`scripts/datasheet_plots.py`, `scripts/datasheet_table.py`). `python3 scripts/gds_compare.py A.gds B.gds` compares two layouts layer by layer and label by label.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells (`KLAYOUT_PATH` is set by the Makefile from `PDK_ROOT`) and its Python module, OpenROAD-flow-scripts with its IHP platform (`FLOW_HOME`), OpenROAD and Yosys, Python 3 with pytest and matplotlib, and `signoff`, the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction for the drawn blocks. `.ci/run` installs pytest, matplotlib and klayout and checks for the others.
 
