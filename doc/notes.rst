@@ -359,4 +359,7 @@ The first lever of the simulation-cost review: trapezoidal integration and a 40 
   On mismatch samples, against the clean-clone CI run of af13b19 (gear, same draws): the supply and threshold benches on samples 1 and 2 at each corner (``--samples 2``) gave every trip point within 1.0 uV (the largest difference 0.999 uV, one bisection step), the gains within 0.02% and the threshold gain within 0.0004. The supply-current bench gave 57.650, 57.571 and 57.549 uA against 57.646, 57.568 and 57.545 uA. The model bench at tt without mismatch gave model_statistics 1.8611 uV against 1.8611 uV and model_drift 4.8928 uV against 4.8927 uV, and its transistor trip points at codes 0, -128 and +127 were 0.4934, -1272.47 and 1263.68 uV against 0.4929, -1272.47 and 1263.68 uV. CPU seconds with 15 to 17 runs sharing the cores: supply and threshold 449 to 490 against 676 to 798 s of wall time in that CI run.
   The step, decide and window benches keep gear and the 10 ns cap (``option method=gear`` before their transient). With the new settings the step bench at ss_cold decided the step that arrives at tick 9.25 a period later (latency 7.424 us against 7.268 us): that step's window ends within a few uV of balance, and trapezoidal integration, not the 40 ns cap, moved it (gear with 40 ns gave 7.268 us). The decide bench's chopper gaps moved by up to 0.050 ns (1.0865 ns against 1.0363 ns into phase b at ff_hot). The window bench has steps at tick 9.75 like the step bench. The step and decide runs cost 60 to 90 CPU minutes of a CI run, so keeping their settings costs little.
   The dac configuration's bench (``signoff/dac.toml``) now runs with trapezoidal integration and KLU at its own reltol 1e-4: 241 s of CPU at tt without mismatch against 353 s (gear with KLU 296 s), and the DNL of its five samples within 0.0004 LSB of the af13b19 run (0.0574 to 0.3510 LSB against 0.0576 to 0.3511), the INL within 0.004 LSB and the common mode within 0.001 mV. A code of 0.5 us in place of 1 us was tried and not kept: the run cost as much, since the code edges, not the time between them, set it.
+  The speed of this machine changes with the hour: the trapezoidal offset deck at ss_cold without mismatch took 216 s of CPU in the runs above and 299 s two hours later, each time with nine runs on the 8 cores, the second beside the clean-clone CI run. Figures of one lever are therefore compared only between runs made side by side.
+  The clean-clone ``.ci/run`` of 374bf50 took 115.7 minutes (847.6 CPU minutes) and ended SIGNOFF FAIL in signoff/erdoc.toml: one offset run (tt, sample 20) stopped on "Timestep too small; time = 4.10287e-05, timestep = 5e-20: trouble with node ibias", about 10 ns after the strobe of its last window. Every other row, run and fault of that run passed. The same deck, run again alone in a copy of its folder, ended without a stop and gave the same records to the last digit, so the stop does not follow from the deck alone; it came once in about 100 trapezoidal runs of that CI and none of the 45 before it.
+  Trapezoidal integration rings on stiff nodes, which gear damps. signoff/erdoc.toml now sets xmu 0.4, which mixes a little backward Euler into the trapezoidal rule. The same sample with xmu 0.4 ran in 168 s against 170 s and 255 s with gear (three runs side by side), and its trip point moved by 0.003 uV and its integrator voltage at zero input by 0.7 uV at the plates (2.6 nV at the input). One run cannot show that a stop seen once in 100 runs is gone.
   ``make signoff`` (run by ``make test``) starts signoff/erdoc.toml first and runs the block configurations beside it, whose DRC, LVS and last runs used to leave cores idle for about 17 minutes; its output follows theirs.
