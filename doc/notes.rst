@@ -361,5 +361,6 @@ The first lever of the simulation-cost review: trapezoidal integration and a 40 
   The dac configuration's bench (``signoff/dac.toml``) now runs with trapezoidal integration and KLU at its own reltol 1e-4: 241 s of CPU at tt without mismatch against 353 s (gear with KLU 296 s), and the DNL of its five samples within 0.0004 LSB of the af13b19 run (0.0574 to 0.3510 LSB against 0.0576 to 0.3511), the INL within 0.004 LSB and the common mode within 0.001 mV. A code of 0.5 us in place of 1 us was tried and not kept: the run cost as much, since the code edges, not the time between them, set it.
   The speed of this machine changes with the hour: the trapezoidal offset deck at ss_cold without mismatch took 216 s of CPU in the runs above and 299 s two hours later, each time with nine runs on the 8 cores, the second beside the clean-clone CI run. Figures of one lever are therefore compared only between runs made side by side.
   The clean-clone ``.ci/run`` of 374bf50 took 115.7 minutes (847.6 CPU minutes) and ended SIGNOFF FAIL in signoff/erdoc.toml: one offset run (tt, sample 20) stopped on "Timestep too small; time = 4.10287e-05, timestep = 5e-20: trouble with node ibias", about 10 ns after the strobe of its last window. Every other row, run and fault of that run passed. The same deck, run again alone in a copy of its folder, ended without a stop and gave the same records to the last digit, so the stop does not follow from the deck alone; it came once in about 100 trapezoidal runs of that CI and none of the 45 before it.
-  Trapezoidal integration rings on stiff nodes, which gear damps. signoff/erdoc.toml now sets xmu 0.4, which mixes a little backward Euler into the trapezoidal rule. The same sample with xmu 0.4 ran in 168 s against 170 s and 255 s with gear (three runs side by side), and its trip point moved by 0.003 uV and its integrator voltage at zero input by 0.7 uV at the plates (2.6 nV at the input). One run cannot show that a stop seen once in 100 runs is gone.
+  Trapezoidal integration rings on stiff nodes, which gear damps. xmu 0.4, which mixes a little backward Euler into the trapezoidal rule, was tried and not kept. On that sample it ran in 168 s against 170 s and 255 s with gear (three runs side by side), with the trip point 0.003 uV and the integrator voltage at zero input 2.6 nV at the input from the trapezoidal run's. But at nominal it moved the latch's decisions: at tt a window closed at +267 uV on the plates decided 0 where trapezoidal integration and gear decided 1, and the trip points came to 1.486 uV at tt and 0.504 uV at ss_cold against gear's 0.493 uV and -0.499 uV, one bisection step (up to 1.003 uV) away, at the edge of the 1 uV that the review allows. At ff_hot its post stopped on the same sub-resolution conflict as trapezoidal integration's. A clean-clone run of the commit with xmu (367a44d) was started and stopped when this was found.
+  Not fixed: the stop seen once in about 100 trapezoidal runs. A CI run of about 100 such runs may meet it again and then ends SIGNOFF FAIL; gear did not meet it in the runs of this project since reltol 5e-4 (doc/notes.rst, Benches), but costs about 38% more on each search, which takes a whole CI run past 7200 s on this machine.
   ``make signoff`` (run by ``make test``) starts signoff/erdoc.toml first and runs the block configurations beside it, whose DRC, LVS and last runs used to leave cores idle for about 17 minutes; its output follows theirs.
