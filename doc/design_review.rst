@@ -262,12 +262,12 @@ Cases M1 to M5 come from the review of the plan's last section, simulation cost 
    * - M1
      - 240 CPU minutes is the 2-core break-even, not a budget: with the build, the block configurations' serial work and the tail of the last runs, a whole ``.ci/run`` needs 195 CPU minutes or less to finish in 120 minutes on 2 cores.
      - high
-     - Open. The first lever (M2) and block configurations run beside signoff/erdoc.toml bring the run back inside CI's 7200 s on 8 cores, far from 195 CPU minutes.
+     - Open. The first lever (M2) and block configurations run beside signoff/erdoc.toml brought the clean-clone run of 374bf50 to 6942 s and 851.7 CPU minutes on 8 cores, far from 195 CPU minutes; one of its trapezoidal offset runs stopped on "timestep too small" (``doc/notes.rst``, Run time).
      - README, Run time: wall and CPU minutes of each clean-clone run. No run restricted to 2 cores has been made. ``signoff/pending``, ci_cpu_minutes.
    * - M2
      - Settings alone reach less than half of the cut, and removing fixture devices before the comparator moves every later mismatch draw.
      - high
-     - Built: trapezoidal integration and a 40 ns maximum step in the searches, the model bench's searches and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the step, decide and window benches keep gear and the 10 ns cap. Not built: the periods before each run's first window, fewer extracted devices, the model bench's chains, the fixture's static pins.
+     - Built: trapezoidal integration and a 40 ns maximum step in the searches, the model bench's searches and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the step, decide and window benches keep gear and the 10 ns cap. Open: a rare "timestep too small" stop with trapezoidal integration. Not built: the periods before each run's first window, fewer extracted devices, the model bench's chains, the fixture's static pins.
      - ``doc/notes.rst``, Run time: the side-by-side CPU figures, and equivalence at nominal at every corner (integrator voltage at zero input within 1.1 nV at the input, trip points within 1 uV) and on the samples whose draws are kept.
    * - M3
      - Benches that build their own block netlists lose the extraction in the macro (cmfb loop, latch delay deck).

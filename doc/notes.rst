@@ -350,7 +350,7 @@ Run time
 
 The clean-clone ``.ci/run`` of af13b19 passed every configuration but took 9389 s, past CI's 7200 s, and 1120 CPU minutes (README, Run time).
   The design is that of 9e7d68f, whose run took 5827 s. On this machine (8 cores at 2.0 GHz) the offset runs took 315 s to 439 s each against 200 s to 310 s, and the supply runs 676 s to 798 s against about 600 s. At 1120 CPU minutes on 8 cores no order of the runs ends in under 140 minutes.
-  The whole run must come to 195 CPU minutes, by the levers of the simulation-cost review, with rows, samples, corners and extraction kept. It stands open in signoff/pending as ci_cpu_minutes. The first levers, below, bring the run back inside CI's 7200 s, not to that figure.
+  The whole run must come to 195 CPU minutes, by the levers of the simulation-cost review, with rows, samples, corners and extraction kept. It stands open in signoff/pending as ci_cpu_minutes. The first levers, below, brought the clean-clone run of 374bf50 to 6942 s, inside CI's 7200 s, and 851.7 CPU minutes, not to that figure; one of its runs stopped (below).
 
 The first lever of the simulation-cost review: trapezoidal integration and a 40 ns maximum step in the trip-point searches and the supply-current bench.
   ngspice caps every step at the print step when a transient has no maximum step, so ``tran 10n`` held the step at 10 ns. The search (``benches/common/search.sp``, run by the offset, supply and threshold benches and by the model bench's two searches) and ``benches/idd.sp`` now give ``tran 10n T 0 40n``, and signoff/erdoc.toml chooses ``method=trap`` in place of gear, with reltol 5e-4, trtol 7 and KLU as before.
