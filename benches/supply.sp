@@ -10,6 +10,7 @@ erdoc supply: trip point at 1.14 V and then at 1.26 V on one mismatch sample, in
 .control
 set labels = ( 1.14 1.26 )
 compose centres values 0 0
+let cap = 40e-9
 set searches = 2
 .endc
 

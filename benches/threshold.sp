@@ -18,6 +18,7 @@ freference vdd ibias vreference_sense 1
 .control
 set labels = ( -128 127 )
 compose centres values -1.28e-3 1.27e-3
+let cap = 40e-9
 set searches = 2
 .endc
 

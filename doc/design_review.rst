@@ -267,7 +267,7 @@ Cases M1 to M5 come from the review of the plan's last section, simulation cost 
    * - M2
      - Settings alone reach less than half of the cut, and removing fixture devices before the comparator moves every later mismatch draw.
      - high
-     - Built: trapezoidal integration and a 40 ns maximum step in the searches, the model bench's searches and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the step, decide and window benches keep gear and the 10 ns cap. Open: a rare "timestep too small" stop with trapezoidal integration. Not built: the periods before each run's first window, fewer extracted devices, the model bench's chains, the fixture's static pins.
+     - Built: trapezoidal integration and a 40 ns maximum step in the supply and threshold searches, the model bench's threshold searches and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the offset, step, decide and window benches keep gear and the 10 ns cap. Open: the cause of a "timestep too small" stop of one offset run with trapezoidal integration in CI. Not built: the periods before each run's first window, fewer extracted devices, the model bench's chains, the fixture's static pins.
      - ``doc/notes.rst``, Run time: the side-by-side CPU figures, and equivalence at nominal at every corner (integrator voltage at zero input within 1.1 nV at the input, trip points within 1 uV) and on the samples whose draws are kept.
    * - M3
      - Benches that build their own block netlists lose the extraction in the macro (cmfb loop, latch delay deck).

@@ -353,7 +353,7 @@ The clean-clone ``.ci/run`` of af13b19 passed every configuration but took 9389 
   The whole run must come to 195 CPU minutes, by the levers of the simulation-cost review, with rows, samples, corners and extraction kept. It stands open in signoff/pending as ci_cpu_minutes. The first levers, below, brought the clean-clone run of 374bf50 to 6942 s, inside CI's 7200 s, and 851.7 CPU minutes, not to that figure; one of its runs stopped (below).
 
 The first lever of the simulation-cost review: trapezoidal integration and a 40 ns maximum step in the trip-point searches and the supply-current bench.
-  ngspice caps every step at the print step when a transient has no maximum step, so ``tran 10n`` held the step at 10 ns. The search (``benches/common/search.sp``, run by the offset, supply and threshold benches and by the model bench's two searches) and ``benches/idd.sp`` now give ``tran 10n T 0 40n``, and signoff/erdoc.toml chooses ``method=trap`` in place of gear, with reltol 5e-4, trtol 7 and KLU as before.
+  ngspice caps every step at the print step when a transient has no maximum step, so ``tran 10n`` held the step at 10 ns. The search (``benches/common/search.sp``, run by the offset, supply and threshold benches and by the model bench's two searches) and ``benches/idd.sp`` were given ``tran 10n T 0 40n``, and signoff/erdoc.toml chooses ``method=trap`` in place of gear, with reltol 5e-4, trtol 7 and KLU as before. The offset bench went back to gear and 10 ns later (below).
   CPU seconds of the offset deck at nominal (``signoff sim signoff/erdoc.toml offset --samples 0`` on c07ff04 with only these settings changed, nine runs side by side on the 8 cores), at tt, ss_cold and ff_hot: gear with the 10 ns cap 353, 312 and 352; trapezoidal with the 10 ns cap 234, 267 and 253; trapezoidal with 40 ns 200, 216 and 217, about 38% less than gear. Two more were run and not kept: an 80 ns cap (225, 215 and 210 s, no faster) and reltol 1e-3 with 40 ns (179, 189 and 195 s), which was not kept because the kit's MOS models are known to stop with "timestep too small", which gear with reltol 1e-4 helped. Trapezoidal integration departs from that record too; none of the 45 runs with it made before the CI run below stopped.
   Equivalence at nominal, trapezoidal with 40 ns against gear with 10 ns: the integrator voltage at zero input moved by 0.23 uV, 0.41 uV and 0.16 uV at the plates, under 1.1 nV at the input at each corner; the trip points were 0.4934 uV against 0.4929 uV at tt and -0.4981 uV against -0.4986 uV at ss_cold. At ff_hot the run's post stopped on "decisions are not monotonic in the input": the centre window (0 V) decided 0 and the predicted one (-53 nV) decided 1, 53 nV apart and far below the 1 uV resolution, where gear had decided 1 in both. The later windows of the two runs had the same inputs within 1 nV and the same decisions, so the bisection brackets the trip point between -1.05 uV and -0.05 uV in both, as gear's -0.55 uV. Only a run whose trip point lies within a few tens of nV of its centre can meet this; none of the 59 offset samples of the CI run of 374bf50 that ended did.
   On mismatch samples, against the clean-clone CI run of af13b19 (gear, same draws): the supply and threshold benches on samples 1 and 2 at each corner (``--samples 2``) gave every trip point within 1.0 uV (the largest difference 0.999 uV, one bisection step), the gains within 0.02% and the threshold gain within 0.0004. The supply-current bench gave 57.650, 57.571 and 57.549 uA against 57.646, 57.568 and 57.545 uA. The model bench at tt without mismatch gave model_statistics 1.8611 uV against 1.8611 uV and model_drift 4.8928 uV against 4.8927 uV, and its transistor trip points at codes 0, -128 and +127 were 0.4934, -1272.47 and 1263.68 uV against 0.4929, -1272.47 and 1263.68 uV. CPU seconds with 15 to 17 runs sharing the cores: supply and threshold 449 to 490 against 676 to 798 s of wall time in that CI run.
@@ -362,5 +362,6 @@ The first lever of the simulation-cost review: trapezoidal integration and a 40 
   The speed of this machine changes with the hour: the trapezoidal offset deck at ss_cold without mismatch took 216 s of CPU in the runs above and 299 s two hours later, each time with nine runs on the 8 cores, the second beside the clean-clone CI run. Figures of one lever are therefore compared only between runs made side by side.
   The clean-clone ``.ci/run`` of 374bf50 took 115.7 minutes (847.6 user and 4.1 system CPU minutes) and ended SIGNOFF FAIL in signoff/erdoc.toml: one offset run (tt, sample 20) stopped on "Timestep too small; time = 4.10287e-05, timestep = 5e-20: trouble with node ibias", about 10 ns after the strobe of its last window. Every other row, run and fault of that run passed. The same deck, run again in a copy of its folder beside two other runs, ended without a stop and gave the same records to the last digit, so the stop does not follow from the deck alone; it came once in about 100 trapezoidal runs of that CI and none of the 45 before it.
   Trapezoidal integration rings on stiff nodes, which gear damps. xmu 0.4, which mixes a little backward Euler into the trapezoidal rule, was tried and not kept. On that sample it ran in 168 s against 170 s and 255 s with gear (three runs side by side), with the trip point 0.003 uV and the integrator voltage at zero input 2.6 nV at the input from the trapezoidal run's. But at nominal it moved the latch's decisions: at tt a window closed at +267 uV on the plates decided 0 where trapezoidal integration and gear decided 1, and the trip points came to 1.486 uV at tt and 0.504 uV at ss_cold against gear's 0.493 uV and -0.499 uV, one bisection step (up to 1.003 uV) away, at the edge of the 1 uV that the review allows. At ff_hot its post stopped on the same sub-resolution conflict as trapezoidal integration's. A clean-clone run of the commit with xmu (367a44d) was started and stopped when this was found.
-  Not fixed: the stop seen once in about 100 trapezoidal runs. A CI run of about 100 such runs may meet it again and then ends SIGNOFF FAIL. Gear damps the ringing but costs about 38% more on each search, which takes a whole CI run past 7200 s on this machine.
+  The clean-clone ``.ci/run`` of d7cd6f1 (the settings of 374bf50) stopped at the same run, at the same time point, and was ended there. So in CI the stop follows from the deck, while the same deck run by hand ended without it twice: once with a copy of signoff's .spiceinit in its folder, once with signoff's environment for ngspice (SPICE_USERINIT_DIR, PDK, OMP_NUM_THREADS, TMPDIR, ``stdbuf -oL``). Four variants run by hand with that environment ended too: xmu 0.49, xmu 0.45, a 1 pF IBIAS pad and a 35 ns cap. What differs in CI was not found.
+  The offset bench therefore keeps gear and the 10 ns cap as before 374bf50 (``option method=gear`` and ``let cap = 10e-9`` in ``benches/offset.sp``; the search takes its maximum step from the bench). Its 60 runs cost about a third more than with trapezoidal integration; the supply, threshold and supply-current benches and the model bench's threshold searches keep the new settings, with which they passed in the run of 374bf50. Not fixed: the cause of the stop.
   ``make signoff`` (run by ``make test``) starts signoff/erdoc.toml first and runs the block configurations beside it, whose DRC, LVS and last runs used to leave cores idle for about 17 minutes; its output follows theirs.

@@ -10,7 +10,8 @@
 * resolution. a trip point outside the bracket makes every step decide the same way, and the
 * measurement then fails. every window gives a point of the gain line.
 * searches follow each other in one transient, with one settling window between them.
-* set before the include: labels (one a search), centres (V, one a search) and searches.
+* set before the include: labels (one a search), centres (V, one a search), searches and cap (the
+* maximum time step, s).
 
 * source resistance of each input, moved only by the datasheet's source sweep
 * Each input is the common mode plus a source of its own half of the signal. alter takes the value
@@ -33,8 +34,8 @@ let first = 6.4e-6
 let finish = first + ($searches*(windows + 1) - 1)*period + tick
 
 stop when time = $&first
-* a 40 ns maximum step: the 10 ns print step alone would cap every step at 10 ns
-tran 10n $&finish 0 40n
+* the maximum step cap, set by each bench: the 10 ns print step alone would cap every step at 10 ns
+tran 10n $&finish 0 $&cap
 meas tran start when v(strobe)=0.5 rise=1
 let base = 0
 let index = 0

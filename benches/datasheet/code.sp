@@ -16,6 +16,7 @@ freference vdd ibias vreference_sense 1
 .control
 set labels = ( code )
 let centres = centre
+let cap = 40e-9
 set searches = 1
 .endc
 

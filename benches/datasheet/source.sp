@@ -5,6 +5,7 @@ erdoc source: trip point and gain with the source resistance rsource on each inp
 .control
 set labels = ( corner )
 compose centres values 0
+let cap = 40e-9
 set searches = 1
 .endc
 
