@@ -32,7 +32,8 @@ let tick = 312.5e-9
 let period = 16*tick
 let windows = 38
 * gear integration and the 10 ns print step as the cap, as in the step bench: its steps at tick
-* 9.75 end a window near balance (doc/notes.rst, Run time)
+* 9.75, like the step bench's at 9.25, arrive just after mid-window; this bench was not run with
+* the configuration's trapezoidal integration (doc/notes.rst, Run time)
 option method=gear
 tran 10n 197u
 meas tran start when v(strobe)=0.5 rise=1
