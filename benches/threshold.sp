@@ -4,7 +4,7 @@ erdoc threshold: trip points at codes -128 and +127 on one mismatch sample, in o
 
 * the code moves to +127 after the last window of the first search has loaded -128, so the settling
 * window between the searches already runs at the new code
-.param code_first=-128 code_second=127 code_switch={start+(search_windows-1)*period+1.4*tick}
+.param code_first=-128 code_second=127 code_switch={start+(search_windows-2)*period+1.4*tick}
 
 * reference current from a fixed voltage over a kit rppd resistor at the corner, 2 uA at tt. The
 * threshold's gain follows IBIAS times the rppd sheet, and a readout chip makes IBIAS this way, so

@@ -217,8 +217,8 @@ Cases T1 to T6 come from the review of the plan's threshold DAC and window mode 
    * - T9
      - A bracket of 16 uV around zero holds neither a threshold code's trip point nor an offset anywhere inside its 100 uV limit.
      - medium
-     - The search centres on code * 10 uV, predicts the integrator's zero crossing from a window at the centre and a probe 32 uV away, and bisects 16 uV on each side of it in five steps. It fails when the five steps decide alike. The first bracket, 8 uV a side in four steps, failed at ff_hot on one of the 60 offset samples of the group DAC, whose share after the window's end reached 8.3 uV (``doc/notes.rst``).
-     - Measurement tests (trip points 95 uV off zero are found, a latch term of 20 uV fails), and every offset, supply and threshold run.
+     - The search centres on code * 10 uV and runs a probe 8 uV to the side where the centre's decision puts the trip point. Where the two decide apart, it bisects the 8 uV between them in three steps; where they decide alike, it predicts the integrator's zero crossing from the two and bisects 16 uV on each side of it in five steps, and fails when the five steps decide alike. The first bracket, 8 uV a side in four steps, failed at ff_hot on one of the 60 offset samples of the group DAC, whose share after the window's end reached 8.3 uV (``doc/notes.rst``).
+     - Measurement tests (trip points 95 uV off zero are found, a latch term of 20 uV fails beyond the probe), and every offset, supply and threshold run.
    * - T10
      - The threshold gain spread 1.5 % to 2.2 % sigma over the corners (threshold bench, 5 samples a corner, DAC schematic): 0.966 to 1.026, five of 15 outside 2 %. The DAC copied IBIAS through a copy of the bias block's reference sink of 8 um2 and 16 um2 halves, about 1.7 % sigma each.
      - high
@@ -267,8 +267,8 @@ Cases M1 to M5 come from the review of the plan's last section, simulation cost 
    * - M2
      - Settings alone reach less than half of the cut, and removing fixture devices before the comparator moves every later mismatch draw.
      - high
-     - Built: trapezoidal integration and a 40 ns maximum step in the supply and threshold searches, the model bench's threshold searches and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the offset, step, decide and window benches keep gear and the 10 ns cap. Open: the cause of a "timestep too small" stop of one offset run with trapezoidal integration in CI. Not built: the periods before each run's first window, fewer extracted devices, the model bench's chains, the fixture's static pins.
-     - ``doc/notes.rst``, Run time: the side-by-side CPU figures, and equivalence at nominal at every corner (integrator voltage at zero input within 1.1 nV at the input, trip points within 1 uV) and on the samples whose draws are kept.
+     - Built: trapezoidal integration and a 40 ns maximum step in every trip-point search (offset, supply, threshold, the model bench's and the datasheet's) and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the step, decide and window benches keep gear and the 10 ns cap. The search pauses its transient once a window, after which the offset run that had stopped on "timestep too small" ended; why the pauses mattered was not found. The search's first window is the first after the reset, and an 8 uV probe ends it after five windows where the centre and the probe hold the trip point. Not built: fewer extracted devices, the model bench's chains, the fixture's static pins.
+     - ``doc/notes.rst``, Run time: the side-by-side CPU figures, and equivalence at nominal at every corner (integrator voltage at zero input within 0.1 uV at the input, trip points within 1 uV but where a window fell within 0.1 uV of the latch's balance) and on the 20 offset samples at tt.
    * - M3
      - Benches that build their own block netlists lose the extraction in the macro (cmfb loop, latch delay deck).
      - medium

@@ -365,3 +365,16 @@ The first lever of the simulation-cost review: trapezoidal integration and a 40 
   The clean-clone ``.ci/run`` of d7cd6f1 (the settings of 374bf50) stopped at the same run, at the same time point, and was ended there. So in CI the stop follows from the deck, while the same deck run by hand ended without it twice: once with a copy of signoff's .spiceinit in its folder, once with signoff's environment for ngspice (SPICE_USERINIT_DIR, PDK, OMP_NUM_THREADS, TMPDIR, ``stdbuf -oL``). Four variants run by hand with that environment ended too: xmu 0.49, xmu 0.45, a 1 pF IBIAS pad and a 35 ns cap. What differs in CI was not found.
   The offset bench therefore keeps gear and the 10 ns cap as before 374bf50 (``option method=gear`` and ``let cap = 10e-9`` in ``benches/offset.sp``; the search takes its maximum step from the bench). Its 60 runs cost about a third more than with trapezoidal integration; the supply, threshold and supply-current benches and the model bench's threshold searches keep the new settings, with which they passed in the run of 374bf50. Not fixed: the cause of the stop.
   ``make signoff`` (run by ``make test``) starts signoff/erdoc.toml first and runs the block configurations beside it, whose DRC, LVS and last runs used to leave cores idle for about 17 minutes; its output follows theirs.
+
+The offset run at tt, sample 20, that stopped on "timestep too small" with trapezoidal integration in the CI runs of 374bf50 and d7cd6f1 stops the same way under ``signoff sim signoff/erdoc.toml offset --corner tt --samples 20`` (the search of that time, trapezoidal integration and the 40 ns cap), and by hand in a copy of its run folder with signoff's environment. The other 19 samples ended.
+  Its last time points show trapezoidal integration ringing from point to point after the last strobe: the latch's output (dout) and DEC alternate in sign at each step, about 20 uV and 4 uV, decaying by about 1% a step, and the step collapses about 10 ns after the strobe. A 1 pF or 200 fF IBIAS pad in place of 50 fF stopped at the same time point. ``option method=gear`` given at the pauses around the strobe changed nothing: ngspice takes the integration method when the transient starts, not on resume. xmu 0.45 ended this run, but with it the supply run at ss_cold without mismatch stopped at a phase swap 3 ns after a pause of the transient (node xdut.xphases.chop_d2).
+  Both stops came a few nanoseconds after the search paused its transient, 3 ns before the strobe or before a phase swap, to read the plates. The search now pauses once a window, 1.25 ticks after the strobe, to read the decision and set the next input, and reads the plates, the preamplifier and the supply 3 ns before each swap and the strobe between the time points around them (``meas ... find ... at``). With it, plain trapezoidal integration ran sample 20 and the other 19 samples at tt to the end, and the supply run at ss_cold. Why the pauses mattered was not found; this is what was run, not a proof that no run can stop.
+  The offset bench therefore runs trapezoidal integration with the 40 ns cap again, as the supply and threshold benches do.
+
+The search's first window is the first window after the reset, and its probe is 8 uV, after which it ends in five windows where the centre and the probe decide apart (second and third levers of the simulation-cost review, design review M2).
+  Before, the transient ran the first window after the reset at zero input and started the search with the next one. That window runs at the first centre from the operating point on: on the offset deck at tt its integrator voltage at zero input was 2.30 uV on the plates against 3.44 uV for the window after it in the same run, 4 nV at the input.
+  The probe was 32 uV towards the side of the centre's integrator voltage, and five bisection steps followed in 16 uV on each side of the zero crossing that the two predict. It is now 8 uV (search_span/2) towards the side of the centre's decision. Where the two decide apart they hold the trip point, and three steps split the 8 uV to the same 1 uV; where they decide alike the search goes on as before. A search that ends after five windows leaves the rest of its grid unused; the last search of a run ends the transient. All 20 offset samples at tt took five windows.
+  Equivalence at nominal (``signoff sim ... --samples 0``, side by side) against the settings of d3894f8 (offset: gear and the 10 ns cap; supply and threshold: trapezoidal integration and the 40 ns cap, the search of that commit). Offset trip points 0.5, 0.5 and 0.5 uV at tt, ss_cold and ff_hot against 0.4929, -0.4986 and -0.5523 uV; integrator voltage at zero input 5.5 nV, 2.4 nV and 13 nV apart at the input. Supply: 0.5 and 0.5 uV at tt against 0.4942 and 0.4923 uV, 0.5 and 0.5 uV at ss_cold against -0.4981 and 0.5018 uV; at ff_hot -0.5 and 0.5 uV, where the run of d3894f8's search stopped on "decisions are not monotonic in the input" (1 at -53 nV, 0 at 0 V). Threshold: -1272.5 and 1263.5 uV at tt against -1272.5 and 1263.7 uV (gain 0.99451 against 0.99457), -1265.9 and 1257.2 uV at ss_cold against the same, -1276.5 and 1267.5 uV at ff_hot against -1277.3 and 1266.4 uV (gain 0.99765 against 0.99754).
+  Two of these differ by more than the 1 uV of the review, by 1.05 uV (offset at ff_hot) and 1.1 uV (code +127 at ff_hot), and both are windows within 0.1 uV of the latch's balance. At code +127 the integrator's zero crossing read 1266.92 to 1266.93 uV in every window of both runs. The earlier search decided 1 at 1266.93 uV, where the plates closed at 0.0 mV, so its last step is 1265.93 to 1266.93 uV; the new one decided 0 at 1267.00 uV, where they closed at +17.6 uV, so its last step is 1267 to 1268 uV. The trip point lies within 0.07 uV of both cells' shared edge, and which side a window at the edge falls on follows the integration method and the time points. At ff_hot without mismatch the offset's trip point lies within tens of nV of 0 V in the same way (gear decided 1 at 0 V, trapezoidal integration 0).
+  On mismatch samples: the 20 offset samples at tt (``--samples 20``) against the same samples with the search of d3894f8, trapezoidal integration and the 40 ns cap, of which 19 ended (sample 20 stopped): every trip point within 0.97 uV (largest 1.5 against 0.535 uV at sample 14), all on the new grid of half microvolts. Against the clean-clone CI run of 226dde5 (gear), sample 20: 4.5 against 3.87 uV.
+  CPU, side by side, the offset deck at tt without mismatch: 4422 time points and 159.6 s of analysis against 7104 and 251.8 s with the search of d3894f8 and trapezoidal integration. Gear with the 10 ns cap, the offset bench's setting in d3894f8, took 398.6 s against 211.1 s for trapezoidal integration on the same deck side by side, and gear with a 40 ns cap 338.4 s. The 20 samples at tt ran 166 s each on average (7 at a time) against 254 s (8 at a time) with the search of d3894f8 and trapezoidal integration.

@@ -62,9 +62,10 @@ def slope(points):
 def search(windows, center=0.0):
     """Gain, offsets and trip point from the windows of one trip-point search around center.
 
-    Window 1 runs at the centre, window 2 is a probe step, and the later windows are bisection steps
-    around the trip point that the first two predict; the gain is the slope of the integrator voltage
-    at the window's end against the input over all of them.
+    Window 1 runs at the centre and window 2 is a probe step. Where the two decide apart, they hold
+    the trip point and the later windows are bisection steps between them; where they decide alike,
+    the later windows are bisection steps around the trip point that the first two predict. The gain
+    is the slope of the integrator voltage at the window's end against the input over all of them.
     """
     by_number = {int(need(window, "window")[0]): window for window in windows}
     if sorted(by_number) != list(range(1, len(by_number) + 1)) or len(by_number) < 2 + MIN_STEPS:
@@ -79,7 +80,8 @@ def search(windows, center=0.0):
     preamp_gain = slope([(level, preamp) for level, _, preamp, _ in rows])
 
     steps = rows[2:]
-    if all(decided > 0.5 for *_, decided in steps) or all(decided <= 0.5 for *_, decided in steps):
+    held = (rows[0][3] > 0.5) != (rows[1][3] > 0.5)
+    if not held and (all(decided > 0.5 for *_, decided in steps) or all(decided <= 0.5 for *_, decided in steps)):
         raise MeasureError("every bisection step decided the same way, so the trip point lies outside the bracket")
     above = [level for level, _, _, decided in rows if decided > 0.5]
     below = [level for level, _, _, decided in rows if decided <= 0.5]

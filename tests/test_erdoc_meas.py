@@ -11,7 +11,8 @@ import erdoc_meas as meas  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-PROBE, SPAN, STEPS = 32e-6, 16e-6, 5  # as in benches/common/search.sp and its fixture's search_windows
+SPAN, STEPS = 16e-6, 5  # as in benches/common/search.sp and its fixture's search_windows
+PROBE = SPAN / 2
 
 
 def search_log(trip, gain=300.0, prelatch=3e-6, supply="corner", swap=1.5e-3, flip=False, volts=None, a1=7.5,
@@ -19,25 +20,31 @@ def search_log(trip, gain=300.0, prelatch=3e-6, supply="corner", swap=1.5e-3, fl
     """The records of one search, as the deck writes them, for a comparator with these figures."""
     volts = volts or (1.2 if supply == "corner" else float(supply))
     lines = [f"rec search {supply} start 6.25e-06 center {center}"]
-    level = center
-    for window in range(1, STEPS + 3):
+    level, ending, window = center, STEPS + 2, 1
+    while window <= ending:
         decided = (level > trip) != flip
         closed = gain * (level - prelatch)
         ripple = f"swap_b {swap} swap_a {-swap}" if window == 1 else "swap_b 0 swap_a 0"
         lines.append(f"rec window {window} input {level} closed {closed} {ripple} "
                      f"preamp {a1 * level} supply {volts} decision {int(decided)}")
         if window == 1:
-            centre_closed = closed
-            level = center - PROBE if closed > 0 else center + PROBE
+            centre_closed, centre_decided = closed, decided
+            level = center - PROBE if decided else center + PROBE
         elif window == 2:
-            level = center - centre_closed * (level - center) / (closed - centre_closed)
-            low, high = level - SPAN, level + SPAN
+            if decided == centre_decided:
+                level = center - centre_closed * (level - center) / (closed - centre_closed)
+                low, high = level - SPAN, level + SPAN
+            else:
+                low, high = (center, level) if decided else (level, center)
+                level = (low + high) / 2
+                ending = STEPS
         else:
             if decided:
                 high = level
             else:
                 low = level
             level = (low + high) / 2
+        window += 1
     return "\n".join(lines) + "\n"
 
 
@@ -54,6 +61,23 @@ def test_offset_known_trip_and_gain():
     assert figures["a1"] == pytest.approx(7.5, rel=1e-6)
     assert figures["vc_mv"] == pytest.approx(4 * 1.5 / 300, rel=1e-6)
     assert figures["ripple_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("trip", [0.3e-6, -0.3e-6, 7.7e-6, -7.7e-6])
+def test_offset_held_by_centre_and_probe_ends_after_five_windows(trip):
+    # the centre and the probe decide apart, and the three steps between them may all decide alike
+    text = search_log(trip=trip, prelatch=trip)
+    assert text.count("rec window") == 5
+    figures = meas.offset(text)
+    assert figures["offset_uv"] == pytest.approx(trip * 1e6, abs=0.5)
+    assert figures["resolution_uv"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["gain"] == pytest.approx(300, rel=1e-6)
+
+
+def test_offset_beyond_the_probe_takes_seven_windows():
+    text = search_log(trip=9.6e-6, prelatch=6e-6)
+    assert text.count("rec window") == 7
+    assert meas.offset(text)["offset_uv"] == pytest.approx(9.6, abs=0.5)
 
 
 def test_offset_negative_trip_keeps_its_sign():
@@ -177,9 +201,18 @@ def test_trip_with_two_searches_fails():
         meas.trip(threshold_log(-1.28e-3, 1.27e-3))
 
 
+def test_threshold_trip_at_the_centre_with_a_large_latch_term_is_held_by_the_probe():
+    # the centre and the probe decide apart, so the 20 uV between the integrator's zero and the trip
+    # point does not matter
+    text = "".join(search_log(trip=trip, prelatch=prelatch, supply=str(code), center=code * 10e-6)
+                   for code, trip, prelatch in ((-128, -1.28e-3, -1.28e-3), (127, 1.27e-3, 1.25e-3)))
+    assert meas.threshold(text)["trip_high_uv"] == pytest.approx(1270, abs=0.5)
+
+
 def test_threshold_trip_outside_bracket_fails():
+    # beyond the probe, and 20 uV past the integrator's zero, outside the 16 uV bracket around it
     bad = "".join(search_log(trip=trip, prelatch=prelatch, supply=str(code), center=code * 10e-6)
-                  for code, trip, prelatch in ((-128, -1.28e-3, -1.28e-3), (127, 1.27e-3, 1.25e-3)))
+                  for code, trip, prelatch in ((-128, -1.28e-3, -1.28e-3), (127, 1.30e-3, 1.28e-3)))
     with pytest.raises(meas.MeasureError, match="outside the bracket"):
         meas.threshold(bad)
 

@@ -7,9 +7,9 @@
 * planned grid: the first strobe after reset lands at start, window k closes at start+k*period
 .param start=6.016u period={16*tick}
 
-* one trip-point search of common/search.sp: its windows (the centre, the probe and five bisection
-* steps; the supply and threshold benches time their switches by them) and the half-width of its
-* bracket, 1 uV resolution. the datasheet's source sweep widens both together
+* one trip-point search of common/search.sp: its windows at most (the centre, the probe and five
+* bisection steps; the supply and threshold benches time their switches by them) and the half-width
+* of its bracket, 1 uV resolution. the datasheet's source sweep widens both together
 .param search_windows=7 search_span=16u
 .csparam search_windows={search_windows}
 .csparam search_span={search_span}

@@ -60,7 +60,7 @@ The noise row reads 14.81 nV/rtHz at ff_hot with the threshold pair in place (14
 
 The supply_current corners differ only in process and passives, because the row holds 1.2 V and 27 C. The standard-cell drivers take a further 0.13 uA from DVDD at tt (idd bench), where the co-simulated sequencer draws no current. The routed sequencer draws 9.4 uW at 3.2 MHz in window mode, about 7.9 uA at 1.2 V, from the power report of the flow bench at the typical Liberty corner (`flow/run.sh` on the window-mode sequencer), with switching activity set by hand in `flow/report.tcl`. It drew 4.6 uW before the window mode, with dac_code held. The step bench times steps that arrive at ticks 4, 12, 9.25 and 9.75 in both polarities. The worst comes from the steps at tick 9.75, just after mid-window, which leave that window on the old side and trip a period later. The latency is the same at every corner because TRIP moves on a clock edge.
 
-Each trip point comes from a search of seven windows: one at the centre (code x 10 uV), a probe 32 uV away, and five bisection steps in 16 uV on each side of the zero crossing that the first two predict, so it is known to 1 uV and printed as the middle of its last 1 uV step; a supply shift reads near 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the windows. The figures below were read from each sample's post.log of the clean-clone CI run of 1bb4061. The offset before the latch against Vc is a least-squares slope over each corner's samples; it read -1.6, -2.3 and -1.3 uV/mV in the run of e1734d2, before the threshold pair, and at a 3-sigma Vc of about 0.7 mV it still leaves under 3 uV.
+Each trip point comes from a search of five or seven windows: one at the centre (code x 10 uV) and a probe 8 uV to the side where the centre's decision puts the trip point. Where the two decide apart, three bisection steps split the 8 uV between them; where they decide alike, five bisection steps split 16 uV on each side of the zero crossing that the first two predict. Either way the trip point is known to 1 uV and printed as the middle of its last 1 uV step; a supply shift reads near 0 when both ends of the supply fall in the same step. The same offset runs print the terms behind the offset of each sample: the integrator voltage at zero input from the first window, and G and A1 as the slopes of the integrator and preamplifier voltages against the input over the windows. The figures below were read from each sample's post.log of the clean-clone CI run of 1bb4061. The offset before the latch against Vc is a least-squares slope over each corner's samples; it read -1.6, -2.3 and -1.3 uV/mV in the run of e1734d2, before the threshold pair, and at a 3-sigma Vc of about 0.7 mV it still leaves under 3 uV.
 
 | figure (20 samples each) | tt | ss_cold | ff_hot |
 |---|---|---|---|
