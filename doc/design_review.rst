@@ -262,7 +262,7 @@ Cases M1 to M5 come from the review of the plan's last section, simulation cost 
    * - M1
      - 240 CPU minutes is the 2-core break-even, not a budget: with the build, the block configurations' serial work and the tail of the last runs, a whole ``.ci/run`` needs 195 CPU minutes or less to finish in 120 minutes on 2 cores.
      - high
-     - Open. The first lever (M2) and block configurations run beside signoff/erdoc.toml brought the clean-clone run of 374bf50 to 6942 s and 851.7 CPU minutes on 8 cores, far from 195 CPU minutes; one of its trapezoidal offset runs stopped on "timestep too small" (``doc/notes.rst``, Run time).
+     - Open. The levers of M2 and block configurations run beside signoff/erdoc.toml brought the clean-clone run of 7b4a780 to 4890 s and 585.3 CPU minutes on 8 cores, far from 195 CPU minutes (``doc/notes.rst``, Run time).
      - README, Run time: wall and CPU minutes of each clean-clone run. No run restricted to 2 cores has been made. ``signoff/pending``, ci_cpu_minutes.
    * - M2
      - Settings alone reach less than half of the cut, and removing fixture devices before the comparator moves every later mismatch draw.

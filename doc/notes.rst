@@ -378,3 +378,6 @@ The search's first window is the first window after the reset, and its probe is 
   Two of these differ by more than the 1 uV of the review, by 1.05 uV (offset at ff_hot) and 1.1 uV (code +127 at ff_hot), and both are windows within 0.1 uV of the latch's balance. At code +127 the integrator's zero crossing read 1266.92 to 1266.93 uV in every window of both runs. The earlier search decided 1 at 1266.93 uV, where the plates closed at 0.0 mV, so its last step is 1265.93 to 1266.93 uV; the new one decided 0 at 1267.00 uV, where they closed at +17.6 uV, so its last step is 1267 to 1268 uV. The trip point lies within 0.07 uV of both cells' shared edge, and which side a window at the edge falls on follows the integration method and the time points. At ff_hot without mismatch the offset's trip point lies within tens of nV of 0 V in the same way (gear decided 1 at 0 V, trapezoidal integration 0).
   On mismatch samples: the 20 offset samples at tt (``--samples 20``) against the same samples with the search of d3894f8, trapezoidal integration and the 40 ns cap, of which 19 ended (sample 20 stopped): every trip point within 0.97 uV (largest 1.5 against 0.535 uV at sample 14), all on the new grid of half microvolts. Against the clean-clone CI run of 226dde5 (gear), sample 20: 4.5 against 3.87 uV.
   CPU, side by side, the offset deck at tt without mismatch: 4422 time points and 159.6 s of analysis against 7104 and 251.8 s with the search of d3894f8 and trapezoidal integration. Gear with the 10 ns cap, the offset bench's setting in d3894f8, took 398.6 s against 211.1 s for trapezoidal integration on the same deck side by side, and gear with a 40 ns cap 338.4 s. The 20 samples at tt ran 166 s each on average (7 at a time) against 254 s (8 at a time) with the search of d3894f8 and trapezoidal integration.
+
+The clean-clone ``.ci/run`` of 7b4a780 took 81.5 minutes (582.1 user and 3.2 system CPU minutes) and ended SIGNOFF FAIL in signoff/erdoc.toml: the model bench gave no value on 4 of its 5 samples, on "record {'window': 3.0, 'input12:': 'condition', ...} lacks input".
+  The model bench runs its decks itself, with ngspice's output into a file. The deck's echo lines went into stdout's block buffer, while ngspice wrote its "condition met: stop" messages unbuffered, so a record that straddled a flush of the buffer was split by two of those messages. The search's new meas lines moved the flushes onto records. signoff runs its own decks line-buffered (``stdbuf -oL``), which the offset, supply and threshold runs of the same CI read without a fault. The model bench now runs ngspice the same way. Every other row, run and the 4 faults of that run passed; all 60 offset runs took five windows, the largest offset 7.5 uV.

@@ -88,7 +88,10 @@ FAILURE = re.compile(r"(?im)^\s*(error\b|.*\berror:|.*timestep too small|.*simul
 def simulate(folder, deck):
     log = Path(folder) / (Path(deck).stem + ".log")
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        # line-buffered, as signoff runs its decks: block-buffered echo lines into a file were split by
+        # ngspice's unbuffered "condition met" messages, and a split record cannot be read
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     failed = FAILURE.search(text)
     if done.returncode or failed:
