@@ -268,7 +268,7 @@ Cases M1 to M5 come from the review of the plan's last section, simulation cost 
      - Settings alone reach less than half of the cut, and removing fixture devices before the comparator moves every later mismatch draw.
      - high
      - Built: trapezoidal integration and a 40 ns maximum step in every trip-point search (offset, supply, threshold, the model bench's and the datasheet's) and the supply-current bench, and trapezoidal integration with KLU in the DAC bench; the step, decide and window benches keep gear and the 10 ns cap. The search pauses its transient once a window, after which the offset run that had stopped on "timestep too small" ended; why the pauses mattered was not found. The search's first window is the first after the reset, and an 8 uV probe ends it after five windows where the centre and the probe hold the trip point. Not built: fewer extracted devices, the model bench's chains, the fixture's static pins.
-     - ``doc/notes.rst``, Run time: the side-by-side CPU figures, and equivalence at nominal at every corner (integrator voltage at zero input within 0.1 uV at the input, trip points within 1 uV but where a window fell within 0.1 uV of the latch's balance) and on the 20 offset samples at tt.
+     - ``doc/notes.rst``, Run time: the side-by-side CPU figures, and equivalence at nominal at every corner (integrator voltage at zero input within 0.1 uV at the input, trip points within 1 uV but where a window fell within 0.1 uV of the latch's balance), and on the 60 offset samples of the CI run of 7b4a780 against those of af13b19 (gear): 56 within 1 uV, four moved by 1.02 to 1.51 uV, a miss of the 1 uV.
    * - M3
      - Benches that build their own block netlists lose the extraction in the macro (cmfb loop, latch delay deck).
      - medium
