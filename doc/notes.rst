@@ -382,3 +382,4 @@ The search's first window is the first window after the reset, and its probe is 
 The clean-clone ``.ci/run`` of 7b4a780 took 81.5 minutes (582.1 user and 3.2 system CPU minutes) and ended SIGNOFF FAIL in signoff/erdoc.toml: the model bench gave no value on 4 of its 5 samples, on "record {'window': 3.0, 'input12:': 'condition', ...} lacks input".
   The model bench runs its decks itself, with ngspice's output into a file. The deck's echo lines went into stdout's block buffer, while ngspice wrote its "condition met: stop" messages unbuffered, so a record that straddled a flush of the buffer was split by two of those messages. The search's new meas lines moved the flushes onto records. signoff runs its own decks line-buffered (``stdbuf -oL``), which the offset, supply and threshold runs of the same CI read without a fault. The model bench now runs ngspice the same way. Every other row, run and the 4 faults of that run passed; all 60 offset runs took five windows, the largest offset 7.5 uV.
   Its 60 offset runs, against the same draws in the clean-clone CI run of af13b19 (gear and the 10 ns cap, the search of that time): 56 trip points within 1 uV. Four moved by more: ss_cold samples 20, 5 and 19 by -1.51, +1.29 and +1.28 uV, and ff_hot sample 9 by +1.02 uV. The means of the differences are +0.18, +0.16 and -0.08 uV at tt, ss_cold and ff_hot, and their spreads 0.48, 0.74 and 0.64 uV, against 0.41 uV for two independent 1 uV steps. At ss_cold sample 20 the integrator's zero crossing read 0.51 and 0.54 uV in the two runs; gear decided 0 at 2.51 uV and trapezoidal integration 1 at 2.0 uV, so the share of the trip point after the window's end, decided in the nanoseconds after the strobe, moved by at least 0.5 uV between the two integration methods. This misses the review's 1 uV on 4 of 60 samples; no row moves near its limit (offset at most 7.5 uV against 100 and 30).
+  The clean-clone ``.ci/run`` of 65398b0, with the model bench line-buffered, took 91.1 minutes (5464 s; 657.3 user and 3.7 system CPU minutes): every configuration SIGNOFF PASS.

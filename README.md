@@ -264,9 +264,10 @@ Clean-clone `.ci/run` timed under `time`, with `../shared` beside the clone, an 
 | af13b19 | 8 (2.0 GHz Xeon) | 156.5 min (9389 s) | 1115.5 min | 4.9 min |
 | 374bf50 | 8 (2.0 GHz Xeon) | 115.7 min (6942 s), SIGNOFF FAIL in signoff/erdoc.toml (below) | 847.6 min | 4.1 min |
 | 7b4a780 | 8 (2.0 GHz Xeon) | 81.5 min (4890 s), SIGNOFF FAIL in signoff/erdoc.toml (below) | 582.1 min | 3.2 min |
+| 65398b0 | 8 (2.0 GHz Xeon) | 91.1 min (5464 s) | 657.3 min | 3.7 min |
 | any, restricted to 2 cores | 2 | not run | not run | not run |
 
-The run of 374bf50 is the first with trapezoidal integration and a 40 ns maximum step in the trip-point searches and the supply-current bench, trapezoidal integration with KLU in the DAC bench, and the block configurations run beside signoff/erdoc.toml (`doc/notes.rst`, Run time). Every configuration but signoff/erdoc.toml ended SIGNOFF PASS; that one failed on one offset run (tt, sample 20) that stopped on "timestep too small", and every other row, run and planted fault passed. One ngspice run of about 5 minutes shared the cores with it for about 6 minutes. Commit 367a44d added xmu 0.4 to the trapezoidal rule against that stop, and c9c6f78 took it out again, because it moved the trip points at nominal by up to 1 uV. The clean-clone run of d7cd6f1, with the settings of 374bf50, stopped at the same run and was ended there. Commit 226dde5 put the offset bench back on gear and the 10 ns cap; no whole run of that was made. Commit 7b4a780 puts it on trapezoidal integration again, with the search pausing its transient once a window, and cuts the search: its first window is the first after the reset, and an 8 uV probe ends it after five windows where the centre and the probe hold the trip point, as they did on all 60 offset samples (`doc/notes.rst`, Run time). Its run failed only on the model bench, whose ngspice output was block-buffered and split a record; that is fixed in the commit after it. The speed of this machine changes with the hour by up to about 1.4 times for the same deck, so the wall times of the table compare only roughly.
+The run of 374bf50 is the first with trapezoidal integration and a 40 ns maximum step in the trip-point searches and the supply-current bench, trapezoidal integration with KLU in the DAC bench, and the block configurations run beside signoff/erdoc.toml (`doc/notes.rst`, Run time). Every configuration but signoff/erdoc.toml ended SIGNOFF PASS; that one failed on one offset run (tt, sample 20) that stopped on "timestep too small", and every other row, run and planted fault passed. One ngspice run of about 5 minutes shared the cores with it for about 6 minutes. Commit 367a44d added xmu 0.4 to the trapezoidal rule against that stop, and c9c6f78 took it out again, because it moved the trip points at nominal by up to 1 uV. The clean-clone run of d7cd6f1, with the settings of 374bf50, stopped at the same run and was ended there. Commit 226dde5 put the offset bench back on gear and the 10 ns cap; no whole run of that was made. Commit 7b4a780 puts it on trapezoidal integration again, with the search pausing its transient once a window, and cuts the search: its first window is the first after the reset, and an 8 uV probe ends it after five windows where the centre and the probe hold the trip point, as they did on all 60 offset samples (`doc/notes.rst`, Run time). Its run failed only on the model bench, whose ngspice output was block-buffered and split a record; that is fixed in the commit after it. The clean-clone run of 65398b0, with that fix, passed every configuration in 91.1 minutes (5464 s) and 661.0 CPU minutes; the machine ran slower that hour than for the run of 7b4a780. The speed of this machine changes with the hour by up to about 1.4 times for the same deck, so the wall times of the table compare only roughly.
 
 The threshold pair and the drawn DAC make every period of the whole comparator dearer. The decide deck at tt, 67 us with every analog block extracted, took 302 s in `signoff sim` on commit 678454b, alone on the machine, against 118 s for e1734d2; with KLU (below) the deck at ff_hot took 348 s alone on commit 481da3f. The clean-clone `.ci/run` of 3115e8e, with the DAC drawn as 623 separate transistors, did not finish within CI's 7200 s; the one of 678454b, with the DAC's 51 groups, ran about 265 s for each offset run on each of the 8 cores and was stopped in the offset row, as the whole run would have come near 105 minutes. signoff/erdoc.toml now has ngspice factor with KLU, which took 17% to 19% off a threshold or a supply run at tt (`doc/notes.rst`). The CI run of 991d0c3, the first with KLU, ended after 5493 s (91.6 minutes), failed on the noise analyses that KLU cannot run and one offset search, both since fixed (`doc/notes.rst`). The clean-clone run of 1bb4061 took 9228 s, but for most of it a second CI clone and datasheet runs shared the 8 cores, so that figure does not measure the design; the search's seventh window adds about an eighth to each trip-point run. The CI run of ca078c0, the threshold design, passed every configuration in 5994 s (99.9 minutes). The clean-clone `.ci/run` of 2b0288f, which also ran the window bench in signoff/erdoc.toml, was stopped at 6612 s with its three window runs still going: signoff starts the runs in the order of their rows, the window rows came last, and the whole would have passed CI's 7200 s (`doc/notes.rst`). With the window rows outside CI, the clean-clone `.ci/run` of 9e7d68f with `../shared` beside it passed in 5827 s (97.1 minutes) on the 8 cores with nothing else running: 593 s for the bias, core and DAC configurations, about 82 minutes for signoff/erdoc.toml, of which the offset row's 60 runs (200 s to 310 s each), the supply row's 15 (about 600 s), the threshold row's 15 (400 s to 610 s) and the model bench's runs (about 1,340 s a sample and 1,625 s without mismatch, each a chain of runs) are most, and 256 s for its faults. That is three times the 30 minutes aimed at. The clean-clone `.ci/run` of af13b19, whose design is that of 9e7d68f, passed every configuration in the time of the table above: its offset runs took 315 s to 439 s each and its supply runs 676 s to 798 s, against 200 s to 310 s and about 600 s in the run of 9e7d68f. That run is past CI's 7200 s, and its CPU time is nearly six times the 195 CPU minutes within which the whole run must stay to pass on 2 cores (signoff/pending, ci_cpu_minutes). A run without `../shared` has not been made on this design. The figures below are those of the runs before the threshold design.
 
